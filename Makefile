@@ -10,9 +10,9 @@ CORNER ?= tt
 RTL = rtl/terda_sequencer.sv
 VVP = build/rtl/terda_sequencer.vvp
 
-.PHONY: all rtl bench main test signoff ci clean
+.PHONY: all rtl layout extract layout-plot bench main test signoff ci clean crossings mismatch
 
-all: rtl
+all: rtl layout extract
 
 rtl: $(VVP)
 
@@ -21,6 +21,40 @@ $(VVP): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -s terda_sequencer -o $@ $(RTL) \
 		-l $(STDCELL_VERILOG)/sg13g2_stdcell.v -l $(STDCELL_VERILOG)/sg13g2_udp.v
+
+# drawn core; Magic runs in an empty folder so that no stale .mag shadows a generated device
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS = build/layout/terda_core.gds
+LAYOUT_LVS = build/layout/terda_core.lvs.spice
+LVS_SOURCES = spice/terda_core.spice spice/terda_gm.spice spice/terda_cell.spice spice/terda_ls.spice
+
+layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
+
+$(LAYOUT_GDS): layout/terda_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/terda_core.tcl \
+		< /dev/null > magic.log 2>&1
+	test -s $@
+
+# LVS reads the core and its children without the estimated wire loads, which the extraction
+# replaces; the netlists in spice/ keep them for the schematic runs
+$(LAYOUT_LVS): $(LVS_SOURCES) $(LAYOUT_GDS)
+	grep -h -v cparasitic $(LVS_SOURCES) > $@
+
+# Extraction, then the parallel fingers merged into one instance each. Per finger the
+# extracted core simulated six times slower than the schematic.
+PEX = build/pex/terda_core.spice
+
+extract: $(PEX)
+
+$(PEX): $(LAYOUT_GDS) $(LAYOUT_LVS) layout/merge_fingers.py
+	signoff extract signoff/terda_core.toml terda_core -D pex=
+	mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/terda_core.spice $@
+
+layout-plot: $(LAYOUT_GDS)
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py $(LAYOUT_GDS) doc/terda_core_layout.png
 
 # one bench at one corner, for example: make bench BENCH=p1db CORNER=ss_cold
 bench: all
@@ -38,6 +72,29 @@ signoff: all
 
 ci:
 	bash .ci/run
+
+# every bench at the crossings of the ranges, outside CI, for example:
+# make crossings BENCHES="wakeup gain" JOBS=2
+CROSSINGS_CONFIG = signoff/crossings/terda.toml
+CROSSINGS ?= ss_cold ff_lowv_hot ss_lowv_hot ss_bcs_cold ff_wcs_hot
+BENCHES ?= $(shell $(PYTHON) scripts/crossings.py benches $(CONFIG))
+JOBS ?= 2
+CROSSINGS_DOC = doc/crossings.rst
+
+# The table is written even when a run fails, so the failure shows in it. The schematic
+# benches need the sequencer RTL only, not the layout.
+crossings: rtl
+	$(PYTHON) scripts/crossings.py run $(CROSSINGS_CONFIG) --benches "$(BENCHES)" \
+		--corners "$(CROSSINGS)" --jobs $(JOBS); status=$$?; \
+	$(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --corners "$(CROSSINGS)" \
+		--output $(CROSSINGS_DOC) && exit $$status
+
+# longer mismatch run of the gain bench at tt, for example: make mismatch SAMPLES=250 JOBS=2
+SAMPLES ?= 250
+mismatch:
+	$(PYTHON) scripts/crossings.py mismatch $(CONFIG) --samples $(SAMPLES) --jobs $(JOBS); status=$$?; \
+	$(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --corners "$(CROSSINGS)" \
+		--output $(CROSSINGS_DOC) && exit $$status
 
 clean:
 	rm -rf build

@@ -1,5 +1,12 @@
 * shared bench elements
 
+* levels above the core; a configuration that lists these cells drops the copies
+.include $ROOT/spice/terda_analog.spice
+.include $ROOT/spice/terda_path.spice
+.include $ROOT/spice/terda_bias.spice
+.include $ROOT/spice/terda_input.spice
+.include $ROOT/spice/terda_vc.spice
+
 * 4:1 output transformer, centre-tapped primary, Q = 30 at 700 MHz as a shunt loss
 * (30 x 2 pi x 700 MHz x 100 nH = 13.2 kOhm across each winding)
 .subckt terda_balun outp outn ct load

@@ -3,7 +3,7 @@
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 
-* about -1 dBm a tone at the load
+* -5.1 to -6.5 dBm a tone at the load over the corners (tone_dbm)
 vtone1 drive1 mid sin(0 0.1 697meg)
 vtone2 mid 0 sin(0 0.1 703meg)
 vquiet drive2 0 0

@@ -10,24 +10,40 @@ vlo lo 0 0
 xfix vdd vdd_logic drive1 drive2 pd1 hi hi hi hi hi lo lo lo lo in1p in1n in2p in2n outp outn load
 + terda_fixture
 .options method=gear reltol=1e-4
-.save v(load) v(outp) v(outn) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1)
+.save i(vdd) v(load) v(outp) v(outn) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1)
 + v(xfix.xdut.xpath1.xcore.cg2) v(xfix.xdut.xpath1.xcore.cg3) v(xfix.xdut.xpath1.xcore.cg4)
 + v(xfix.xdut.xpath2.vc) v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2)
 + v(xfix.xdut.xpath2.xcore.cg3) v(xfix.xdut.xpath2.xcore.cg4)
-+ v(xfix.xdut.xpath1.xcore.xgm.xcell15.midp) v(xfix.xdut.xpath1.xcore.xgm.xcell15.midn)
++ v(xfix.xdut.xpath1.xcore.xgm_xcell15_midp) v(xfix.xdut.xpath1.xcore.xgm_xcell15_midn)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "" > p1db_levels.txt
 let level = 0
-foreach pin -30 -12 -6 -2 1 4 7 10
+
+* quiescent point
+op
+let iq = -i(vdd) * 1000
+echo "iq_ma = $&iq"
+
+* Every level starts from its own operating point. Without the reset a second tran started
+* from the state the last one left behind, with outp near 0 and vc high.
+* 2 dB steps up to the 3.6 V stress point, then 1 dB steps past compression at every corner.
+* Step checked against 5 ps at tt: P1dB within 0.01 dB, peak drain-gate within 1 mV.
+echo "" > p1db_levels.txt
+foreach pin -30 -8 -6 -4 -2 0 1 2 3 4 5 6 7
+  reset
   let amp = sqrt(0.8 * exp(ln(10) * $pin / 10))
   alter vdrive sin = [ 0 $&amp 900meg ]
-  tran 10p 30n 19n
+  tran 10p 30n
   set k = "$&level"
   echo "$k $pin" >> p1db_levels.txt
-  wrdata p1db_{$k}.txt v(load) v(outp) v(outn) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1) v(xfix.xdut.xpath1.xcore.cg2) v(xfix.xdut.xpath1.xcore.cg3) v(xfix.xdut.xpath1.xcore.cg4) v(xfix.xdut.xpath2.vc) v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2) v(xfix.xdut.xpath2.xcore.cg3) v(xfix.xdut.xpath2.xcore.cg4) v(xfix.xdut.xpath1.xcore.xgm.xcell15.midp) v(xfix.xdut.xpath1.xcore.xgm.xcell15.midn)
+  let start = -i(vdd)[0] * 1000
+  let outp_start = v(outp)[0]
+  let vc_start = v(xfix.xdut.xpath1.vc)[0]
+  echo "idd_start_ma = $&start"
+  echo "level $k at $pin dBm starts with outp $&outp_start V, vc $&vc_start V"
+  wrdata p1db_{$k}.txt v(load) v(outp) v(outn) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1) v(xfix.xdut.xpath1.xcore.cg2) v(xfix.xdut.xpath1.xcore.cg3) v(xfix.xdut.xpath1.xcore.cg4) v(xfix.xdut.xpath2.vc) v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2) v(xfix.xdut.xpath2.xcore.cg3) v(xfix.xdut.xpath2.xcore.cg4) v(xfix.xdut.xpath1.xcore.xgm_xcell15_midp) v(xfix.xdut.xpath1.xcore.xgm_xcell15_midn)
   let level = level + 1
 end
 .endc

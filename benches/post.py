@@ -21,10 +21,12 @@ from terda_meas import (  # noqa: E402
     compression_point,
     crossing_time,
     drain_gate_stress,
+    entry_time,
     envelope,
     im3_dbc,
     oip3_dbm,
     power_dbm,
+    rated_output_dbm,
     read_key_values,
     read_wrdata,
     record_delta_db,
@@ -35,6 +37,7 @@ from terda_meas import (  # noqa: E402
     tone_amplitudes,
     window_mean,
 )
+from terda_meas.twoport import differential_input, read_sparameters, worst_mu  # noqa: E402
 
 # Files, columns and tones shared with the decks
 LOAD_OHMS = 50.0
@@ -51,9 +54,11 @@ P1DB_GATES = [
     for net in ("vc", "xcore.cg1", "xcore.cg2", "xcore.cg3", "xcore.cg4")
 ]
 P1DB_LV_DRAINS = [
-    "v(xfix.xdut.xpath1.xcore.xgm.xcell15.midp)",
-    "v(xfix.xdut.xpath1.xcore.xgm.xcell15.midn)",
+    "v(xfix.xdut.xpath1.xcore.xgm_xcell15_midp)",
+    "v(xfix.xdut.xpath1.xcore.xgm_xcell15_midn)",
 ]
+# sg13_hv rating plus 10 percent
+P1DB_VDG_RATED = 3.6
 
 OIP3_WAVE = "oip3.txt"
 OIP3_TONES = (697e6, 703e6)
@@ -78,6 +83,9 @@ WHOLE_CARRIERS = {500e6: "v(in1p,in1n)", 900e6: "v(in2p,in2n)"}
 WHOLE_OUTPUT = "v(outp,outn)"
 WHOLE_ENABLE = "v(en)"
 WHOLE_VC = "v(xdut.xpath2.vc)"
+# pd and vc of each path, for the power-down entry before en
+WHOLE_POWER_DOWN = {"v(pd1)": "v(xdut.xpath1.vc)", "v(pd2)": "v(xdut.xpath2.vc)"}
+WHOLE_VC_DOWN = 0.1
 WHOLE_TARGET_CARRIER = 900e6
 WHOLE_RECORD = 10e-9
 WHOLE_TOLERANCE_DB = 0.5
@@ -140,13 +148,26 @@ def p1db(run_dir):
     def at_p1db(values):
         return float(np.interp(point.input_dbm, levels_sorted, np.asarray(values)[order]))
 
-    return [
+    figures = [
         ("p1db_dbm", point.output_dbm),
         ("gain_db", point.gain_db),
         ("vdg_peak_v", at_p1db(peaks)),
         ("vdg_rms_v", at_p1db(rms_values)),
         ("lv_drain_min_v", at_p1db(lv_minima)),
     ]
+
+    # output power where the worst cascode first sees the rated drain-gate voltage
+    rated = rated_output_dbm(input_dbm, output_dbm, peaks, P1DB_VDG_RATED)
+    if rated is None:
+        top = int(order[-1])
+        print(
+            f"vdg_rated_pout_dbm not reached: the peak drain-gate voltage stays under"
+            f" {P1DB_VDG_RATED} V up to the top level ({peaks[top]:.3f} V at"
+            f" {output_dbm[top]:.2f} dBm out)"
+        )
+    else:
+        figures.append(("vdg_rated_pout_dbm", rated))
+    return figures
 
 
 def oip3(run_dir):
@@ -224,10 +245,13 @@ def whole(run_dir):
         raise MeasurementError(f"walk at {walk:.6g} s does not precede t4 at {code4:.6g} s")
 
     wave = read_wrdata(
-        run_dir / WHOLE_WAVE, [WHOLE_OUTPUT, *WHOLE_CARRIERS.values(), WHOLE_ENABLE, WHOLE_VC]
+        run_dir / WHOLE_WAVE,
+        [WHOLE_OUTPUT, *WHOLE_CARRIERS.values(), WHOLE_ENABLE, WHOLE_VC,
+         *WHOLE_POWER_DOWN, *WHOLE_POWER_DOWN.values()],
     )
     time = wave["time"]
     output = wave[WHOLE_OUTPUT]
+    enable = crossing_time(time, wave[WHOLE_ENABLE], threshold, "rising")
 
     # gain and range per carrier
     figures = []
@@ -240,24 +264,46 @@ def whole(run_dir):
     figures.insert(0, ("gain_db", min(gains)))
 
     # vc droop over the walk
+    # At ss_cold vc is still rising when the walk starts, so the droop is taken from the higher
+    # of vc before the walk and vc at the code 4 record.
     vc = wave[WHOLE_VC]
-    reference = float(np.interp(walk, time, vc))
+    settled = float(np.interp(code4, time, vc))
+    reference = max(float(np.interp(walk, time, vc)), settled)
     during = (time >= walk) & (time <= code4)
-    lowest = np.min(np.concatenate(([reference, np.interp(code4, time, vc)], vc[during])))
+    lowest = np.min(np.concatenate(([reference, settled], vc[during])))
     figures.append(("vc_dip_mv", (reference - lowest) * 1e3))
 
     # enable to target
-    enable = crossing_time(time, wave[WHOLE_ENABLE], threshold, "rising")
     centres, amplitudes = envelope(
         time, output, WHOLE_TARGET_CARRIER, ENVELOPE_CYCLES, start=enable, stop=code4 + WHOLE_RECORD
     )
     final = abs(tone_amplitude(time, output, WHOLE_TARGET_CARRIER, code4, WHOLE_RECORD))
     settle = settling_time(centres, amplitudes, enable, final, WHOLE_TOLERANCE_DB)
     figures.append(("target_us", settle * 1e6))
+
+    # power-down entry after reset, both paths down before en
+    entries = [
+        entry_time(time, wave[pd], wave[vc_name], threshold, WHOLE_VC_DOWN, enable)
+        for pd, vc_name in WHOLE_POWER_DOWN.items()
+    ]
+    figures.append(("pd_entry_us", max(entries) * 1e6))
     return figures
 
 
-BENCHES = {"p1db": p1db, "oip3": oip3, "ripple": ripple, "wakeup": wakeup, "whole": whole}
+MU_WAVE = "mu_code{}.txt"
+MU_CODES = (0, 4)
+
+
+def mu(run_dir):
+    records = {}
+    for code in MU_CODES:
+        frequency, s = read_sparameters(run_dir / MU_WAVE.format(code), 3)
+        records[code] = (frequency, differential_input(s))
+    value, frequency, code = worst_mu(records)
+    return [("mu_min", value), ("mu_min_mhz", frequency / 1e6), ("mu_min_code", code)]
+
+
+BENCHES = {"p1db": p1db, "oip3": oip3, "ripple": ripple, "wakeup": wakeup, "whole": whole, "mu": mu}
 
 
 def main(argv):

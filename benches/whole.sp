@@ -5,17 +5,20 @@ vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 
 * 20 MHz clock and control through 50 Ohm with 1 ns edges
+* The co-simulated outputs are 0 in the operating point, so both paths start running. Reset
+* raises pd at once and the sequencer's own power-down hold keeps it high for 8 clocks after
+* reset, so both paths are down before en rises at 500 ns at every corner.
 vclk clk_src 0 pulse(0 {vdd_logic} 10n 1n 1n 24n 50n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 40n 0 41n {vdd_logic})
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd_logic})
 rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 60n 0 61n {vdd_logic})
+ven en_src 0 pwl(0 0 500n 0 501n {vdd_logic})
 ren en_src en 50
-vtarget target_src 0 pwl(0 0 850n 0 851n {vdd_logic})
+vtarget target_src 0 pwl(0 {vdd_logic} 1800n {vdd_logic} 1801n 0)
 rtarget target_src target2 50
 vlo lo 0 0
 
-* sequencer, both paths from one enable and one target (code 0 or 4)
+* sequencer, both paths from one enable and one target (code 4, then 0)
 xseq clk rst_n en en lo lo target2 lo lo target2
 + pd1 g1_1 g1_2 g1_3 g1_4 pd2 g2_1 g2_2 g2_3 g2_4 ready vdd_logic 0 terda_sequencer_cosim
 
@@ -32,18 +35,23 @@ xdut vdd vdd_logic 0 in1p in1n in2p in2n outp outn iref1 iref2
 xbalun outp outn vdd load terda_balun
 
 .options method=gear reltol=1e-4
-.save v(outp) v(outn) v(in1p) v(in1n) v(in2p) v(in2n) v(en) v(xdut.xpath2.vc) v(ready)
+.save v(outp) v(outn) v(in1p) v(in1n) v(in2p) v(in2n) v(en) v(pd1) v(pd2) v(xdut.xpath1.vc)
++ v(xdut.xpath2.vc) v(ready) i(vdd)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* code 0 record before the walk, code 4 record two vc time constants after the last step
-echo "t0 800e-9" > whole_times.txt
-echo "walk 850e-9" >> whole_times.txt
-echo "t4 1520e-9" >> whole_times.txt
-tran 20p 1.53u
-wrdata whole.txt v(outp,outn) v(in1p,in1n) v(in2p,in2n) v(en) v(xdut.xpath2.vc) v(ready)
+* Walk up to code 4 from en, code 4 record two vc time constants after the last step,
+* then the target drops to 0 at 1.8 us and the code 0 record follows the walk down.
+* Step checked against 10 ps at tt: gain and range within 0.01 dB, vc dip within 0.01 mV.
+echo "walk 1.19e-6" > whole_times.txt
+echo "t4 1.75e-6" >> whole_times.txt
+echo "t0 2.39e-6" >> whole_times.txt
+tran 20p 2.4u
+let idd_start = -i(vdd)[0] * 1000
+echo "both paths running in the operating point, RF supply $&idd_start mA"
+wrdata whole.txt v(outp,outn) v(in1p,in1n) v(in2p,in2n) v(en) v(pd1) v(pd2) v(xdut.xpath1.vc) v(xdut.xpath2.vc) v(ready)
 let half = v(en)[length(v(en)) - 1] / 2
 set half = "$&half"
 meas tran ready_time when v(ready)=$half rise=1

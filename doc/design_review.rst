@@ -27,8 +27,8 @@ fix below is built into the first cut of the netlists and benches. No limit was 
        reads as run and a path can draw 24 mA.
      - high
      - Fail-safe translator in ``terda_vc``. The 1.2 V run signal drives an hv NMOS
-       against a 1.5 MOhm rhigh pull-up to vdd, so a missing logic supply reads as
-       power-down.
+       against a 750 kOhm rhigh pull-up to vdd, with 0.2 pF from vdd to the same node, so
+       a missing logic supply reads as power-down.
      - startup bench, RF supply first (wrong_bits)
    * - R3
      - A divider ratio of 0.58 leaves about 0.2 V on the lv drain at ss_cold, so the

@@ -1,12 +1,19 @@
 `timescale 1ns / 1ps
 
-// Gain and power-down sequencer for the two TERDA paths. A path leaves power-down two clocks
-// after its enable rises, waits WAKE_CYCLES clocks, and then walks its thermometer code one step
-// per clock toward the target, following later target changes the same way. Dropping the enable
-// raises pd and clears the code at once, without a clock. The clock is gated off by a kit
-// clock-gate cell while both paths are disabled and idle, so it may keep running in power-down.
+// Gain and power-down sequencer for the two TERDA paths. A path leaves power-down three clocks
+// after its enable rises, once it has been down for at least REST_CYCLES clocks, waits
+// WAKE_CYCLES clocks, and then walks its thermometer code one step per clock toward the target.
+// Dropping the enable raises pd and clears the gain bits at once, without a clock. The clock is
+// gated off by a kit clock-gate cell while both paths are disabled and idle, so it may keep
+// running in power-down.
+//
+// Both waits are counted in clocks and assume the 20 MHz clock (50 ns). WAKE_CYCLES = 12 waits
+// 0.6 us, against a slowest measured wake-up of 0.45 us (ss_cold), and REST_CYCLES = 8 holds pd
+// for 0.4 us, against a slowest measured power-down entry of 0.24 us (ss_cold). For another
+// clock, scale both by its frequency over 20 MHz and round up, for example 30 and 20 at 50 MHz.
 module terda_sequencer #(
-    parameter int WAKE_CYCLES = 16
+    parameter int WAKE_CYCLES = 12,
+    parameter int REST_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -35,7 +42,7 @@ module terda_sequencer #(
         .GATE(~rst_n | en1 | en2 | busy1 | busy2)
     );
 
-    terda_sequencer_path #(.WAKE_CYCLES(WAKE_CYCLES)) path1 (
+    terda_sequencer_path #(.WAKE_CYCLES(WAKE_CYCLES), .REST_CYCLES(REST_CYCLES)) path1 (
         .clk   (gated_clk),
         .rst_n (rst_n),
         .en    (en1),
@@ -46,7 +53,7 @@ module terda_sequencer #(
         .done  (done1)
     );
 
-    terda_sequencer_path #(.WAKE_CYCLES(WAKE_CYCLES)) path2 (
+    terda_sequencer_path #(.WAKE_CYCLES(WAKE_CYCLES), .REST_CYCLES(REST_CYCLES)) path2 (
         .clk   (gated_clk),
         .rst_n (rst_n),
         .en    (en2),
@@ -63,9 +70,10 @@ module terda_sequencer #(
 endmodule
 
 
-// One path: enable synchronizer, wake-up wait and code walk
+// One path: enable synchronizer, power-down hold, wake-up wait and code walk
 module terda_sequencer_path #(
-    parameter int WAKE_CYCLES = 16
+    parameter int WAKE_CYCLES = 12,
+    parameter int REST_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -78,45 +86,72 @@ module terda_sequencer_path #(
 );
 
     localparam int WAIT_BITS = $clog2(WAKE_CYCLES + 1);
+    localparam int REST_BITS = $clog2(REST_CYCLES + 1);
 
-    logic                 en_meta, en_sync;
-    logic [2:0]           target_meta, target_sync;
+    logic                 en_meta, en_sync, awake;
+    logic [REST_BITS-1:0] rested;
+    logic                 run;
+    logic [2:0]           target_meta, target_sync, target_last, target_held;
     logic [WAIT_BITS-1:0] waited;
     logic [3:0]           code;
     logic [3:0]           goal;
     logic                 step, up, down;
+    logic                 settled;
 
-    // Enable synchronizer, cleared asynchronously while en is low. A low pulse on en of any
-    // length therefore raises pd and restarts the wait.
+    // Enable synchronizer and awake flag, cleared asynchronously while en is low. A low pulse
+    // on en of any length therefore raises pd and restarts the wait.
     wire clear_n = rst_n & en;
 
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
+            awake   <= 1'b0;
         end else begin
             en_meta <= 1'b1;
             en_sync <= en_meta;
+            if (en_sync && rested == REST_BITS'(REST_CYCLES))
+                awake <= 1'b1;
         end
     end
 
-    // Gating with en raises pd and clears the lines at once, even before the first clock
-    assign pd = ~(en & en_sync);
+    // Power-down hold. A short low pulse on en would otherwise give a pd pulse shorter than the
+    // power-down entry of the analog path, which then wakes from a half-discharged vc. The count
+    // starts from 0 at reset, so the path is also held down for REST_CYCLES after reset.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rested <= '0;
+        else if (awake)
+            rested <= '0;
+        else if (rested != REST_BITS'(REST_CYCLES))
+            rested <= rested + 1'b1;
+    end
 
-    // Target synchronizer
+    // Gating with en raises pd and clears the lines at once, even before the first clock
+    assign run = en & awake;
+    assign pd  = ~run;
+
+    // Target synchronizer. The three bits are not sampled together, so a change that straddles
+    // an edge can read as a code that was never set (011 to 100 read as 000). A target is only
+    // taken once two successive synchronized samples agree.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             target_meta <= 3'd0;
             target_sync <= 3'd0;
+            target_last <= 3'd0;
+            target_held <= 3'd0;
         end else begin
             target_meta <= target;
             target_sync <= target_meta;
+            target_last <= target_sync;
+            if (target_sync == target_last)
+                target_held <= target_sync;
         end
     end
 
     // Codes 5 to 7 count as 4
     always_comb begin
-        case (target_sync)
+        case (target_held)
             3'd0:    goal = 4'b0000;
             3'd1:    goal = 4'b0001;
             3'd2:    goal = 4'b0011;
@@ -126,7 +161,7 @@ module terda_sequencer_path #(
     end
 
     // The first step lands on the edge WAKE_CYCLES clocks after pd fell
-    assign step = en_sync & (waited >= WAIT_BITS'(WAKE_CYCLES - 1));
+    assign step = awake & (waited >= WAIT_BITS'(WAKE_CYCLES - 1));
     assign up   = |(goal & ~code);
     assign down = |(code & ~goal);
 
@@ -135,7 +170,7 @@ module terda_sequencer_path #(
         if (!rst_n) begin
             waited <= '0;
             code   <= 4'b0000;
-        end else if (!en_sync) begin
+        end else if (!awake) begin
             waited <= '0;
             code   <= 4'b0000;
         end else begin
@@ -148,8 +183,19 @@ module terda_sequencer_path #(
         end
     end
 
-    assign g    = en ? code : 4'b0000;
-    assign done = en_sync & (waited == WAIT_BITS'(WAKE_CYCLES)) & (code == goal);
-    assign busy = (|waited) | (|code);
+    // Walk finished, one clock after the last step
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            settled <= 1'b0;
+        else
+            settled <= awake & (waited == WAIT_BITS'(WAKE_CYCLES)) & (code == goal)
+                     & (target_sync == target_held) & (target_last == target_held);
+    end
+
+    // The target pin is compared as well, so ready falls with a target change at once and
+    // stays low until the walk to the new target ends.
+    assign g    = run ? code : 4'b0000;
+    assign done = run & settled & (target == target_held);
+    assign busy = (|waited) | (|code) | (rested != REST_BITS'(REST_CYCLES));
 
 endmodule

@@ -15,4 +15,13 @@ xclamp1 cg1 pdh vss vss sg13_hv_nmos w=1u l=0.45u
 xclamp2 cg2 pdh vss vss sg13_hv_nmos w=1u l=0.45u
 xclamp3 cg3 pdh vss vss sg13_hv_nmos w=1u l=0.45u
 xclamp4 cg4 pdh vss vss sg13_hv_nmos w=1u l=0.45u
+
+* line hold capacitors, about 0.28 pF a cell
+* Below about 0.9 V of vdd the pdh buffers cannot drive, so the clamps are off, and a fast RF
+* ramp lifted the lines to 0.22 V through the cascodes' drain overlap. About twice the line's
+* own capacitance added to vss keeps them under 0.07 V. Bottom plates on vss.
+xhold1 cg1 vss cap_cmim w=13.7u l=13.7u
+xhold2 cg2 vss cap_cmim w=13.7u l=27.4u
+xhold3 cg3 vss cap_cmim w=27.4u l=27.4u
+xhold4 cg4 vss cap_cmim w=27.4u l=54.8u
 .ends terda_core

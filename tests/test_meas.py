@@ -15,10 +15,12 @@ from terda_meas import (
     compression_point,
     crossing_time,
     drain_gate_stress,
+    entry_time,
     envelope,
     im3_dbc,
     oip3_dbm,
     power_dbm,
+    rated_output_dbm,
     read_key_values,
     read_wrdata,
     record_delta_db,
@@ -371,13 +373,13 @@ P1DB_GATES = [
     for net in ("vc", "xcore.cg1", "xcore.cg2", "xcore.cg3", "xcore.cg4")
 ]
 P1DB_LV_DRAINS = [
-    "v(xfix.xdut.xpath1.xcore.xgm.xcell15.midp)",
-    "v(xfix.xdut.xpath1.xcore.xgm.xcell15.midn)",
+    "v(xfix.xdut.xpath1.xcore.xgm_xcell15_midp)",
+    "v(xfix.xdut.xpath1.xcore.xgm_xcell15_midn)",
 ]
 
 
 def drain_swing(level_dbm):
-    return 0.5 + 0.05 * level_dbm
+    return 0.6 + 0.03 * (level_dbm + 40)
 
 
 def write_p1db(run_dir, levels, saturation, gain_db):
@@ -414,6 +416,29 @@ def test_post_p1db(tmp_path):
     assert values["vdg_peak_v"] == [pytest.approx(2.5 + swing, abs=0.01)]
     assert values["vdg_rms_v"] == [pytest.approx(math.sqrt(2.5**2 + swing**2 / 2), abs=0.01)]
     assert values["lv_drain_min_v"] == [pytest.approx(0.6 - 0.1 * swing, abs=0.002)]
+
+    # 3.6 V is crossed between -40 and -10 dBm, interpolated in output amplitude
+    low, high = tanh_sweep(np.array([-40.0, -10.0]), 1.865, 15.0)
+    fraction = (3.6 - 2.5 - drain_swing(-40)) / (drain_swing(-10) - drain_swing(-40))
+    expected = 20 * math.log10(math.sqrt(2 * 50 * 1e-3) ** -1 * (low + fraction * (high - low)))
+    assert values["vdg_rated_pout_dbm"] == [pytest.approx(expected, abs=0.01)]
+
+
+def test_post_p1db_stress_under_the_rating(tmp_path, monkeypatch):
+    levels = dict(zip("0123", [-40.0, -5.0, -3.0, -1.0]))
+    write_p1db(tmp_path, levels, 1.865, 15.0)
+    for key in levels:
+        path = tmp_path / f"p1db_{key}.txt"
+        wave = read_wrdata(path, ["v(load)", "v(outp)", "v(outn)", *P1DB_GATES, *P1DB_LV_DRAINS])
+        wave["v(outp)"] = 2.5 + (wave["v(outp)"] - 2.5) / 10
+        wave["v(outn)"] = 2.5 + (wave["v(outn)"] - 2.5) / 10
+        write_wrdata(path, wave)
+    result = run_post("p1db", tmp_path)
+    assert result.returncode == 0, result.stderr
+    notes = [line for line in result.stdout.splitlines() if " = " not in line]
+    assert len(notes) == 1 and notes[0].startswith("vdg_rated_pout_dbm not reached")
+    assert "vdg_rated_pout_dbm =" not in result.stdout
+    assert "p1db_dbm =" in result.stdout
 
 
 def test_post_p1db_missing_gate_column_fails(tmp_path):
@@ -586,6 +611,10 @@ def test_post_wakeup_missing_pd_column_fails(tmp_path):
 
 # post.py whole
 
+def decay(time, start, tau, high=1.65):
+    return np.where(time < start, high, high * np.exp(-np.maximum(time - start, 0) / tau))
+
+
 STEPS = [300e-9, 350e-9, 400e-9, 450e-9]
 PATH1_GAINS = [0.5, 1.0, 2.0, 4.0, 8.0]
 PATH2_GAINS = [0.4, 0.8, 1.6, 3.2, 6.0]
@@ -610,14 +639,23 @@ def vc_walk(time):
     return vc
 
 
-def write_whole(run_dir):
-    time = uneven_grid(630e-9, 4e-12, 20e-12, breaks=[100e-9, 250e-9, 605e-9, *STEPS], seed=5)
+ENTRY_TAU = {1: 8e-9, 2: 12e-9}
+
+
+def write_whole(run_dir, entry_tau=ENTRY_TAU, vc=None):
+    time = uneven_grid(630e-9, 4e-12, 20e-12, breaks=[5e-9, 100e-9, 250e-9, 605e-9, *STEPS], seed=5)
     in1 = 0.1 * np.cos(TWO_PI * 500e6 * time + 0.3)
     in2 = 0.05 * np.cos(TWO_PI * 900e6 * time - 1.1)
     out = walked_gain(time, PATH1_GAINS, STEP_TAU[1]) * in1 + walked_gain(time, PATH2_GAINS, STEP_TAU[2]) * in2
+
+    # both paths running at the start, pd from 5 ns until the wake-up at 100 ns
+    pd = logic_pulse(time, 5e-9, 100e-9)
+    entry = {path: np.where(time < 100e-9, decay(time, 5e-9, tau), 0.0) for path, tau in entry_tau.items()}
     write_wrdata(run_dir / "whole.txt", {
         "time": time, "v(outp,outn)": out, "v(in1p,in1n)": in1, "v(in2p,in2n)": in2,
-        "v(en)": logic_pulse(time, 50e-9, 1.0), "v(xdut.xpath2.vc)": vc_walk(time)})
+        "v(en)": logic_pulse(time, 50e-9, 1.0), "v(pd1)": pd, "v(pd2)": pd,
+        "v(xdut.xpath1.vc)": entry[1] + np.where(time >= 100e-9, vc_walk(time), 0.0),
+        "v(xdut.xpath2.vc)": entry[2] + (vc_walk if vc is None else vc)(time)})
     (run_dir / "whole_times.txt").write_text("t0 2e-07\nt4 6e-07\nwalk 2.9e-07\n")
 
 
@@ -639,6 +677,31 @@ def test_post_whole(tmp_path):
         else:
             late = middle
     assert values["target_us"] == [pytest.approx((early - 50.05e-9) * 1e6, abs=1e-3)]
+    assert values["pd_entry_us"] == [pytest.approx((12e-9 * math.log(16.5) - 0.05e-9) * 1e6, abs=1e-5)]
+
+
+def test_post_whole_dip_while_vc_still_rises(tmp_path):
+    # 80 mV still to come at the walk start with a 150 ns time constant
+    def rising(time):
+        return vc_walk(time) - 80e-3 * np.where(time > 100e-9, np.exp(-np.maximum(time - 100e-9, 0) / 150e-9), 1.0)
+
+    write_whole(tmp_path, vc=rising)
+    values = figures(run_post("whole", tmp_path))
+    dense = np.linspace(290e-9, 600e-9, 310001)
+    expected = (rising(np.array([600e-9]))[0] - rising(dense).min()) * 1e3
+    assert expected > 20.0
+    assert values["vc_dip_mv"] == [pytest.approx(expected, abs=0.05)]
+
+
+def test_post_whole_entry_takes_slower_path(tmp_path):
+    write_whole(tmp_path, {1: 12e-9, 2: 8e-9})
+    values = figures(run_post("whole", tmp_path))
+    assert values["pd_entry_us"] == [pytest.approx((12e-9 * math.log(16.5) - 0.05e-9) * 1e6, abs=1e-5)]
+
+
+def test_post_whole_path_not_down_at_enable_fails(tmp_path):
+    write_whole(tmp_path, {1: 8e-9, 2: 30e-9})
+    assert_fails(run_post("whole", tmp_path), "not under 0.1")
 
 
 def test_post_whole_missing_time_fails(tmp_path):
@@ -649,7 +712,8 @@ def test_post_whole_missing_time_fails(tmp_path):
 
 def test_post_whole_without_input_tone_fails(tmp_path):
     write_whole(tmp_path)
-    wave = read_wrdata(tmp_path / "whole.txt", ["v(outp,outn)", "v(in1p,in1n)", "v(in2p,in2n)", "v(en)", "v(xdut.xpath2.vc)"])
+    wave = read_wrdata(tmp_path / "whole.txt", ["v(outp,outn)", "v(in1p,in1n)", "v(in2p,in2n)", "v(en)", "v(pd1)",
+                                                "v(pd2)", "v(xdut.xpath1.vc)", "v(xdut.xpath2.vc)"])
     wave["v(in2p,in2n)"] = np.zeros_like(wave["time"])
     write_wrdata(tmp_path / "whole.txt", wave)
     assert_fails(run_post("whole", tmp_path), "no 900 MHz tone")
@@ -708,3 +772,49 @@ def test_record_delta_near_the_limit(first, second):
 def test_record_delta_under_the_floor(first, second):
     assert record_delta_db(first, second, -70.0) < 0.7
     assert record_delta_db(first, second, -70.0) > 0.0
+
+
+# Rated stress point and power-down entry
+
+@pytest.mark.parametrize("ascending", [True, False])
+def test_rated_output_exact_in_amplitude(ascending):
+    output = np.array([-10.0, 2.0, 4.0, 6.0, 8.0, 10.0])
+    levels = output - 12.0
+    peaks = 2.5 + 0.5 * 10 ** (output / 20)
+    if not ascending:
+        levels, output, peaks = levels[::-1], output[::-1], peaks[::-1]
+    assert rated_output_dbm(levels, output, peaks, 3.6) == pytest.approx(20 * math.log10(2.2), abs=1e-9)
+
+
+def test_rated_output_takes_first_crossing():
+    # the stress falls again at the top level, the first crossing counts
+    output = np.array([-10.0, 4.0, 6.0, 8.0])
+    peaks = np.array([2.5, 3.2, 4.0, 3.4])
+    amplitude = 10 ** 0.2 + 0.5 * (10 ** 0.3 - 10 ** 0.2)
+    assert rated_output_dbm(output - 12.0, output, peaks, 3.6) == pytest.approx(20 * math.log10(amplitude), abs=1e-9)
+
+
+def test_rated_output_not_reached_and_bad_input():
+    output = np.array([-10.0, 2.0, 4.0])
+    assert rated_output_dbm(output - 12.0, output, [2.5, 3.0, 3.5], 3.6) is None
+    with pytest.raises(MeasurementError, match="already at the lowest level"):
+        rated_output_dbm(output - 12.0, output, [3.7, 3.0, 3.5], 3.6)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        rated_output_dbm(output - 12.0, output, [2.5, 3.0], 3.6)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        rated_output_dbm(output - 12.0, output, [2.5, float("nan"), 3.7], 3.6)
+
+
+def test_entry_time():
+    time = uneven_grid(80e-9, 5e-12, 40e-12, breaks=[5e-9], seed=8)
+    pd = logic_pulse(time, 5e-9, 70e-9)
+    vc = decay(time, 5e-9, 8e-9)
+    expected = 8e-9 * math.log(16.5) - 0.05e-9
+    assert entry_time(time, pd, vc, 0.6, 0.1, 60e-9) == pytest.approx(expected, abs=2e-12)
+
+    # a level that is already down gives zero, one still up at the stop fails
+    assert entry_time(time, pd, np.zeros_like(time), 0.6, 0.1, 60e-9) == 0.0
+    with pytest.raises(MeasurementError, match="not under"):
+        entry_time(time, pd, decay(time, 5e-9, 30e-9), 0.6, 0.1, 60e-9)
+    with pytest.raises(MeasurementError, match="no rising crossing"):
+        entry_time(time, np.zeros_like(time), vc, 0.6, 0.1, 60e-9)

@@ -169,3 +169,64 @@ def record_delta_db(first_dbc, second_dbc, floor_dbc):
     first = 10 ** (first_dbc / 20) + floor
     second = 10 ** (second_dbc / 20) + floor
     return abs(20 * np.log10(first / second))
+
+
+def rated_output_dbm(input_dbm, output_dbm, peaks, rating):
+    """Output power at which a peak stress first reaches `rating` in a drive sweep.
+
+    The stress grows with the output amplitude, so it is interpolated linearly in amplitude
+    between the two levels around the crossing. Returns None when no level reaches the
+    rating, and fails when the lowest level is already at or above it.
+    """
+    input_dbm, output_dbm, peaks = (np.asarray(values, dtype=float) for values in (input_dbm, output_dbm, peaks))
+    if not (input_dbm.shape == output_dbm.shape == peaks.shape) or input_dbm.ndim != 1:
+        raise MeasurementError("input, output and stress lists differ in length")
+    if input_dbm.size < 2:
+        raise MeasurementError(f"{input_dbm.size} sweep levels, need at least 2")
+    if not (np.all(np.isfinite(input_dbm)) and np.all(np.isfinite(output_dbm)) and np.all(np.isfinite(peaks))):
+        raise MeasurementError("non-finite value in the stress sweep")
+
+    order = np.argsort(input_dbm, kind="stable")
+    output_dbm = output_dbm[order]
+    peaks = peaks[order]
+    if peaks[0] >= rating:
+        raise MeasurementError(
+            f"stress {peaks[0]:.3f} V is at or above {rating:.3f} V already at the lowest level"
+        )
+    beyond = np.flatnonzero(peaks >= rating)
+    if beyond.size == 0:
+        return None
+
+    upper = beyond[0]
+    lower = upper - 1
+    amplitudes = 10 ** (output_dbm[[lower, upper]] / 20)
+    fraction = (rating - peaks[lower]) / (peaks[upper] - peaks[lower])
+    amplitude = amplitudes[0] + fraction * (amplitudes[1] - amplitudes[0])
+    return float(20 * np.log10(amplitude))
+
+
+def entry_time(time, control, level, edge_threshold, threshold, stop):
+    """Time from the first rising control edge until `level` falls under `threshold` for good.
+
+    Only samples up to `stop` count, and the level must be under the threshold there.
+    """
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    start = crossing_time(time, control, edge_threshold, "rising")
+    if not start < stop:
+        raise MeasurementError(f"control rises at {start:.6g} s, not before {stop:.6g} s")
+    window = (time >= start) & (time <= stop)
+    indices = np.flatnonzero(window)
+    if indices.size < 2:
+        raise MeasurementError(f"fewer than 2 samples between {start:.6g} s and {stop:.6g} s")
+    inside = level[indices]
+    if inside[-1] >= threshold:
+        raise MeasurementError(
+            f"level at {inside[-1]:.6g} V at {time[indices[-1]]:.6g} s, not under {threshold:.6g} V"
+        )
+    above = np.flatnonzero(inside >= threshold)
+    if above.size == 0:
+        return 0.0
+    last = indices[above[-1]]
+    fraction = (threshold - level[last]) / (level[last + 1] - level[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
