@@ -9,7 +9,7 @@
 
 * 4:1 output transformer, centre-tapped primary, Q = 30 at 700 MHz as a shunt loss
 * (30 x 2 pi x 700 MHz x 100 nH = 13.2 kOhm across each winding)
-.subckt terda_balun outp outn ct load
+.subckt terda_balun_open outp outn ct load
 rs1 outp p1 0.5
 rs2 ct p2 0.5
 rs3 load s1 0.5
@@ -24,6 +24,11 @@ rq2 ct outn 13.2k
 rq3 load 0 13.2k
 cp outp 0 0.5p
 cn outn 0 0.5p
+.ends terda_balun_open
+
+* the same with its 50 Ohm termination
+.subckt terda_balun outp outn ct load
+xopen outp outn ct load terda_balun_open
 rload load 0 50
 .ends terda_balun
 

@@ -2,23 +2,6 @@
 .include $ROOT/benches/bench.inc
 .param code=0
 
-* transformer of bench.inc with its 50 Ohm termination left to port 3
-.subckt terda_balun_port outp outn ct load
-rs1 outp p1 0.5
-rs2 ct p2 0.5
-rs3 load s1 0.5
-l1 p1 ct 100n
-l2 p2 outn 100n
-l3 s1 0 100n
-k12 l1 l2 0.995
-k13 l1 l3 0.995
-k23 l2 l3 0.995
-rq1 outp ct 13.2k
-rq2 ct outn 13.2k
-rq3 load 0 13.2k
-cp outp 0 0.5p
-cn outn 0 0.5p
-.ends terda_balun_port
 
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
@@ -47,7 +30,7 @@ xl23 lo g2_3 vdd_logic 0 terda_logic
 xl24 lo g2_4 vdd_logic 0 terda_logic
 xdut vdd vdd_logic 0 in1p in1n in2p in2n outp outn iref1 iref2
 + pd1_buf g1_1 g1_2 g1_3 g1_4 pd2_buf g2_1 g2_2 g2_3 g2_4 terda_analog
-xbalun outp outn vdd load terda_balun_port
+xbalun outp outn vdd load terda_balun_open
 
 * Single-ended 50 Ohm ports on both input pins terminate the common mode as the bench's
 * two sources do. post.py folds ports 1 and 2 into one differential 100 Ohm port.

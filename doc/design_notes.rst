@@ -78,3 +78,100 @@ After the translator change the pd bench read 3.3 uA at ss_cold and 0.46 uA at t
 reaches the macro, so pdraw starts low and recharges through 750 kOhm with a time constant
 near 270 ns at ss_cold, and the bench averaged from 200 to 400 ns. The bench now runs for
 1.5 us and averages from 1 to 1.5 us.
+
+Cascode gate lines lifted by the RF supply ramp
+-----------------------------------------------
+
+Once the startup deck read peaks over the ramps themselves, cg1 to cg4 reached 0.18 to
+0.20 V at tt, 0.21 to 0.22 V at ss_cold and 0.16 to 0.17 V at ff_hot during a 100 ns RF
+ramp with the logic supply at 0, and 0.12 to 0.16 V on a 10 us ramp (startup bench,
+schematic, 48, 48 and 32 wrong states). Below about 0.9 V of vdd the pdh buffers cannot
+drive, pdh sits near 0.42 of vdd, the line clamps are off, and each line follows vdd at about
+22 percent through the cascodes' drain overlap. cg1 peaked as high as cg4, and clamps of 8 um
+and 32 um gave 0.197 and 0.209 V, so the clamps were not the cause.
+
+A first fix put a MIM capacitor from each line to vc, which adds no charge to the walk because
+the line and vc move together. The lines then stayed under 0.07 V during the ramps, but a path
+woken while the logic supply ramped kicked its off lines to 0.58 V as vc rose, before the
+line drivers could hold them (16 wrong states at ss_cold). The capacitors now go from each line
+to vss, about 0.28 pF a cell (0.28, 0.56, 1.12 and 2.24 pF), about twice the line's own
+capacitance. The peaks are 0.065 to 0.067 V at tt, ss_cold and ff_hot, with 0 wrong
+states at every corner (startup bench, schematic core, before the layout took the capacitors).
+
+vc dip at the gain walk after the hold capacitors
+-------------------------------------------------
+
+Each line now takes about three times its former charge from vc when it switches on, so the
+dip during the walk to code 4 grew from 58 mV to 143 mV at tt (whole bench, schematic core).
+The plan budgets 50 mV. The code 4 record starts more than two vc time constants after the
+last step and the time from en to the target gain is 0.88 us at tt, so no row is affected.
+The dip is measured from the higher of vc before the walk and vc at the code 4 record, because
+with the shorter wake-up wait vc is still rising when the walk starts (1.426 V against
+1.487 V settled at ss_cold).
+
+Extracted core six times slower than the schematic
+--------------------------------------------------
+
+Magic writes every finger as an instance of its own, 584 MOS instances for the 100 devices of
+the core, and one extracted p1db run took 16.2 CPU minutes at tt against 2.6 on the schematic.
+``make extract`` now merges fingers that share their nets, length and finger width into one
+instance with ng fingers and the summed junction areas and perimeters
+(layout/merge_fingers.py), and both configurations simulate that netlist through the
+``extracted`` key. The p1db run then takes 2.8 CPU minutes at tt. The merged netlist has the
+same nets and the same 392 wiring capacitors. It gives 0.07 dB more gain than the per-finger
+netlist at every code (gain bench at tt, 15.13 against 15.06 dB at 900 MHz, code 4), because a
+PSP instance of ng fingers carries less gate capacitance than ng instances of one finger
+(25.2 against 29.9 fF for one 16 um lv device at 0.62 V, hand run of the kit model). We sign
+off on the merged form, which is how the kit's schematic and the kit's own LVS deck write a
+multi-finger device.
+
+Output capacitance of the drawn core
+------------------------------------
+
+The schematic carries no wire load on outp and outn inside the core, only 50 fF a side for
+the route to the pads. The drawn output buses and drain straps add about 320 fF a side a path,
+so the gain at 900 MHz and code 4 fell from 16.1 to 15.1 dB on the extracted core (gain bench
+at tt), and the steps rose by about 0.1 dB (6.02 to 6.11 dB). The gate lines carry more wiring
+than estimated and gp and gn less:
+
+======  ==================  ==========================
+Net     Extracted, fF       Schematic estimate, fF
+======  ==================  ==========================
+outp    320                 50 (route to the pads)
+outn    313                 50 (route to the pads)
+gp      121                 320
+gn      121                 320
+cg1     171                 20
+cg2     187                 40
+cg3     213                 80
+cg4     252                 160
+======  ==================  ==========================
+
+Extracted totals include coupling to neighbouring nets (signoff extract of the drawn core
+before the hold capacitors were added, capacitance only). The capacitors' straps add 8 to
+14 fF more to vss on each line.
+
+Layout rules met while drawing the core
+---------------------------------------
+
+The first drawings of ``layout/terda_core.tcl`` failed the kit's KLayout deck in a few places,
+each fixed in the script:
+
+- The hv generator with joined gates draws its Metal2 gate bar 0.105 um past the column ends
+  (M2.b, 454 errors). The gates are now joined by our own Via1 and Via2 stacks between the
+  fingers.
+- With a gate contact at one end only, the guard ring's pSD came within 0.22 um of a driver's
+  gate (pSD.i, pSD.j). The drivers now have gate contacts at both ends.
+- Single-finger gate pads and ring tap pads were under the Metal2 minimum area (M2.d). They
+  are extended.
+- A bare ptap contact strip failed Cnt.c and Cnt.g2. The substrate ring is a 0.6 um ptap with
+  its contacts 0.15 um inside.
+- The kit's cap_cmim generator limits each side to 30 um, while the rule (MIM.g) bounds the
+  area at 5625 um2. The 27.4 by 54.8 um hold capacitor of cg4 is drawn with a raised limit.
+  It is one device, because LVS compares perimeter as well as area and two halves in parallel
+  would not match it.
+
+LVS refuses the cparasitic wire loads as ideal elements, so ``make layout`` writes the LVS
+netlist of the core and its children without them. The extraction replaces them in every
+simulation. The first group order put every cg4 p side on one half of the row; the order now
+balances the p and n sides of every group about the array centre.

@@ -95,3 +95,101 @@ fix below is built into the first cut of the netlists and benches. No limit was 
        the cosine started at t = 0 read the RF sideband at -66.1 and -66.6 dBc in its two
        records, against -64.9 dBc in both with the fix (hand run of the signoff deck,
        schematic).
+
+Review of the first cut
+-----------------------
+
+The first cut was then reviewed from its netlists, benches, RTL and the waveforms of a CI run on
+a clean clone. Each case below was worked through with numbers from that run and is fixed at
+its cause. Figures before and after come from ``signoff sim`` runs of the bench named, on the
+schematic core unless the row says extracted. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - The p1db deck altered the drive and ran the next transient without a reset. Levels 1
+       to 7 started from a corrupted operating point (outp at a few mV with the centre tap at
+       vdd, 0.3 to 0.7 mA of supply current instead of 24 mA, vc still 79 mV high at tt), so
+       the sweep read a false gain expansion and a P1dB 0.8 dB high (16.0 against 15.2 dBm
+       at tt).
+     - high
+     - ``reset`` before each level, 1 dB steps from 0 to 7 dBm of drive, and the supply
+       current at the start of each record printed beside the quiescent current. P1dB on the
+       schematic is now 15.3, 13.4 and 16.2 dBm at tt, ss_cold and ff_hot (first cut 16.0,
+       14.4, 16.6).
+     - p1db and p1db_extracted rows; idd_start_ma and iq_ma in the p1db log
+   * - C2
+     - The 3-bit target was synchronized bit by bit. A change from 3 to 4 with 2 ns of skew
+       around a clock edge was taken as 0, so the code walked 6 dB the wrong way for one
+       clock while transmitting.
+     - medium
+     - A target is taken only when two successive synchronized samples agree. ready falls with
+       any change on the target pins and stays low until the walk to the new target ends.
+     - An Icarus check of the skewed 3 to 4 change (now a straight step to 4 with ready low);
+       the sequencer's self-checking bench is listed in signoff/pending
+   * - C3
+     - ``g = en ? code : 0`` brought the old code back for a short low pulse on en (1111 on
+       g1 with pd1 high for 30 ns), and pd stayed high for about 90 ns, less than the
+       power-down entry of the translator at tt.
+     - medium
+     - The gain bits are gated by an awake flag that en clears at once, and pd stays high for
+       at least REST_CYCLES clocks (8, 400 ns) after it rises and after reset.
+     - The same Icarus check (no gain bit while pd is high, pd high for 430 ns after a 10 ns
+       en pulse); whole bench pd_entry_us (0.24 us at ss_cold)
+   * - C4
+     - The startup deck's windows missed the supply ramps and averaged currents. With peaks
+       taken over the ramps themselves the cascode gate lines reached 0.18 to 0.22 V during
+       a 100 ns RF ramp with the logic supply at 0, because the pdh buffers cannot drive
+       below about 0.9 V of vdd. Wider line clamps did not help (0.20 V with 8 um clamps).
+     - medium
+     - Peaks over the ramps, 10 us ramps in each order, and pd low and at half the logic
+       supply while it ramps. A MIM hold capacitor of about 0.28 pF a cell from each line to
+       vss keeps the lines under 0.07 V (0.065 V at ss_cold).
+     - startup row at every corner; the divider_leg planted fault reruns it
+   * - C5
+     - The whole-macro deck started with both paths running, because the co-simulated outputs
+       are 0 in the operating point. At ss_cold vc never left 1.487 V, so the run held no
+       power-down and no wake-up, and pd was high for less than the power-down entry.
+     - medium
+     - Reset is held and REST_CYCLES keeps pd high until every path is down. The post script
+       fails the run if either vc is not under 0.1 V when en rises, and prints the power-down
+       entry time (pd rising to vc under 0.1 V).
+     - whole bench, pd_entry_us at every corner
+   * - C6
+     - With WAKE_CYCLES = 16 the time from en to the target gain was 1.06 us at every corner,
+       while the macro must wake within 1 us.
+     - low
+     - WAKE_CYCLES = 12 (0.6 us at 20 MHz) against the slowest wake-up measured at the corners
+       and crossings, 0.506 us at ss_cold on the extracted core, a margin of 19 percent. The
+       function_target row holds the whole sequence to 1.0 us. The whole deck enables with
+       target 4, so it measures en to the target gain, and then walks down for the code 0
+       record.
+     - project row function_target (whole.target_us at most 1.0 us, every corner)
+   * - C7
+     - benches/oip3.sp claimed about -1 dBm a tone where CI measured -5.1 to -6.5 dBm, and R2
+       above still named a 1.5 MOhm pull-up where the netlist has 750 kOhm.
+     - low
+     - Both texts corrected.
+     - oip3 bench tone_dbm
+   * - C8
+     - The pd bench prints 0.0001 to 0.004 uA at the cooler corners, which signoff refuses to
+       judge as a figure that seems to lack its unit's prefix.
+     - low
+     - The pd bench lists its figures in as_printed.
+     - pd bench at tt and at the crossings
+   * - C9
+     - The kick test shows that nothing rings, but it is no proof of unconditional stability
+       of an RF two-port.
+     - new view
+     - A bench of one path from the differential input to the 50 Ohm side of the transformer,
+       codes 0 and 4, 10 MHz to 10 GHz, prints the smallest Edwards-Sinsky mu. Its figure is
+       checked on a unilateral amplifier (mu = 7/3) and a negative resistance across a port
+       (mu = 0.37) in tests/test_twoport.py.
+     - project row stability_mu (at least 1, every corner)

@@ -8,7 +8,7 @@
 // running in power-down.
 //
 // Both waits are counted in clocks and assume the 20 MHz clock (50 ns). WAKE_CYCLES = 12 waits
-// 0.6 us, against a slowest measured wake-up of 0.45 us (ss_cold), and REST_CYCLES = 8 holds pd
+// 0.6 us, against a slowest measured wake-up of 0.51 us (ss_cold), and REST_CYCLES = 8 holds pd
 // for 0.4 us, against a slowest measured power-down entry of 0.24 us (ss_cold). For another
 // clock, scale both by its frequency over 20 MHz and round up, for example 30 and 20 at 50 MHz.
 module terda_sequencer #(

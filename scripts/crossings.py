@@ -30,7 +30,7 @@ class CrossingsError(Exception):
 def load_config(path):
     """Read a configuration with its includes, as lists of corners, benches and rows."""
     path = Path(path)
-    merged = {"corner": [], "bench": [], "spec": []}
+    merged = {"corner": [], "bench": [], "spec": [], "cell": []}
     seen = set()
 
     def visit(file):
@@ -52,6 +52,11 @@ def load_config(path):
 
     visit(path)
     return merged
+
+
+def drawn_cells(config):
+    """Cells that the configuration simulates from their layout."""
+    return [cell["name"] for cell in config["cell"] if cell.get("layout") or cell.get("extracted")]
 
 
 def bench_names(config):
@@ -397,7 +402,14 @@ def write_document(config, config_path, corners, folder, mismatch_folder, output
             "limit. A run that failed or printed no figure for a row shows as a failure.",
             "",
         ]
-        if all(entry["netlist"] in ("schematic", "none") for entry in results):
+        drawn = drawn_cells(config)
+        if drawn and all(entry["netlist"] in ("schematic", "none") for entry in results):
+            text = (f"Every figure simulates the drawn {', '.join(drawn)} as extracted (capacitance only)"
+                    " and the other blocks as schematics (kit devices with estimated junction areas and"
+                    " wire loads), none the model. signoff names such a mixed netlist schematic in the"
+                    " Netlist column.")
+            lines += [*textwrap.wrap(text, 100), ""]
+        elif all(entry["netlist"] in ("schematic", "none") for entry in results):
             lines += [
                 "Every figure is from the schematic (kit devices with estimated junction areas and wire",
                 "loads), none from an extracted layout or the model.",
@@ -442,8 +454,9 @@ def write_document(config, config_path, corners, folder, mismatch_folder, output
         stamp = mismatch["stamp"]
         count = len(mismatch["samples"])
         lines += [
-            f"``make mismatch`` ran ``{stamp['command']}`` on {commit_text(stamp)}, schematic,",
-            f"with fixed seeds at tt. Of the {stamp['samples']} samples asked for, {mismatch['runs']} left a run log and",
+            f"``make mismatch`` ran ``{stamp['command']}`` on {commit_text(stamp)},",
+            "with " + ("the drawn core extracted," if drawn_cells(config) else "the schematic,"),
+            f"and fixed seeds at tt. Of the {stamp['samples']} samples asked for, {mismatch['runs']} left a run log and",
             f"{count} printed all eight steps and the code 4 gain. signoff sim exited {stamp['exit']} after",
             f"{stamp['cpu_s'] / 60:.1f} CPU minutes.",
             "",

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError
+from .wrdata import numeric_rows
 
 
 def read_sparameters(path, ports):
@@ -40,19 +41,7 @@ def read_sparameters(path, ports):
     if missing:
         raise MeasurementError(f"{path}: missing {', '.join(missing)} (header: {' '.join(header)})")
 
-    # rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}: line {number} has {len(fields)} fields, header has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number}: cannot parse '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}: line {number}: non-finite value")
-        rows.append(row)
+    rows = numeric_rows(path, lines, len(header))
     if not rows:
         raise MeasurementError(f"{path}: no data rows")
 

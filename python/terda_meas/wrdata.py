@@ -41,23 +41,7 @@ def read_wrdata(path, columns):
             f"{path}: missing column {', '.join(missing)} (header: {' '.join(header)})"
         )
 
-    # rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise MeasurementError(
-                f"{path}: line {number} has {len(fields)} fields, header has {len(header)}"
-            )
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number}: cannot parse '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}: line {number}: non-finite value")
-        rows.append(row)
+    rows = numeric_rows(path, lines, len(header))
     if len(rows) < 2:
         raise MeasurementError(f"{path}: {len(rows)} data rows, need at least 2")
 
@@ -69,6 +53,25 @@ def read_wrdata(path, columns):
 
     wanted = ["time"] + [name for name in columns if name != "time"]
     return {name: data[:, header.index(name)] for name in wanted}
+
+
+def numeric_rows(path, lines, width):
+    """The rows after a header line, each of `width` finite numbers; blank lines are skipped."""
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise MeasurementError(f"{path}: line {number} has {len(fields)} fields, header has {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number}: cannot parse '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path}: line {number}: non-finite value")
+        rows.append(row)
+    return rows
 
 
 def read_key_values(path):

@@ -76,13 +76,13 @@ Rows not met or not built yet are listed, with their reasons, in
 | terda_cell | spice/terda_cell.spice | Two sg13_lv_nmos common-source devices (16/0.2 um) under two sg13_hv_nmos cascodes (60/0.45 um) with one shared cascode gate |
 | terda_gm | spice/terda_gm.spice | 16 cells on gate lines cg0 (1), cg1 (1), cg2 (2), cg3 (4), cg4 (8) |
 | terda_ls | spice/terda_ls.spice | Input inverter on vdd_logic, cross-coupled hv shifter and line driver on vc |
-| terda_core | spice/terda_core.spice | terda_gm, four terda_ls on cg1 to cg4, cg0 tied to vc, line clamps for power-down |
+| terda_core | spice/terda_core.spice, layout/terda_core.tcl | terda_gm, four terda_ls on cg1 to cg4, cg0 tied to vc, line clamps for power-down, MIM hold capacitors of about 0.28 pF a cell on cg1 to cg4. Drawn in Magic and simulated extracted |
 | terda_bias | spice/terda_bias.spice | Diode-connected lv reference (7.5 per cell side), 2 kOhm rppd feeds, iref steering and gate clamps in power-down |
 | terda_input | spice/terda_input.spice | 100 Ohm rppd termination, 10 pF cap_cmim coupling per side |
 | terda_vc | spice/terda_vc.spice | rhigh divider (12.5 kOhm, 0.66), 40 pF filter, hv header and pull-down, fail-safe pd translator into vdd |
 | terda_path | spice/terda_path.spice | One path |
 | terda_analog | spice/terda_analog.spice | Two paths with outp and outn joined |
-| terda_sequencer | rtl/terda_sequencer.sv | Enable synchronizer, WAKE_CYCLES wait (default 16), code walk, clock gating by sg13g2_lgcp_1 |
+| terda_sequencer | rtl/terda_sequencer.sv | Enable synchronizer, REST_CYCLES power-down hold (8), WAKE_CYCLES wait (12), target taken when two samples agree, code walk, clock gating by sg13g2_lgcp_1 |
 
 ## Ports of the analog macro
 
@@ -104,31 +104,59 @@ as 4.
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the XSPICE
-d_cosim shim for Icarus (`ivlng.so`), Icarus Verilog 13, Python 3.11 with numpy and
-pytest, and the sign-off tool `signoff`. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+d_cosim shim for Icarus (`ivlng.so`), Icarus Verilog 13, Magic 8.3 with the kit's tech files,
+netgen and KLayout, Python 3.11 with numpy and pytest, and the sign-off tool `signoff`. Only a
+run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
 
+    make          # sequencer RTL, the drawn core, its extraction with merged fingers
     make main     # the whole macro with the sequencer, both paths, at tt
-    make test     # pytest of the measurement code
+    make test     # pytest of the measurement and netlist code
 
 `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make signoff` runs
 `signoff run signoff/terda.toml`, and `make ci` runs the CI script `.ci/run`, which builds
-the RTL, runs the tests and runs `signoff run` on every configuration in signoff/.
+the RTL and the layout, runs the tests and runs `signoff run` on every configuration in
+signoff/. `make layout-plot` renews the layout picture from the GDS. `make crossings` and
+`make mismatch` run the benches at the crossings of the ranges and a 250-sample mismatch run
+of the gain bench, outside CI, and write doc/crossings.rst.
+
+The sequencer counts its waits in clocks of the 20 MHz clock: WAKE_CYCLES = 12 (0.6 us,
+against a slowest wake-up of 0.51 us) and REST_CYCLES = 8 (0.4 us of pd before a path may wake
+again, against a slowest power-down entry of 0.24 us). For another clock, scale both by its
+frequency over 20 MHz and round up, for example 30 and 20 at 50 MHz.
+
+## Layout
+
+One path's core, terda_core, is drawn by layout/terda_core.tcl with the kit's Magic device
+generators and no router. The 16 cells sit in one row of 34 slots at 12 um pitch, each slot
+an lv common-source device under its hv cascode, with a dummy slot at each end. Each cell's p
+and n sides sit in slots mirrored about the centre, so every group's centroid falls at the
+array centre, and p and n alternate along the row. outp and outn run as 7 um Metal4 buses and
+vss as 12.6 um Metal4, sized for 12 mA a side at the kit's 2 mA/um. The level shifters, clamps
+and the hold capacitors (on the MIM layers above the drivers) sit to the left of the array.
+The cell is 603.6 by 37.6 um.
+
+![terda_core layout](doc/terda_core_layout.png)
+
+`make layout` writes build/layout/terda_core.gds, and `make extract` runs `signoff extract`
+and merges the extracted fingers of each device into one instance (layout/merge_fingers.py),
+which both configurations simulate in place of the schematic core.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | gain | AC at 500 and 900 MHz, path 1 at codes 0 to 4 | step_db (8 values) |
-| p1db | Eight 900 MHz drive levels at code 4, 10 ns record each | p1db_dbm, vdg_peak_v, vdg_rms_v, lv_drain_min_v |
-| oip3 | Two tones at 697 and 703 MHz, 1 us record | oip3_dbm, im3_dbc |
+| p1db | 13 drive levels at 900 MHz and code 4 (1 dB steps near compression), a reset and a 10 ns record each | p1db_dbm, vdg_peak_v, vdg_rms_v, lv_drain_min_v, vdg_rated_pout_dbm, iq_ma |
+| oip3 | Two tones at 697 and 703 MHz, about -6 dBm each, 1 us record | oip3_dbm, im3_dbc |
 | ripple | 20 mV at 10 MHz on each supply in turn, 0 dBm at 900 MHz, two 100 ns records | rf_sideband_dbc, logic_sideband_dbc, record deltas |
 | wakeup | pd released at 50 ns, 900 MHz carrier | wake_us, cs_gate_peak_v |
 | pd | Both paths down, sequencer RTL with the clock running | ipd_ua, iref_pin_mv |
 | quiescent | Path 1 at code 4 without signal | iq_ma |
-| whole | Sequencer RTL in d_cosim, both paths, 500 and 900 MHz carriers, code 0 then 4 | gain_db, range_db, vc_dip_mv, target_us |
+| whole | Sequencer RTL in d_cosim, both paths, 500 and 900 MHz carriers: reset, power-down, enable with target 4, wake-up and walk, record, walk down to 0, record | gain_db, range_db, target_us, pd_entry_us, vc_dip_mv |
 | stability | Differential input kick, codes 0 and 4 | ring_mv |
-| startup | Supplies ramped in both orders, path 1 released after power-up | wrong_bits |
+| mu | S-parameters from the differential input to the 50 Ohm side of the transformer, codes 0 and 4, 10 MHz to 10 GHz | mu_min |
+| startup | 100 ns and 10 us ramps of each supply in both orders, pd low and undefined while the logic supply ramps, peaks over the ramps | wrong_bits |
 | aggregation | AC gain of each path with the other down and running | shift_db |
 
 One-path benches instantiate terda_analog with the other path powered down. The transformer
