@@ -97,6 +97,8 @@ line drivers could hold them (16 wrong states at ss_cold). The capacitors now go
 to vss, about 0.28 pF a cell (0.28, 0.56, 1.12 and 2.24 pF), about twice the line's own
 capacitance. The peaks are 0.065 to 0.067 V at tt, ss_cold and ff_hot, with 0 wrong
 states at every corner (startup bench, schematic core, before the layout took the capacitors).
+On the extracted core the peaks are 0.068, 0.069 and 0.066 V at tt, ss_cold and ff_hot (CI
+run of 750fa35).
 
 vc dip at the gain walk after the hold capacitors
 -------------------------------------------------
@@ -105,6 +107,8 @@ Each line now takes about three times its former charge from vc when it switches
 dip during the walk to code 4 grew from 58 mV to 143 mV at tt (whole bench, schematic core).
 The plan budgets 50 mV. The code 4 record starts more than two vc time constants after the
 last step and the time from en to the target gain is 0.88 us at tt, so no row is affected.
+On the extracted core the dip is 143, 130 and 149 mV and en to the target gain 0.88, 0.91 and
+0.87 us at tt, ss_cold and ff_hot (CI run of 750fa35).
 The dip is measured from the higher of vc before the walk and vc at the code 4 record, because
 with the shorter wake-up wait vc is still rising when the walk starts (1.426 V against
 1.487 V settled at ss_cold).
@@ -175,3 +179,14 @@ LVS refuses the cparasitic wire loads as ideal elements, so ``make layout`` writ
 netlist of the core and its children without them. The extraction replaces them in every
 simulation. The first group order put every cg4 p side on one half of the row; the order now
 balances the p and n sides of every group about the array centre.
+
+Wake-up slower on the extracted core
+------------------------------------
+
+The wake-up wait of 12 clocks (0.6 us) was first chosen against 0.447 us, the slowest wake-up
+on the schematic (ss_cold). With the drawn core extracted and the hold capacitors in place the
+wakeup bench reads 0.506 us at ss_cold (CI run of 750fa35, and the same at the ss_cold
+crossing), which leaves 19 percent of margin instead of 34. We kept 12 clocks, because 13 would
+move en to the target gain at the ss_lowv_hot crossing from 0.93 us to about 0.98 us (one clock
+more, calculated, not run) against the 1 us of the function_target row. The wakeup and
+function_target rows check both at every corner.

@@ -151,7 +151,8 @@ schematic core unless the row says extracted. No limit was eased.
      - medium
      - Peaks over the ramps, 10 us ramps in each order, and pd low and at half the logic
        supply while it ramps. A MIM hold capacitor of about 0.28 pF a cell from each line to
-       vss keeps the lines under 0.07 V (0.065 V at ss_cold).
+       vss keeps the lines under 0.07 V (0.068, 0.069 and 0.066 V at tt, ss_cold and ff_hot,
+       extracted core, CI run of 750fa35).
      - startup row at every corner; the divider_leg planted fault reruns it
    * - C5
      - The whole-macro deck started with both paths running, because the co-simulated outputs

@@ -21,52 +21,68 @@ sequencer wakes each path, waits, and walks its thermometer code one step per cl
 
 ## Results
 
-Every figure below is from the schematic (kit devices with estimated junction areas and
-wire loads), made by `signoff sim signoff/terda.toml BENCH --corner CORNER` with the netlists
-of this commit. None is from an extracted layout or from a model yet. Corners: tt (2.5 V,
-1.2 V, 27 C), ss_cold (2.25 V, 1.08 V, -40 C, slow passives), ff_hot (2.75 V, 1.32 V, 85 C,
-fast passives).
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 750fa35
+(`signoff run signoff/terda.toml` and `signoff run signoff/terda_core.toml`). The drawn core
+terda_core of both paths is simulated extracted (Magic, capacitance only, fingers merged by
+`make extract`), and the blocks outside it (terda_bias, terda_input, terda_vc) as schematics
+with estimated junction areas and wire loads. signoff prints such rows as met on the schematic,
+and the p1db_extracted row as met on the layout. No figure comes from a model yet. Corners: tt
+(2.5 V, 1.2 V, 27 C), ss_cold (2.25 V, 1.08 V, -40 C, slow passives), ff_hot (2.75 V,
+1.32 V, 85 C, fast passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gain_step, each of 4 steps at 500 and 900 MHz | 5.4 to 6.6 dB | 5.92 to 6.01 | 5.91 to 6.01 | 5.92 to 6.02 | gain |
-| p1db, 900 MHz, code 4 | at least 7 dBm | 16.0 | 14.4 | 16.6 | p1db |
-| oip3, 697 and 703 MHz | at least 16 dBm | 27.4 | 25.0 | 28.7 | oip3 |
-| ripple_rf, worst sideband | at most -50 dBc | -64.5 | -64.9 | -63.4 | ripple |
-| ripple_logic, worst sideband | at most -50 dBc | -107.3 | -106.7 | -108.0 | ripple |
-| ripple_rf_settled, ripple_logic_settled (project rows) | at most 0.5 dB | 0.05, 0.10 | 0.04, 0.10 | 0.08, 0.09 | ripple |
-| wakeup | at most 1 us | 0.29 | 0.45 | 0.21 | wakeup |
-| pd_current, both supplies | at most 10 uA at ff_hot | 0.001 | 0.002 | 0.084 | pd |
-| quiescent, RF supply per path | at most 45 mA at tt | 24.2 | 22.3 | 26.0 | quiescent |
-| function_typical_gain, function_gain | at least 12 dB | 15.8 | 16.0 | 15.5 | whole |
-| function_typical_range, function_range | 21.6 to 26.4 dB | 23.69 to 23.86 | 23.67 to 23.82 | 23.69 to 23.87 | whole |
-| stability, ring 200 ns after a kick | at most 1 mV | 0.0002 | 0.0006 | 0.00004 | stability |
+| gain_step, each of 4 steps at 500 and 900 MHz | 5.4 to 6.6 dB | 6.02 to 6.11 | 6.02 to 6.11 | 6.02 to 6.11 | gain |
+| p1db, 900 MHz, code 4 (terda.toml) | at least 7 dBm | 14.96 | 12.58 | 16.10 | p1db |
+| p1db_extracted (terda_core.toml) | at least 7 dBm | 14.96 | 12.58 | 16.10 | p1db |
+| oip3, 697 and 703 MHz | at least 16 dBm | 27.1 | 24.5 | 28.6 | oip3 |
+| ripple_rf, worst sideband | at most -50 dBc | -66.0 | -66.2 | -65.0 | ripple |
+| ripple_logic, worst sideband | at most -50 dBc | -105.8 | -105.0 | -104.6 | ripple |
+| ripple_rf_settled, ripple_logic_settled (project rows) | at most 0.5 dB | 0.05, 0.08 | 0.04, 0.08 | 0.09, 0.11 | ripple |
+| wakeup | at most 1 us | 0.30 | 0.51 | 0.21 | wakeup |
+| pd_current, both supplies | at most 10 uA at ff_hot | | | 0.084 | pd |
+| quiescent, RF supply per path | at most 45 mA at tt | 24.2 | | | quiescent |
+| function_typical_gain, function_gain | at least 12 dB | 15.2 | 15.3 | 14.8 | whole |
+| function_typical_range, function_range | 21.6 to 26.4 dB | 24.09 to 24.39 | 24.02 to 24.33 | 24.11 to 24.40 | whole |
+| function_target, en to target gain (project row) | at most 1.0 us | 0.88 | 0.91 | 0.87 | whole |
+| stability, ring 200 ns after a kick | at most 1 mV | 0.0002 | 0.0005 | 0.00003 | stability |
+| stability_mu, smallest mu (project row) | at least 1 | 1.020 | 1.020 | 1.020 | mu |
 | startup, wrong states | 0 | 0 | 0 | 0 | startup |
-| aggregation (stretch) | at most 0.3 dB | 0.13 to 0.22 | 0.13 to 0.21 | 0.12 to 0.22 | aggregation |
-| cascode_stress, peak drain-gate (recorded) | none | 4.45 V | 3.90 V | 4.82 V | p1db |
+| aggregation (stretch) | at most 0.3 dB | 0.01 to 0.11 | 0.02 to 0.12 | 0.01 to 0.11 | aggregation |
+| cascode_stress, peak drain-gate (recorded) | none | 4.29 V | 3.63 V | 4.77 V | p1db |
 | model_agreement, model_p1db, aclr | | not built | not built | not built | model |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | not built | not built | logic, flow |
 
-Design figures printed beside the rows:
+Design figures printed beside the rows, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| rms drain-gate voltage over all 64 cascodes at the P1dB drive (judged against 3.3 V) | 2.88 V | 2.55 V | 3.15 V | p1db |
-| lowest lv drain voltage of a conducting cell at the P1dB drive | 0.32 V | 0.25 V | 0.41 V | p1db |
-| peak common-source gate voltage during wake-up (final value) | 0.647 V (0.625) | 0.721 V (0.698) | 0.578 V (0.556) | wakeup |
-| iref pin voltage in power-down | 15.1 mV | 13.6 mV | 15.8 mV | pd |
-| vc dip during the walk to code 4 | 55 mV | 54 mV | 61 mV | whole |
-| en to the target gain (900 MHz carrier within 0.5 dB) | 1.06 us | 1.06 us | 1.06 us | whole |
-| voltage gain at code 4, 900 MHz | 16.1 dB | 16.3 dB | 15.7 dB | gain |
+| output power at which a cascode's peak drain-gate voltage reaches 3.6 V | 10.6 dBm | 12.4 dBm | 8.4 dBm | p1db |
+| rms drain-gate voltage over all 64 cascodes at the P1dB drive (judged against 3.3 V) | 2.80 V | 2.45 V | 3.11 V | p1db |
+| lowest lv drain voltage of a conducting cell at the P1dB drive | 0.36 V | 0.26 V | 0.47 V | p1db |
+| quiescent current at the start of every P1dB record | 24.16 mA | 22.32 mA | 25.97 mA | p1db |
+| peak common-source gate voltage during wake-up (final value) | 0.648 V (0.625) | 0.722 V (0.698) | 0.578 V (0.556) | wakeup |
+| iref pin voltage in power-down | | | 15.8 mV | pd |
+| power-down entry, pd rising to vc under 0.1 V | 0.17 us | 0.24 us | 0.12 us | whole |
+| vc dip during the walk to code 4 | 143 mV | 130 mV | 149 mV | whole |
+| voltage gain at code 4, 900 MHz | 15.1 dB | 15.3 dB | 14.8 dB | gain |
+| frequency and code of the smallest mu | 10 GHz, code 4 | 10 MHz, code 0 | 10 GHz, code 4 | mu |
 
 The peak gate voltage during wake-up includes the 900 MHz carrier on the gate. The peak
-drain-gate voltage is taken against the grounded cascode gates of the powered-down path.
+drain-gate voltage is taken against the grounded cascode gates of the powered-down path. At
+ff_hot the idle path's cascodes reach 3.6 V peak at 8.4 dBm of output, so above that power the
+peak stress exceeds the sg13_hv rating by more than 10 percent while the rms stays under 3.3 V.
+mu stays near 1.02 at every corner because the path is nearly unilateral and the open drains
+seen through the transformer model are almost lossless, so the margin is set by the
+transformer's losses. The vc dip exceeds the plan's 50 mV budget since the line hold
+capacitors were added; doc/design_notes.rst says why no row is affected.
 
-The mismatch rows run at tt with fixed seeds in `signoff run signoff/terda.toml` (the CI run
-of .ci/run on a clean clone, schematic). gain_step_mismatch, 30 samples: every step from 5.89
-to 6.11 dB. ripple_rf_mismatch, 10 samples: -64.5 dBc at worst. ripple_logic_mismatch, 10
-samples: -106.7 dBc at worst. The same run reproduced every corner figure in the tables above.
-Rows not met or not built yet are listed, with their reasons, in
+The mismatch rows run at tt with fixed seeds in the same CI run. gain_step_mismatch, 30
+samples: every step from 5.96 to 6.14 dB. ripple_rf_mismatch, 10 samples: -66.0 dBc at worst.
+ripple_logic_mismatch, 10 samples: -105.3 dBc at worst. A longer run of 250 samples and every
+bench at the crossings of the ranges (slow and hot at the low supply is the weakest for large
+signal: P1dB 9.7 dBm, OIP3 21.3 dBm) are in [doc/crossings.rst](doc/crossings.rst), where every
+row passes. Rows not met or not built yet are listed, with their reasons, in
 [signoff/pending](signoff/pending).
 
 ## Blocks
@@ -166,23 +182,39 @@ the reference current and the kit sg13g2_buf_1 logic drivers are bench elements 
 benches/bench.inc. Large-signal figures come from coherently sampled transients read by
 benches/post.py.
 
+## Planted faults
+
+| Fault | Patch | Slip | Caught by |
+|---|---|---|---|
+| divider_leg (signoff/terda.toml) | tests/faults/divider_leg.patch | upper leg of the vc divider 7.59 um long instead of 5.79 um, vc about 9 percent low | startup row at every corner (vc of the running path against 0.66 of vdd) |
+| layout_gate_line (signoff/terda_core.toml) | tests/faults/layout_gate_line.patch | one cell of cg3 contacted to the cg4 line in the layout script | lvs |
+
+The fault that must move a figure of the model comes with the model and is listed in
+signoff/pending.
+
 ## CI time
 
-One CI run of .ci/run on a clean clone took 17 minutes on 8 cores, with 126 CPU minutes in
-all. The table gives each bench's single-thread ngspice time, summed over its corners and
-mismatch samples and taken from the file times of its run folders in that run.
+The CI run of .ci/run on a clean clone of commit 750fa35 took 22 minutes on 8 cores, with 137
+CPU minutes in all (user time of the whole script). The two configurations run side by side.
+The table gives each bench's ngspice time, summed over its corners and mismatch samples and
+taken from the file times of its run folders in that run. Runs of the crossings shared the
+machine for part of that time, so these times are somewhat high.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| ripple | 3 corners + 10 samples | 45.6 |
-| oip3 | 3 | 22.7 |
-| wakeup | 3 | 22.6 |
-| whole | 3 | 19.9 |
-| p1db | 3 | 6.7 |
-| stability | 3 | 3.9 |
-| gain | 3 corners + 30 samples | 3.3 |
-| startup | 3 | 0.8 |
-| pd | 1 (ff_hot) | 0.5 |
-| aggregation | 3 | 0.1 |
-| quiescent | 1 (tt) | under 0.1 |
-| Total | | 126 |
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| terda | ripple | 3 corners + 10 samples | 41.9 |
+| terda | whole | 3 | 28.3 |
+| terda | oip3 | 3 | 22.6 |
+| terda | wakeup | 3 | 20.0 |
+| terda | p1db | 3 | 11.6 |
+| terda_core | p1db | 3 | 11.8 |
+| terda | stability | 3 | 3.4 |
+| terda | gain | 3 corners + 30 samples | 3.0 |
+| terda | startup | 3, and 3 more for the divider_leg fault (63 s) | 2.8 |
+| terda | pd | 1 (ff_hot) | 0.4 |
+| terda | aggregation, mu, quiescent | 3, 3, 1 | 0.2 |
+| terda_core | drc, lvs, pex, layout_gate_line fault | | 0.3 |
+| | Total of the benches | | 146 |
+
+Outside CI, `make crossings` took 173 CPU minutes for every bench at five crossings and
+`make mismatch` 18.6 CPU minutes for 250 samples of the gain bench.
