@@ -16,13 +16,18 @@ xfix vdd vdd_logic drive1 drive2 pd1 b1 b2 b3 b4 pd2 lo lo lo lo in1p in1n in2p 
 + terda_fixture
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* 20 MHz steps from 300 MHz to 1.1 GHz, so 500 MHz is point 10 and 900 MHz point 30
 foreach code 0 1 2 3 4
   alterparam code=$code
   reset
-  ac lin 5 500meg 900meg
+  ac lin 41 300meg 1100meg
   let response = db(v(outp, outn) / v(in1p, in1n))
-  let low = response[0]
-  let high = response[4]
+  wrdata gain_code{$code}.txt response
+  let low = response[10]
+  let high = response[30]
   set low$code = "$&low"
   set high$code = "$&high"
   echo "gain_500_code$code = $&low"

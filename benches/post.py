@@ -112,7 +112,8 @@ def last_record_start(time, period):
     return time[-1] - period
 
 
-def p1db(run_dir):
+def p1db_levels(run_dir):
+    """Drive, output power, cascode stress and lv drain minimum of every level, in file order."""
     levels = read_key_values(run_dir / P1DB_LEVELS)
     input_dbm, output_dbm, peaks, rms_values, lv_minima = [], [], [], [], []
     for key, level_dbm in levels.items():
@@ -140,7 +141,11 @@ def p1db(run_dir):
         lv_minima.append(
             record_minimum(time, [wave[name] for name in P1DB_LV_DRAINS], start, P1DB_RECORD)
         )
+    return input_dbm, output_dbm, peaks, rms_values, lv_minima
 
+
+def p1db(run_dir):
+    input_dbm, output_dbm, peaks, rms_values, lv_minima = p1db_levels(run_dir)
     point = compression_point(input_dbm, output_dbm)
     order = np.argsort(input_dbm)
     levels_sorted = np.asarray(input_dbm)[order]
@@ -213,14 +218,19 @@ def ripple(run_dir):
     ]
 
 
-def wakeup(run_dir):
-    threshold = logic_supply() / 2
+def wakeup_envelope(run_dir, threshold):
+    """pd release time, then the carrier envelope's centres, amplitudes and final value."""
     wave = read_wrdata(run_dir / WAKEUP_WAVE, [LOAD, WAKEUP_PD])
     time = wave["time"]
     release = crossing_time(time, wave[WAKEUP_PD], threshold, "falling")
 
     centres, amplitudes = envelope(time, wave[LOAD], WAKEUP_CARRIER, ENVELOPE_CYCLES)
     final = window_mean(centres, amplitudes, time[-1] - WAKEUP_FINAL_WINDOW, time[-1])
+    return release, centres, amplitudes, final
+
+
+def wakeup(run_dir):
+    release, centres, amplitudes, final = wakeup_envelope(run_dir, logic_supply() / 2)
     settle = settling_time(centres, amplitudes, release, final, WAKEUP_TOLERANCE_DB)
     return [("wake_us", settle * 1e6)]
 

@@ -88,7 +88,7 @@ module terda_sequencer_path #(
     localparam int WAIT_BITS = $clog2(WAKE_CYCLES + 1);
     localparam int REST_BITS = $clog2(REST_CYCLES + 1);
 
-    logic                 en_meta, en_sync, awake;
+    logic                 en_meta, en_sync, awake, wake;
     logic [REST_BITS-1:0] rested;
     logic                 run;
     logic [2:0]           target_meta, target_sync, target_last, target_held;
@@ -102,6 +102,8 @@ module terda_sequencer_path #(
     // on en of any length therefore raises pd and restarts the wait.
     wire clear_n = rst_n & en;
 
+    assign wake = en_sync & (rested == REST_BITS'(REST_CYCLES));
+
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             en_meta <= 1'b0;
@@ -110,18 +112,20 @@ module terda_sequencer_path #(
         end else begin
             en_meta <= 1'b1;
             en_sync <= en_meta;
-            if (en_sync && rested == REST_BITS'(REST_CYCLES))
+            if (wake)
                 awake <= 1'b1;
         end
     end
 
     // Power-down hold. A short low pulse on en would otherwise give a pd pulse shorter than the
     // power-down entry of the analog path, which then wakes from a half-discharged vc. The count
-    // starts from 0 at reset, so the path is also held down for REST_CYCLES after reset.
+    // starts from 0 at reset, so the path is also held down for REST_CYCLES after reset. It is
+    // cleared on the edge that wakes the path, because en may fall before the next edge, and a
+    // count left at REST_CYCLES then let the path wake again three clocks later.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             rested <= '0;
-        else if (awake)
+        else if (awake || wake)
             rested <= '0;
         else if (rested != REST_BITS'(REST_CYCLES))
             rested <= rested + 1'b1;

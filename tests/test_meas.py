@@ -329,6 +329,19 @@ def test_read_wrdata_bad_cases(case, words):
         read_wrdata(CASES / case, ["v(load)"])
 
 
+def test_read_wrdata_frequency_scale(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency response\n 3e8 17.5\n 3.2e8 17.4\n")
+    wave = read_wrdata(path, ["response"], scale="frequency")
+    assert list(wave) == ["frequency", "response"]
+    assert wave["response"][1] == pytest.approx(17.4)
+    with pytest.raises(MeasurementError, match="expected time"):
+        read_wrdata(path, ["response"])
+    path.write_text(" frequency response\n 3.2e8 17.5\n 3e8 17.4\n")
+    with pytest.raises(MeasurementError, match="frequency goes backwards"):
+        read_wrdata(path, ["response"], scale="frequency")
+
+
 def test_read_key_values(tmp_path):
     path = tmp_path / "times.txt"
     path.write_text("t0 2e-07\n\nt4 6e-07\n")

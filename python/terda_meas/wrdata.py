@@ -21,18 +21,19 @@ def _read_lines(path):
     return text.splitlines()
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, scale="time"):
     """Read the named columns of a file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays keyed by name, always including "time".
+    Returns a dict of arrays keyed by name, always including the scale ("time", or "frequency"
+    for an AC sweep), which must rise.
     """
     path = Path(path)
     lines = _read_lines(path)
 
     # header
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: first header field is {header[:1]}, expected time")
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: first header field is {header[:1]}, expected {scale}")
     if len(set(header)) != len(header):
         raise MeasurementError(f"{path}: repeated column name in header {' '.join(header)}")
     missing = [name for name in columns if name not in header]
@@ -46,12 +47,11 @@ def read_wrdata(path, columns):
         raise MeasurementError(f"{path}: {len(rows)} data rows, need at least 2")
 
     data = np.array(rows)
-    time = data[:, 0]
-    backwards = np.flatnonzero(np.diff(time) < 0)
+    backwards = np.flatnonzero(np.diff(data[:, 0]) < 0)
     if backwards.size:
-        raise MeasurementError(f"{path}: time goes backwards after data row {backwards[0] + 1}")
+        raise MeasurementError(f"{path}: {scale} goes backwards after data row {backwards[0] + 1}")
 
-    wanted = ["time"] + [name for name in columns if name != "time"]
+    wanted = [scale] + [name for name in columns if name != scale]
     return {name: data[:, header.index(name)] for name in wanted}
 
 
