@@ -10,9 +10,9 @@ CORNER ?= tt
 RTL = rtl/terda_sequencer.sv
 VVP = build/rtl/terda_sequencer.vvp
 
-.PHONY: all rtl layout extract layout-plot bench main test signoff ci clean crossings mismatch
+.PHONY: all rtl model netlist layout extract layout-plot datasheet-plots bench main test signoff ci clean crossings mismatch logic
 
-all: rtl layout extract
+all: rtl model netlist layout extract
 
 rtl: $(VVP)
 
@@ -21,6 +21,30 @@ $(VVP): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -s terda_sequencer -o $@ $(RTL) \
 		-l $(STDCELL_VERILOG)/sg13g2_stdcell.v -l $(STDCELL_VERILOG)/sg13g2_udp.v
+
+# path model for ngspice
+MODEL = build/model/terda_path.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/terda_path.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# Sequencer synthesized by the stock flow, as a SPICE netlist of kit cells for the pd bench.
+# The flow's own make tracks the RTL but not a change of flow/config.mk.
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SYNTH_NETLIST = build/flow/results/ihp-sg13g2/terda_sequencer/base/1_2_yosys.v
+GATES = build/flow/terda_sequencer_gates.spice
+
+netlist: $(GATES)
+
+$(SYNTH_NETLIST): $(RTL) flow/config.mk flow/constraint.sdc flow/run.sh
+	rm -rf build/flow/results build/flow/logs build/flow/reports build/flow/objects
+	flow/run.sh build/flow synth
+
+$(GATES): $(SYNTH_NETLIST) flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $(SYNTH_NETLIST) $(STDCELL_SPICE) $@ --top terda_sequencer
 
 # drawn core; Magic runs in an empty folder so that no stale .mag shadows a generated device
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -56,6 +80,15 @@ $(PEX): $(LAYOUT_GDS) $(LAYOUT_LVS) layout/merge_fingers.py
 layout-plot: $(LAYOUT_GDS)
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py $(LAYOUT_GDS) doc/terda_core_layout.png
 
+# datasheet curves from a finished signoff run, for example after make signoff
+RUNS ?= build/signoff/terda/spec
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUNS) doc
+
+# sequencer testbench, reset test and the d_cosim walk of the path model
+logic: rtl model
+	signoff sim $(CONFIG) logic --corner tt
+
 # one bench at one corner, for example: make bench BENCH=p1db CORNER=ss_cold
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -83,7 +116,7 @@ CROSSINGS_DOC = doc/crossings.rst
 
 # The table is written even when a run fails, so the failure shows in it. The schematic
 # benches need the sequencer RTL only, not the layout.
-crossings: rtl
+crossings: rtl model netlist
 	$(PYTHON) scripts/crossings.py run $(CROSSINGS_CONFIG) --benches "$(BENCHES)" \
 		--corners "$(CROSSINGS)" --jobs $(JOBS); status=$$?; \
 	$(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --corners "$(CROSSINGS)" \

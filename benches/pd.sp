@@ -1,8 +1,6 @@
 * TERDA power-down current, both paths down with the sequencer clock running
-* The sequencer runs as RTL in d_cosim and draws no current here. Its own leakage and clock
-* power join this figure once its gate netlist of kit cells exists.
 .include $ROOT/benches/bench.inc
-.include $ROOT/benches/sequencer_cosim.inc
+.include $ROOT/build/flow/terda_sequencer_gates.spice
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 
@@ -12,8 +10,23 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 40n 0 41n {vdd_logic})
 rrst rst_src rst_n 50
 vlo lo 0 0
-xseq clk rst_n lo lo lo lo lo lo lo lo
-+ pd1 g1_1 g1_2 g1_3 g1_4 pd2 g2_1 g2_2 g2_3 g2_4 ready vdd_logic 0 terda_sequencer_cosim
+
+* sequencer inputs through kit buffers on the bench's logic supply
+xin_clk clk_b clk vdd_logic 0 sg13g2_buf_1
+xin_rst rst_n_b rst_n vdd_logic 0 sg13g2_buf_1
+xin_en1 en1_b lo vdd_logic 0 sg13g2_buf_1
+xin_en2 en2_b lo vdd_logic 0 sg13g2_buf_1
+xin_t10 t1_0_b lo vdd_logic 0 sg13g2_buf_1
+xin_t11 t1_1_b lo vdd_logic 0 sg13g2_buf_1
+xin_t12 t1_2_b lo vdd_logic 0 sg13g2_buf_1
+xin_t20 t2_0_b lo vdd_logic 0 sg13g2_buf_1
+xin_t21 t2_1_b lo vdd_logic 0 sg13g2_buf_1
+xin_t22 t2_2_b lo vdd_logic 0 sg13g2_buf_1
+
+* Sequencer as its synthesized kit cells, supplied through the logic ammeter so that its
+* leakage and clock power count. RTL bit g1[0] drives the macro's g1_1.
+xseq clk_b rst_n_b en1_b en2_b t1_2_b t1_1_b t1_0_b t2_2_b t2_1_b t2_0_b
++ pd1 g1_4 g1_3 g1_2 g1_1 pd2 g2_4 g2_3 g2_2 g2_1 ready dut_logic 0 terda_sequencer_gates
 
 * inputs quiet, reference currents connected
 vquiet1 drive1 0 0
@@ -35,20 +48,43 @@ xbalun outp outn tap load terda_balun
 .control
 set num_threads=1
 
-* pdraw recharges through 750 kOhm after reset, so the current is read after 1 us
-tran 1n 1.5u
+* pdraw recharges through 750 kOhm after reset, so the current is read after 1 us. The
+* solver still steps finely on the clock edges, and 5 ns between them read the same currents
+* as 1 ns (within 0.1 percent) in three quarters of the time.
+tran 5n 1.5u
 meas tran irf avg i(vsense_rf) from=1u to=1.5u
 meas tran itap avg i(vsense_tap) from=1u to=1.5u
 meas tran ilogic avg i(vsense_logic) from=1u to=1.5u
 meas tran viref1 avg v(iref1) from=1u to=1.5u
 meas tran viref2 avg v(iref2) from=1u to=1.5u
+
+* The gated clock runs through reset and the power-down hold, and must then stop
+meas tran gclk_hold_max max v(xseq.gated_clk) from=100n to=300n
+meas tran gclk_hold_min min v(xseq.gated_clk) from=100n to=300n
+meas tran gclk_max max v(xseq.gated_clk) from=1u to=1.5u
+meas tran gclk_min min v(xseq.gated_clk) from=1u to=1.5u
+
+* both paths held down
+meas tran pd1_min min v(pd1) from=1u to=1.5u
+meas tran pd2_min min v(pd2) from=1u to=1.5u
+let gains = max(max(max(v(g1_1), v(g1_2)), max(v(g1_3), v(g1_4))), max(max(v(g2_1), v(g2_2)), max(v(g2_3), v(g2_4))))
+meas tran gain_max max gains from=1u to=1.5u
+
 let total = (irf + itap + ilogic) * 1e6
 let rf = (irf + itap) * 1e6
 let logic = ilogic * 1e6
 let iref_pin = max(viref1, viref2) * 1000
+let pd_low = min(pd1_min, pd2_min)
+let gclk_hold = (gclk_hold_max - gclk_hold_min) * 1000
+let gclk_swing = (gclk_max - gclk_min) * 1000
+let gain_high = gain_max * 1000
 echo "ipd_ua = $&total"
 echo "ipd_rf_ua = $&rf"
 echo "ipd_logic_ua = $&logic"
 echo "iref_pin_mv = $&iref_pin"
+echo "pd_min_v = $&pd_low"
+echo "gain_max_mv = $&gain_high"
+echo "gated_clock_hold_mv = $&gclk_hold"
+echo "gated_clock_mv = $&gclk_swing"
 .endc
 .end

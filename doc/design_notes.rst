@@ -190,3 +190,16 @@ crossing), which leaves 19 percent of margin instead of 34. We kept 12 clocks, b
 move en to the target gain at the ss_lowv_hot crossing from 0.93 us to about 0.98 us (one clock
 more, calculated, not run) against the 1 us of the function_target row. The wakeup and
 function_target rows check both at every corner.
+
+Sequencer woke again after a one-clock enable
+---------------------------------------------
+
+The sequencer's self-checking testbench (benches/logic.py, verif/) found that a path could
+leave power-down again three clocks after a short enable. If en fell within the first clock
+after pd fell, the rest counter stayed at REST_CYCLES, because it was cleared only on edges
+where the path was already awake. The path then spent about 0.15 us in power-down, against
+0.24 us of power-down entry at ss_cold, and the clock gate closed at once. The cases
+disable_at_clock_0_after_wake and random counted 266 and 747 failures at WAKE_CYCLES = 12 and
+REST_CYCLES = 8. The counter is now also cleared on the edge that wakes the path, and every case
+of the testbench passes at both parameter sets it runs (12 and 8, and 30 and 20 for a 50 MHz
+clock).
