@@ -203,3 +203,51 @@ disable_at_clock_0_after_wake and random counted 266 and 747 failures at WAKE_CY
 REST_CYCLES = 8. The counter is now also cleared on the edge that wakes the path, and every case
 of the testbench passes at both parameter sets it runs (12 and 8, and 30 and 20 for a 50 MHz
 clock).
+
+Sequencer over its cell budget
+------------------------------
+
+The plan gives the sequencer under 200 kit cells. The stock flow's synthesis gives 280 cells
+(5031 um2), of which 56 are sg13g2_dfrbpq_1 flip-flops taking 54 percent of the area, and the
+routed block has 334 with its clock and repair buffers. Each path holds 28 flip-flops: 12 for
+the target synchronizer and the two-sample agreement, 4 each for the rest and wait counts, 4
+for the code, 3 for the enable and 1 more. Synthesis for area gave 297 cells, so the count
+comes from the RTL. The gates leak about 2.7 uA at ff_hot, which takes the pd bench from
+0.084 uA to 2.8 uA (limit 10 uA). We kept the RTL. A lighter agreement check would save about
+24 flip-flops.
+
+Path model fit
+--------------
+
+The path model (model/terda_path.va) is fitted by the model bench from block runs at each
+corner. Three fits failed on the way, each found by comparing the fitted model with the
+transistors at the same corner in the model bench.
+
+- A plain Rapp law on the output current matched the transistors' P1dB but had almost no third
+  order at back-off, and the ACLR bench read 76 dBc at tt. The transistors' gain drop grows as
+  the square of the drive at low levels before it steepens near 1 dB, so the law now has a
+  cubic term in its denominator. The compression fit is within 0.003 dB rms at tt, ACLR reads
+  68 dBc, and a two-tone run of the model by hand gave OIP3 26.9 dBm against 27.1 dBm on the
+  transistors (oip3 bench, tt).
+- The model's P1dB was 0.54 dB off at ff_hot, because the rppd termination is lower there and
+  takes less than half of the drive. The input resistance is now fitted from the input's share
+  of the drive, and the error is 0.003 dB.
+- The model's gain at code 4 was 0.11 dB high at tt. The powered-down path of the fixture loads
+  the output with more drain capacitance than a running one (693 against 641 fF a side), which
+  the model now carries as cout_off. The gain agrees within 0.02 dB.
+
+Planted fault for the model
+---------------------------
+
+The first slip chosen for the model's fault, the reference diode of terda_bias given as
+23.3 um instead of 2.33 um, was not caught by the model_p1db row. Each cell then runs at about a
+fifteenth of its current and the gain at code 4 falls by about 15 dB, but the pseudo-differential
+cells have no tail current, so at that bias the gain rises with drive (by 7 to 9.5 dB against
+-30 dBm at the three corners) and no 1 dB compression point exists up to 10 dBm of drive. The
+model bench then stops with a fit error, which signoff rightly counts as no catch. A diode 10
+times too narrow also expands. A vc divider leg 10 times too wide (vc near 0.95 of vdd) leaves
+P1dB at 14.7, 14.3 and 15.0 dBm (p1db bench, tt, ss_cold, ff_hot), so P1dB is not set by the
+cascode knee either, and no plausible slip in terda_bias, terda_input or terda_vc brings it under
+7 dBm. The planted fault is now an input coupling slip that costs about 4 dB of gain, caught by
+the project row model_gain, and the model bench searches the drive up to 16 dBm so that it still
+finds the compression point of a path with less gain.

@@ -194,3 +194,20 @@ schematic core unless the row says extracted. No limit was eased.
        checked on a unilateral amplifier (mu = 7/3) and a negative resistance across a port
        (mu = 0.37) in tests/test_twoport.py.
      - project row stability_mu (at least 1, every corner)
+   * - C10
+     - en falling within one clock after pd fell left the rest count at REST_CYCLES, so the path
+       woke again three clocks later after about 0.15 us of power-down, less than the 0.24 us
+       power-down entry at ss_cold (found by the sequencer's testbench, cases
+       disable_at_clock_0_after_wake and random).
+     - medium
+     - The rest count is also cleared on the edge that wakes the path.
+     - logic bench (logic.failures), logic_wake_short planted fault
+   * - C11
+     - The synthesized sequencer has 280 kit cells (56 flip-flops) against the plan's budget of
+       under 200, because each path keeps four 3-bit target registers for the two-sample
+       agreement. Their leakage raises the power-down current at ff_hot from 0.084 uA to
+       2.8 uA, above the plan's 2 uA target.
+     - low
+     - None in this cut. The pd_current row (10 uA) is met with the gate-level sequencer. Fewer
+       target registers would save about 24 flip-flops.
+     - pd bench with the gate netlist (pd_current at ff_hot), flow bench (cell count in its log)

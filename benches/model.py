@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Model bench: fit the path model to block runs at this corner, then hold its P1dB to the transistors'."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+from terda_meas import MeasurementError  # noqa: E402
+from terda_model import bench, fit  # noqa: E402
+
+
+def main():
+    corner = bench.Corner()
+    transistors = corner.transistors()
+
+    # small signal at two supplies, gain per code through the transformer
+    low_supply = round(corner.vdd * bench.SUPPLY_FRACTION, 4)
+    block = bench.ac_block(corner, transistors, [corner.vdd, low_supply])
+    transistor_gains = bench.ac_fixture(transistors, "ac_fixture")
+
+    # compression at maximum gain, then two levels at the low supply
+    parameters, powers, compression_rms = bench.nominal_fit(corner, transistors, block)
+    transistor_p1db = bench.p1db_of(powers)
+    gm_nominal = abs(block[corner.vdd][0])
+    gm_low = abs(block[low_supply][0])
+    step = low_supply - corner.vdd
+    parameters["gm_vdd"] = (gm_low / gm_nominal - 1) / step
+
+    upper = bench.first_compressed(powers)
+    low_powers = bench.run_sweep(transistors, "sweep_low", [bench.REFERENCE_LEVEL, upper], low_supply)
+    low_drop = bench.drops_db(low_powers)[upper]
+    low_limit = fit.fit_limit(
+        [bench.input_amplitude(upper, parameters["rin"])],
+        [low_drop],
+        gm_low,
+        parameters["order"],
+        parameters["cubic"],
+        bench.input_amplitude(bench.REFERENCE_LEVEL, parameters["rin"]),
+    )
+    parameters["isat_vdd"] = (low_limit / parameters["isat"] - 1) / step
+
+    # wake-up from pd release
+    wave = bench.wake_run(transistors, "wake")
+    release = bench.wake_release(wave, corner.vdd_logic)
+    transistor_wake = bench.wake_time(wave, release)
+    tau, threshold, wake_rms = fit.fit_wakeup(
+        wave["time"], wave["idiff"], release, bench.WAKE_CARRIER, bench.WAKE_CYCLES, bench.WAKE_FINAL,
+        bench.WAKE_SOFTNESS,
+    )
+    parameters.update(tau_wake=tau, wake_on=threshold, wake_soft=bench.WAKE_SOFTNESS)
+    transistor_minutes = bench.cpu_minutes()
+    card = bench.write_card(corner, parameters)
+
+    # the model through the same source, fixture and transformer
+    model = corner.model(parameters)
+    model_gains = bench.ac_fixture(model, "model_ac_fixture")
+    model_powers = bench.model_sweep(model)
+    model_p1db = bench.p1db_of(model_powers)
+    model_wave = bench.wake_run(model, "model_wake")
+    model_wake = bench.wake_time(model_wave, bench.wake_release(model_wave, corner.vdd_logic))
+
+    print(f"fitted parameters in {card}")
+    figures = bench.report_parameters(parameters)
+    figures += [
+        ("fit_compression_rms_db", compression_rms),
+        ("fit_wakeup_rms", wake_rms),
+        ("p1db_dbm", model_p1db.output_dbm),
+        ("transistor_p1db_dbm", transistor_p1db.output_dbm),
+        ("p1db_error_db", abs(model_p1db.output_dbm - transistor_p1db.output_dbm)),
+        ("gain_code4_db", model_gains[-1]),
+        ("transistor_gain_code4_db", transistor_gains[-1]),
+    ]
+    figures += [("step_db", value) for value in bench.steps(model_gains)]
+    figures += [("transistor_step_db", value) for value in bench.steps(transistor_gains)]
+    figures += [
+        ("wake_us", model_wake * 1e6),
+        ("transistor_wake_us", transistor_wake * 1e6),
+        ("transistor_levels", len(powers) + len(low_powers)),
+        ("transistor_cpu_min", transistor_minutes),
+        ("cpu_min", bench.cpu_minutes()),
+    ]
+    bench.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

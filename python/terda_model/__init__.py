@@ -1,0 +1,1 @@
+"""Behavioural model of one TERDA path: block runs, fit and model runs."""
