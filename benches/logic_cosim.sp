@@ -13,7 +13,8 @@ vlogic vdd_logic 0 {vdd_logic}
 
 * 20 MHz clock and control through 50 Ohm with 1 ns edges
 * Reset and the sequencer's power-down hold keep pd high until en rises at 500 ns. en falls at
-* 1715 ns, between two measuring windows, and the run ends 0.6 us into power-down.
+* 1715 ns, between two measuring windows, and the run ends 0.3 us into power-down, five times
+* the model's wake-up time constant.
 vclk clk_src 0 pulse(0 {vdd_logic} 10n 1n 1n 24n 50n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd_logic})
@@ -42,7 +43,8 @@ xbalun outp outn vdd load terda_balun
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 25p 2.3u
+* 22 steps a carrier cycle at most
+tran 50p 2.0u
 let idd_start = -i(vdd)[0] * 1000
 let pd_start = v(pd1)[0]
 echo "operating point: RF supply $&idd_start mA, pd1 $&pd_start V"

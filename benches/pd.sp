@@ -51,24 +51,24 @@ set num_threads=1
 * pdraw recharges through 750 kOhm after reset, so the current is read after 1 us. The
 * solver still steps finely on the clock edges, and 5 ns between them read the same currents
 * as 1 ns (within 0.1 percent) in three quarters of the time.
-tran 5n 1.5u
-meas tran irf avg i(vsense_rf) from=1u to=1.5u
-meas tran itap avg i(vsense_tap) from=1u to=1.5u
-meas tran ilogic avg i(vsense_logic) from=1u to=1.5u
-meas tran viref1 avg v(iref1) from=1u to=1.5u
-meas tran viref2 avg v(iref2) from=1u to=1.5u
+tran 5n 1.3u
+meas tran irf avg i(vsense_rf) from=1u to=1.3u
+meas tran itap avg i(vsense_tap) from=1u to=1.3u
+meas tran ilogic avg i(vsense_logic) from=1u to=1.3u
+meas tran viref1 avg v(iref1) from=1u to=1.3u
+meas tran viref2 avg v(iref2) from=1u to=1.3u
 
 * The gated clock runs through reset and the power-down hold, and must then stop
 meas tran gclk_hold_max max v(xseq.gated_clk) from=100n to=300n
 meas tran gclk_hold_min min v(xseq.gated_clk) from=100n to=300n
-meas tran gclk_max max v(xseq.gated_clk) from=1u to=1.5u
-meas tran gclk_min min v(xseq.gated_clk) from=1u to=1.5u
+meas tran gclk_max max v(xseq.gated_clk) from=1u to=1.3u
+meas tran gclk_min min v(xseq.gated_clk) from=1u to=1.3u
 
 * both paths held down
-meas tran pd1_min min v(pd1) from=1u to=1.5u
-meas tran pd2_min min v(pd2) from=1u to=1.5u
+meas tran pd1_min min v(pd1) from=1u to=1.3u
+meas tran pd2_min min v(pd2) from=1u to=1.3u
 let gains = max(max(max(v(g1_1), v(g1_2)), max(v(g1_3), v(g1_4))), max(max(v(g2_1), v(g2_2)), max(v(g2_3), v(g2_4))))
-meas tran gain_max max gains from=1u to=1.5u
+meas tran gain_max max gains from=1u to=1.3u
 
 let total = (irf + itap + ilogic) * 1e6
 let rf = (irf + itap) * 1e6

@@ -108,7 +108,8 @@ def next_level(powers):
     known = sorted(powers)
     compressed = [level for level in known if level != REFERENCE_LEVEL and drops[level] >= 1.0]
     if not compressed:
-        higher = [level for level in SWEEP_LEVELS if level > known[-1]]
+        # 2 dB strides until the gain has dropped by 1 dB, then halving between neighbours
+        higher = [level for level in SWEEP_LEVELS if level >= known[-1] + 2]
         if not higher:
             change = [drops[level] for level in known if level != REFERENCE_LEVEL]
             raise fit.FitError(

@@ -21,14 +21,16 @@ sequencer wakes each path, waits, and walks its thermometer code one step per cl
 
 ## Results
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit 750fa35
-(`signoff run signoff/terda.toml` and `signoff run signoff/terda_core.toml`). The drawn core
-terda_core of both paths is simulated extracted (Magic, capacitance only, fingers merged by
-`make extract`), and the blocks outside it (terda_bias, terda_input, terda_vc) as schematics
-with estimated junction areas and wire loads. signoff prints such rows as met on the schematic,
-and the p1db_extracted row as met on the layout. No figure comes from a model yet. Corners: tt
-(2.5 V, 1.2 V, 27 C), ss_cold (2.25 V, 1.08 V, -40 C, slow passives), ff_hot (2.75 V,
-1.32 V, 85 C, fast passives).
+Every figure below comes from the CI run of .ci/run on a clean clone of commit f52e239
+(`signoff run signoff/terda.toml` and `signoff run signoff/terda_core.toml`, both SIGNOFF PASS).
+The drawn core terda_core of both paths is simulated extracted (Magic, capacitance only,
+fingers merged by `make extract`), and the blocks outside it (terda_bias, terda_input,
+terda_vc) as schematics with estimated junction areas and wire loads. signoff prints such rows
+as met on the schematic, and the p1db_extracted row as met on the layout. The model rows come
+from the Verilog-A path model fitted at the same corner, the logic rows from the RTL, and the
+flow rows from the routed sequencer. Corners: tt (2.5 V, 1.2 V, 27 C), ss_cold (2.25 V,
+1.08 V, -40 C, slow passives), ff_hot (2.75 V, 1.32 V, 85 C, fast passives). The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the same figures as a user reads them, with curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -40,7 +42,7 @@ and the p1db_extracted row as met on the layout. No figure comes from a model ye
 | ripple_logic, worst sideband | at most -50 dBc | -105.8 | -105.0 | -104.6 | ripple |
 | ripple_rf_settled, ripple_logic_settled (project rows) | at most 0.5 dB | 0.05, 0.08 | 0.04, 0.08 | 0.09, 0.11 | ripple |
 | wakeup | at most 1 us | 0.30 | 0.51 | 0.21 | wakeup |
-| pd_current, both supplies | at most 10 uA at ff_hot | | | 0.084 | pd |
+| pd_current, both supplies, sequencer as kit cells | at most 10 uA at ff_hot | | | 2.82 | pd |
 | quiescent, RF supply per path | at most 45 mA at tt | 24.2 | | | quiescent |
 | function_typical_gain, function_gain | at least 12 dB | 15.2 | 15.3 | 14.8 | whole |
 | function_typical_range, function_range | 21.6 to 26.4 dB | 24.09 to 24.39 | 24.02 to 24.33 | 24.11 to 24.40 | whole |
@@ -48,10 +50,22 @@ and the p1db_extracted row as met on the layout. No figure comes from a model ye
 | stability, ring 200 ns after a kick | at most 1 mV | 0.0002 | 0.0005 | 0.00003 | stability |
 | stability_mu, smallest mu (project row) | at least 1 | 1.020 | 1.020 | 1.020 | mu |
 | startup, wrong states | 0 | 0 | 0 | 0 | startup |
+| model_p1db, model P1dB | at least 7 dBm | 14.95 | 12.55 | 16.10 | model |
+| model_agreement, model against transistors | at most 1 dB | 0.012 | 0.033 | 0.002 | model |
+| model_gain, model gain at code 4 (project row) | at least 12 dB | 15.11 | 15.30 | 14.74 | model |
+| logic_bench, testbench failures | 0 | 0 | | | logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
+| flow_setup, worst of slow and fast | at least 0 ns | 9.92 | | | flow |
+| flow_hold, worst of slow and fast | at least 0 ns | 0.099 | | | flow |
+| flow_route, violations after routing | 0 | 0 | | | flow |
+| aclr on the model (stretch) | at least 45 dBc | 68.0 | 63.3 | 71.5 | aclr |
 | aggregation (stretch) | at most 0.3 dB | 0.01 to 0.11 | 0.02 to 0.12 | 0.01 to 0.11 | aggregation |
 | cascode_stress, peak drain-gate (recorded) | none | 4.29 V | 3.63 V | 4.77 V | p1db |
-| model_agreement, model_p1db, aclr | | not built | not built | not built | model |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | not built | not built | logic, flow |
+
+The logic and flow rows run at one corner (tt in the table), because the RTL simulates no
+process corner and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5 percent derate. Setup slack is 9.92 ns slow and 10.56 ns fast, hold
+slack 0.375 ns slow and 0.099 ns fast, at 50 MHz with 1 ns of setup uncertainty.
 
 Design figures printed beside the rows, from the same run:
 
@@ -63,10 +77,13 @@ Design figures printed beside the rows, from the same run:
 | quiescent current at the start of every P1dB record | 24.16 mA | 22.32 mA | 25.97 mA | p1db |
 | peak common-source gate voltage during wake-up (final value) | 0.648 V (0.625) | 0.722 V (0.698) | 0.578 V (0.556) | wakeup |
 | iref pin voltage in power-down | | | 15.8 mV | pd |
+| logic supply share of the power-down current (sequencer leakage) | | | 2.76 uA | pd |
 | power-down entry, pd rising to vc under 0.1 V | 0.17 us | 0.24 us | 0.12 us | whole |
 | vc dip during the walk to code 4 | 143 mV | 130 mV | 149 mV | whole |
 | voltage gain at code 4, 900 MHz | 15.1 dB | 15.3 dB | 14.8 dB | gain |
 | frequency and code of the smallest mu | 10 GHz, code 4 | 10 MHz, code 0 | 10 GHz, code 4 | mu |
+| model wake-up against the transistors' block run | 0.288 / 0.302 us | 0.485 / 0.499 us | 0.217 / 0.214 us | model |
+| steps of the sequencer walking the model in d_cosim | 6.02 dB each of 4 | | | logic |
 
 The peak gate voltage during wake-up includes the 900 MHz carrier on the gate. The peak
 drain-gate voltage is taken against the grounded cascode gates of the powered-down path. At
@@ -75,15 +92,16 @@ peak stress exceeds the sg13_hv rating by more than 10 percent while the rms sta
 mu stays near 1.02 at every corner because the path is nearly unilateral and the open drains
 seen through the transformer model are almost lossless, so the margin is set by the
 transformer's losses. The vc dip exceeds the plan's 50 mV budget since the line hold
-capacitors were added; doc/design_notes.rst says why no row is affected.
+capacitors were added; doc/design_notes.rst says why no row is affected. The sequencer's
+280 cells leak about 2.7 uA at ff_hot, which now dominates the power-down current.
 
 The mismatch rows run at tt with fixed seeds in the same CI run. gain_step_mismatch, 30
 samples: every step from 5.96 to 6.14 dB. ripple_rf_mismatch, 10 samples: -66.0 dBc at worst.
 ripple_logic_mismatch, 10 samples: -105.3 dBc at worst. A longer run of 250 samples and every
 bench at the crossings of the ranges (slow and hot at the low supply is the weakest for large
 signal: P1dB 9.7 dBm, OIP3 21.3 dBm) are in [doc/crossings.rst](doc/crossings.rst), where every
-row passes. Rows not met or not built yet are listed, with their reasons, in
-[signoff/pending](signoff/pending).
+row passes; those runs were made on commit 80f9652 with the sequencer still as RTL in the pd
+bench. [signoff/pending](signoff/pending) lists what is not met or not built, and is empty.
 
 ## Blocks
 
@@ -99,6 +117,8 @@ row passes. Rows not met or not built yet are listed, with their reasons, in
 | terda_path | spice/terda_path.spice | One path |
 | terda_analog | spice/terda_analog.spice | Two paths with outp and outn joined |
 | terda_sequencer | rtl/terda_sequencer.sv | Enable synchronizer, REST_CYCLES power-down hold (8), WAKE_CYCLES wait (12), target taken when two samples agree, code walk, clock gating by sg13g2_lgcp_1 |
+| terda_sequencer_gates | flow/, built into build/flow/terda_sequencer_gates.spice | The sequencer synthesized by the stock ORFS flow (280 kit cells), converted to a SPICE netlist of kit cells by flow/gates_to_spice.py for the pd bench |
+| terda_path_model | model/terda_path.va | Verilog-A model of one path, pin for pin with terda_path: transconductance per conducting cell, Rapp compression with a cubic term, supply sensitivity of gm and of the compression current, output capacitance on and off, a continuous wake-up state, the iref pin. Compiled with OpenVAF by `make model`; its parameters are fitted at each corner by the model bench |
 
 ## Ports of the analog macro
 
@@ -120,19 +140,23 @@ as 4.
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the XSPICE
-d_cosim shim for Icarus (`ivlng.so`), Icarus Verilog 13, Magic 8.3 with the kit's tech files,
-netgen and KLayout, Python 3.11 with numpy and pytest, and the sign-off tool `signoff`. Only a
+d_cosim shim for Icarus (`ivlng.so`) and OSDI, Icarus Verilog 13, OpenVAF, Magic 8.3 with the
+kit's tech files, netgen and KLayout, Yosys and OpenROAD with the OpenROAD flow scripts and
+their ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 with numpy
+and pytest (matplotlib only for `make datasheet-plots`), and the sign-off tool `signoff`. Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
-    make          # sequencer RTL, the drawn core, its extraction with merged fingers
+    make          # sequencer RTL, path model, sequencer gate netlist, drawn core, extraction
     make main     # the whole macro with the sequencer, both paths, at tt
     make test     # pytest of the measurement and netlist code
 
 `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make signoff` runs
 `signoff run signoff/terda.toml`, and `make ci` runs the CI script `.ci/run`, which builds
 the RTL and the layout, runs the tests and runs `signoff run` on every configuration in
-signoff/. `make layout-plot` renews the layout picture from the GDS. `make crossings` and
+signoff/. `make layout-plot` renews the layout picture from the GDS, and `make datasheet-plots
+RUNS=build/signoff/terda/spec` the datasheet's curves from a finished sign-off run. `make logic`
+runs the sequencer's testbench, reset test and d_cosim walk. `make crossings` and
 `make mismatch` run the benches at the crossings of the ranges and a 250-sample mismatch run
 of the gain bench, outside CI, and write doc/crossings.rst.
 
@@ -167,13 +191,17 @@ which both configurations simulate in place of the schematic core.
 | oip3 | Two tones at 697 and 703 MHz, about -6 dBm each, 1 us record | oip3_dbm, im3_dbc |
 | ripple | 20 mV at 10 MHz on each supply in turn, 0 dBm at 900 MHz, two 100 ns records | rf_sideband_dbc, logic_sideband_dbc, record deltas |
 | wakeup | pd released at 50 ns, 900 MHz carrier | wake_us, cs_gate_peak_v |
-| pd | Both paths down, sequencer RTL with the clock running | ipd_ua, iref_pin_mv |
+| pd | Both paths down, the sequencer as its synthesized kit cells with the 20 MHz clock running | ipd_ua, ipd_logic_ua, iref_pin_mv, pd_min_v, gated_clock_mv |
 | quiescent | Path 1 at code 4 without signal | iq_ma |
 | whole | Sequencer RTL in d_cosim, both paths, 500 and 900 MHz carriers: reset, power-down, enable with target 4, wake-up and walk, record, walk down to 0, record | gain_db, range_db, target_us, pd_entry_us, vc_dip_mv |
 | stability | Differential input kick, codes 0 and 4 | ring_mv |
 | mu | S-parameters from the differential input to the 50 Ohm side of the transformer, codes 0 and 4, 10 MHz to 10 GHz | mu_min |
 | startup | 100 ns and 10 us ramps of each supply in both orders, pd low and undefined while the logic supply ramps, peaks over the ramps | wrong_bits |
 | aggregation | AC gain of each path with the other down and running | shift_db |
+| model | Command bench. Block runs of one path at the corner (AC gain per code at two supplies, the p1db bench's levels at 900 MHz with a search around 1 dB of compression, a wake-up with the drains held at vdd), the fit, then the fitted model through the same source and transformer | p1db_dbm, p1db_error_db, gain_code4_db, step_db, wake_us, fitted parameters |
+| aclr | Command bench. The model fitted as above from AC and compression runs, then 59 tones 100 kHz apart at 900 MHz with seeded phases at -5 dBm output, 10 us coherent record | aclr_dbc, lower and upper side |
+| logic | Command bench, no corner. Self-checking SystemVerilog testbench around a reference model in Icarus (36 directed and random cases at WAKE_CYCLES 12 and REST_CYCLES 8, 54 at 30 and 20), the reset test with the kit's clock-gate model, and the RTL in d_cosim driving the path model | failures, unknown_outputs, cosim_step_db |
+| flow | Command bench, no corner. flow/run.sh through the stock ORFS flow to a routed block, then OpenSTA on the routed netlist and parasitics, one corner at a time | setup_slack_ns, hold_slack_ns, route_violations |
 
 One-path benches instantiate terda_analog with the other path powered down. The transformer
 (two coupled 100 nH primary halves and a 100 nH secondary, k = 0.995, Q = 30 at 700 MHz as a
@@ -188,9 +216,8 @@ benches/post.py.
 |---|---|---|---|
 | divider_leg (signoff/terda.toml) | tests/faults/divider_leg.patch | upper leg of the vc divider 7.59 um long instead of 5.79 um, vc about 9 percent low | startup row at every corner (vc of the running path against 0.66 of vdd) |
 | layout_gate_line (signoff/terda_core.toml) | tests/faults/layout_gate_line.patch | one cell of cg3 contacted to the cg4 line in the layout script | lvs |
-
-The fault that must move a figure of the model comes with the model and is listed in
-signoff/pending.
+| coupling_unit (signoff/terda.toml) | tests/faults/coupling_unit.patch | the four input coupling units 17.7 um square instead of 57.7 um, about 4 dB less drive at the gates | model_gain row at every corner (the fitted model's gain at code 4 under 12 dB) |
+| logic_wake_short (signoff/terda.toml) | tests/faults/logic_wake_short.patch | the wake-up wait compares with WAKE_CYCLES - 2, so the first step comes one clock early | logic_bench row (the testbench's failures) |
 
 ## CI time
 

@@ -1,0 +1,192 @@
+# TERDA datasheet
+
+TERDA is a two-path transmit drive amplifier for the 500 to 900 MHz band on IHP SG13G2. Each
+path is a pseudo-differential cascode transconductor of 16 identical unit cells. The gain is
+set in four 6 dB steps by switching the cascode gates of cell groups of 1, 2, 4 and 8 between
+ground and a bias vc, the switched-cascode technique of Kang and Choi, "A dual-path high linear
+amplifier for carrier aggregation", ETRI Journal, 2020 (Section 2). Both paths drive one
+off-chip 4:1 transformer, so two carriers add as currents in its 200 Ohm differential load. A
+small SystemVerilog sequencer wakes each path, waits for its bias to settle, and walks its gain
+code one step per clock to the target.
+
+```
+ vdd ──────────────────────────── transformer centre tap (off chip) ─────────┐
+                                                                             │
+ in1p/n ─► terda_input ─► gp/gn ─► terda_gm (16 cells: 1,1,2,4,8) ─► outp/outn ─► 4:1 ─► 50 Ohm
+ iref1 ──► terda_bias ──┘             ▲ cg0 = vc   ▲ cg1..cg4                ▲
+ vdd ────► terda_vc (divider 0.66, 40 pF, fail-safe pd) ─► vc ─► 4 x terda_ls  │
+ sequencer ─► pd1, g1_1..g1_4 (1.2 V) ───────────────────────────┘            │
+         └─► pd2, g2_1..g2_4 ─► path 2, a replica ─────────────────────────────┘
+```
+
+## Operation
+
+While en is low the path is powered down. Its vc divider and header are off, iref is steered to
+vss and the cascode gate lines are held at ground, so only leakage flows. When en rises the
+sequencer releases pd, waits WAKE_CYCLES = 12 clocks (0.6 us at 20 MHz) for vc and the bias to
+settle, and then moves the thermometer code one step per clock toward the target. A later
+change of target is followed the same way, once two successive samples of the target pins
+agree. ready is high when every enabled path is at its target. en falling raises pd at once and
+clears the code, and a path then stays down for at least REST_CYCLES = 8 clocks. While both
+paths are disabled and idle the sequencer's own clock is stopped by a kit clock-gate cell, so
+clk may keep running in power-down.
+
+| Code | g4..g1 | Conducting cells | Voltage gain at 900 MHz, tt |
+|---|---|---|---|
+| 0 | 0000 | 1 | -9.1 dB |
+| 1 | 0001 | 2 | -3.1 dB |
+| 2 | 0011 | 4 | 3.0 dB |
+| 3 | 0111 | 8 | 9.0 dB |
+| 4 | 1111 | 16 | 15.1 dB |
+
+Targets 5 to 7 are taken as 4.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| vdd | supply | 2.25 to 2.75 V | RF supply of the vc generators and the pd translators. The drains are fed through the transformer's centre tap from the same supply |
+| vdd_logic | supply | 1.08 to 1.32 V | Sequencer, level-shifter inputs, pd inverters |
+| vss | ground | | |
+| in1p, in1n, in2p, in2n | input | RF | Differential inputs, AC coupled, 100 Ohm on chip |
+| outp, outn | output | RF | Open drains of both paths to the transformer primary |
+| iref1, iref2 | input | | 100 uA reference current per path, steered to vss in power-down |
+| clk | input | vdd_logic | Sequencer clock, 20 MHz nominal |
+| rst_n | input | vdd_logic | Asynchronous reset, active low |
+| en1, en2 | input | vdd_logic | Path enable. Low, or a missing logic supply, powers the path down |
+| target1[2:0], target2[2:0] | input | vdd_logic | Target gain code 0 to 4 |
+| ready | output | vdd_logic | Every enabled path is at its target |
+
+The analog macro terda_analog (spice/terda_analog.spice) has pd1, g1_1 to g1_4, pd2 and g2_1 to
+g2_4 as ports in place of the sequencer's pins. The sequencer is rtl/terda_sequencer.sv.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| RF supply vdd | 2.25 | 2.5 | 2.75 | V |
+| Logic supply vdd_logic | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Carrier frequency | 500 | | 900 | MHz |
+| iref | | 100 | | uA |
+| clk | | 20 | 50 | MHz |
+| Load | 4:1 transformer into 50 Ohm, 200 Ohm differential at the drains | | | |
+
+The sequencer's waits are counted in clocks. At another clock rate, scale WAKE_CYCLES and
+REST_CYCLES by its frequency over 20 MHz and round up (30 and 20 at 50 MHz).
+
+## Absolute maximum ratings
+
+| Parameter | Limit | Basis |
+|---|---|---|
+| vdd | 2.75 V | Highest simulated supply. Without signal the powered-down cascodes see vdd itself from drain to gate, so the sg13_hv rating of 3.3 V is a hard upper bound, but nothing between 2.75 and 3.3 V is simulated |
+| vdd_logic | 1.32 V | The sg13_lv devices' 1.2 V plus 10 percent, and the highest simulated logic supply |
+| Output power at rated cascode stress | 8.4 dBm | Output power at which the peak drain-gate voltage of the powered-down cascodes reaches 3.6 V (the sg13_hv rating plus 10 percent), lowest over the corners (ff_hot; 10.6 dBm at tt, 12.4 dBm at ss_cold), p1db bench |
+| Temperature | -40 to 85 C | Simulated range |
+
+Up to P1dB the rms drain-gate voltage stays under 3.3 V at every corner, which is the
+criterion of the reference article (Section 2), but above the rated output power the peak goes
+more than 10 percent over the device rating. We take the lower, peak-based figure as the
+rating. A user who needs the full P1dB at ff_hot must accept that peak stress.
+
+## Electrical characteristics
+
+Every figure below comes from the CI run of .ci/run on a clean clone of commit f52e239
+(`signoff run signoff/terda.toml`), unless the Run column names another. Min and max are taken
+over the corners tt (2.5 V, 1.2 V, 27 C), ss_cold (2.25 V, 1.08 V, -40 C, slow passives) and
+ff_hot (2.75 V, 1.32 V, 85 C, fast passives), and Typ is tt. Source names the netlist. In
+"extracted" rows the drawn core terda_core is simulated as extracted (capacitance only) and the
+blocks around it (terda_bias, terda_input, terda_vc) as schematics with estimated junction
+areas and wire loads. "model" rows come from the Verilog-A path model fitted at the same
+corner. One path runs into the 4:1 transformer model with the other path powered down, at
+900 MHz and code 4, unless a condition says otherwise.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Voltage gain | code 4, 900 MHz | 14.75 (ff_hot) | 15.13 | 15.32 (ss_cold) | dB | | extracted | gain |
+| Voltage gain | code 4, 500 MHz | 16.56 (ff_hot) | 16.99 | 17.23 (ss_cold) | dB | | extracted | gain |
+| Gain step | each of four, 500 and 900 MHz | 6.02 | 6.02 to 6.11 | 6.11 | dB | 5.4 to 6.6 | extracted | gain |
+| Gain step, mismatch | 30 samples at tt | 5.96 | | 6.14 | dB | 5.4 to 6.6 | extracted | gain |
+| Gain step, mismatch | 250 samples at tt (make mismatch, doc/crossings.rst, commit 80f9652) | 5.93 | | 6.15 | dB | | extracted | gain |
+| Voltage gain spread | code 4, 250 samples at tt, sigma | | 0.18 | | dB | | extracted | gain |
+| Whole-macro gain | both paths, after the sequencer's walk to code 4, smaller carrier | 14.84 (ff_hot) | 15.21 | 15.33 (ss_cold) | dB | at least 12 | extracted | whole |
+| Gain range | code 0 to code 4, 500 and 900 MHz carriers | 24.02 | 24.09 to 24.39 | 24.40 | dB | 21.6 to 26.4 | extracted | whole |
+| Gain shift from the other path | other path off and on, AC | 0.01 | 0.01 to 0.11 | 0.12 | dB | at most 0.3 (stretch) | extracted | aggregation |
+| Output P1dB | 50 Ohm load | 12.58 (ss_cold) | 14.96 | 16.10 (ff_hot) | dBm | at least 7 | extracted | p1db |
+| Transducer gain at P1dB | | 11.00 (ff_hot) | 11.78 | 12.33 (ss_cold) | dB | | extracted | p1db |
+| OIP3 | 697 and 703 MHz, about -6 dBm a tone | 24.5 (ss_cold) | 27.1 | 28.6 (ff_hot) | dBm | at least 16 | extracted | oip3 |
+| RF supply ripple sideband | 20 mV at 10 MHz on vdd, 0 dBm out | -66.2 (ss_cold) | -66.0 | -65.0 (ff_hot) | dBc | at most -50 | extracted | ripple |
+| Logic supply ripple sideband | 20 mV at 10 MHz on vdd_logic, 0 dBm out | -105.8 (tt) | -105.8 | -104.6 (ff_hot) | dBc | at most -50 | extracted | ripple |
+| Ripple sidebands, mismatch | 10 samples at tt, worst | | -66.0 (RF), -105.3 (logic) | | dBc | at most -50 | extracted | ripple |
+| Wake-up | pd release to within 0.5 dB of final, code 4 | 0.21 (ff_hot) | 0.30 | 0.51 (ss_cold) | us | at most 1 | extracted | wakeup |
+| Enable to target gain | en rising to within 0.5 dB of code 4, with the sequencer at 20 MHz | 0.87 (ff_hot) | 0.88 | 0.91 (ss_cold) | us | at most 1 | extracted | whole |
+| Power-down entry | pd rising to vc under 0.1 V | 0.12 (ff_hot) | 0.17 | 0.24 (ss_cold) | us | | extracted | whole |
+| Quiescent RF supply current | one path, code 4 | 22.3 (ss_cold) | 24.2 | 26.0 (ff_hot) | mA | at most 45 at tt | extracted | quiescent, p1db |
+| Power-down current | both supplies, both paths down, sequencer as kit cells with the clock running | | | 2.82 | uA | at most 10 at ff_hot | extracted, sequencer as gates | pd |
+| of which logic supply | | | | 2.76 | uA | | extracted, sequencer as gates | pd |
+| Stability factor mu | smallest over 10 MHz to 10 GHz, codes 0 and 4 | 1.020 (ff_hot) | 1.020 | 1.020 | | at least 1 | extracted | mu |
+| Ringing after an input kick | 200 ns after, codes 0 and 4 | | 0.0002 | 0.0005 (ss_cold) | mV | at most 1 | extracted | stability |
+| Wrong states at power-up | both supply orders, 100 ns and 10 us ramps | | 0 | 0 | | 0 | extracted | startup |
+| Peak drain-gate voltage of a cascode | at the P1dB drive | 3.63 (ss_cold) | 4.29 | 4.77 (ff_hot) | V | recorded | extracted | p1db |
+| Model P1dB | | 12.55 (ss_cold) | 14.95 | 16.10 (ff_hot) | dBm | at least 7 | model | model |
+| Model P1dB error against transistors | same corner | 0.002 (ff_hot) | 0.012 | 0.033 (ss_cold) | dB | at most 1 | model and extracted | model |
+| Model voltage gain | code 4 | 14.74 (ff_hot) | 15.11 | 15.30 (ss_cold) | dB | at least 12 (project row) | model | model |
+| ACLR | 6 MHz multitone at 900 MHz, -5 dBm out, 6 MHz offset, worse side | 63.3 (ss_cold) | 68.0 | 71.5 (ff_hot) | dBc | at least 45 (stretch) | model | aclr |
+| Sequencer setup slack | 50 MHz clock with 1 ns uncertainty, 5 percent derate, routed | 9.92 (slow) | | 10.56 (fast) | ns | at least 0 | routed netlist with parasitics | flow |
+| Sequencer hold slack | same | 0.099 (fast) | | 0.375 (slow) | ns | at least 0 | routed netlist with parasitics | flow |
+| Sequencer route violations | after detailed routing | | 0 | | | 0 | routed layout | flow |
+| Sequencer testbench failures | every case, two parameter sets, and the d_cosim walk of the model | | 0 | | | 0 | RTL | logic |
+| Unknown outputs after reset | five reset scenarios, kit clock-gate model | | 0 | | | 0 | RTL | logic |
+
+At the crossings of the ranges (slow and fast silicon hot at the low supplies, and each process
+with the passives of the other extreme), every bench passes every row. The weakest point is
+slow and hot at the low supply, with P1dB 9.7 dBm and OIP3 21.3 dBm. These runs are in
+doc/crossings.rst (make crossings, schematic blocks around the extracted core, commit 80f9652
+with local changes). They predate the sequencer fix of the rest count, which changes no
+sequence that those benches run, and their pd runs carry the sequencer as RTL, so they leave out
+the 2.7 uA of gate leakage counted above.
+
+The sequencer is timed at 50 MHz, 2.5 times its 20 MHz nominal clock. It has 280 kit cells after
+synthesis and 334 after routing (with clock and repair buffers) on a 164.5 by 164.5 um die.
+
+## Typical curves
+
+Every curve comes from the runs of the CI run named above, with the drawn core extracted and
+the blocks around it as schematics. The plots are made by scripts/datasheet_plots.py from the
+run folders of that run.
+
+Output power and transducer gain against available input power at 900 MHz and code 4. The
+crosses mark P1dB.
+
+![P1dB](datasheet_p1db.png)
+
+Voltage gain at every code against frequency. The band is shaded.
+
+![gain against frequency](datasheet_gain.png)
+
+Output spectrum with a 20 mV, 10 MHz tone on vdd at 0 dBm output and 900 MHz.
+
+![ripple spectrum](datasheet_ripple.png)
+
+Wake-up. The 900 MHz output at code 4 against its final value after pd is released.
+
+![wake-up](datasheet_wakeup.png)
+
+Layout of one path's core, terda_core (603.6 by 37.6 um).
+
+![terda_core layout](terda_core_layout.png)
+
+## Status of the rows
+
+Every binding row of the specification is met at every corner in the CI run above, and so
+are the project's own rows (the settled ripple records, the function target time, the
+stability factor and the model's gain). No row is unmet, and no row is listed as pending.
+
+Two rows are stretch rows, printed and gating nothing. ACLR on the model is 63.3 dBc at worst
+(ss_cold) against 45 dBc. The multitone has a lower peak-to-average than the OFDM waveform and
+the model has no AM-PM, memory or noise, so this figure is optimistic for a real 802.11af
+channel. The gain shift of one path when the other turns on is 0.12 dB at worst against 0.3 dB.
+
+Not simulated: noise (ngspice has no periodic noise analysis, and no .noise estimate is made
+here), a full spectral-mask check with the OFDM waveform, supplies above 2.75 V, and the
+antenna and density rules of the layout.
