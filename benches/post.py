@@ -61,8 +61,8 @@ P1DB_LV_DRAINS = [
 P1DB_VDG_RATED = 3.6
 
 OIP3_WAVE = "oip3.txt"
-OIP3_TONES = (697e6, 703e6)
-OIP3_RECORD = 1e-6
+OIP3_TONES = (696e6, 702e6)
+OIP3_RECORD = 1e-6 / 6
 
 RIPPLE_WAVES = {"rf": "ripple_rf.txt", "logic": "ripple_logic.txt"}
 RIPPLE_CARRIER = 900e6

@@ -15,7 +15,7 @@ xfix vdd vdd_logic drive1 drive2 pd1 hi hi hi hi hi lo lo lo lo in1p in1n in2p i
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 1.1u
+tran 20p 1.1u
 wrdata wakeup.txt v(load) v(xfix.pd1_buf)
 meas tran gate_p max v(xfix.xdut.xpath1.gp)
 meas tran gate_n max v(xfix.xdut.xpath1.gn)

@@ -251,3 +251,18 @@ cascode knee either, and no plausible slip in terda_bias, terda_input or terda_v
 7 dBm. The planted fault is now an input coupling slip that costs about 4 dB of gain, caught by
 the project row model_gain, and the model bench searches the drive up to 16 dBm so that it still
 finds the compression point of a path with less gain.
+
+CI over 30 minutes
+------------------
+
+With the model, ACLR, logic and flow benches and the gate-level pd bench added, the CI run of
+f52e239 took 29 minutes on a clean clone and a run of a573eb0, with the same benches, took
+34.6 minutes because the machine ran every bench about 20 percent slower. Two benches were made
+cheaper without changing what they measure. The oip3 tones moved from 697 and 703 MHz (1 MHz
+bins, a 1 us record) to 696 and 702 MHz, which puts both tones and their third-order products on
+6 MHz bins, so one 167 ns record after 200 ns of settling serves. OIP3 read 27.11, 24.53 and
+28.61 dBm at tt, ss_cold and ff_hot against 27.10, 24.52 and 28.61 dBm before (hand runs with
+signoff sim). The wakeup deck's largest step went from 10 to 20 ps, about 55 points a carrier
+cycle, and the wake-up read 0.3020, 0.5058 and 0.2132 us against 0.3020, 0.5058 and 0.2132 us.
+The post script's oip3 test now builds its signal on a grid of at most 10 ps, as the deck steps,
+because the short record no longer averages away the interpolation error of a 25 ps grid.

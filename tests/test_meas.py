@@ -493,11 +493,11 @@ def cubic_two_tone(lower_amplitude, upper_amplitude, linear, cubic):
             0.75 * cubic * a * b**2)
 
 
-def write_oip3(run_dir, lower_amplitude, upper_amplitude, linear, cubic, stop=1.06e-6):
-    time = uneven_grid(stop, 5e-12, 25e-12, seed=7)
+def write_oip3(run_dir, lower_amplitude, upper_amplitude, linear, cubic, stop=0.37e-6):
+    time = uneven_grid(stop, 2e-12, 10e-12, seed=7)
     ramp = np.clip(time / 50e-9, 0, 1)
-    drive = ramp * (lower_amplitude * np.cos(TWO_PI * 697e6 * time + 0.3)
-                    + upper_amplitude * np.cos(TWO_PI * 703e6 * time - 1.2))
+    drive = ramp * (lower_amplitude * np.cos(TWO_PI * 696e6 * time + 0.3)
+                    + upper_amplitude * np.cos(TWO_PI * 702e6 * time - 1.2))
     write_wrdata(run_dir / "oip3.txt",
                  {"time": time, "v(load)": linear * drive - cubic * drive**3})
 
@@ -529,7 +529,7 @@ def test_post_oip3_unequal_tones(tmp_path, amplitudes, worse):
 
 
 def test_post_oip3_short_record_fails(tmp_path):
-    write_oip3(tmp_path, 0.01, 0.01, 10.0, 100.0, stop=0.6e-6)
+    write_oip3(tmp_path, 0.01, 0.01, 10.0, 100.0, stop=0.15e-6)
     assert_fails(run_post("oip3", tmp_path), "outside the data")
 
 

@@ -37,7 +37,7 @@ flow rows from the routed sequencer. Corners: tt (2.5 V, 1.2 V, 27 C), ss_cold (
 | gain_step, each of 4 steps at 500 and 900 MHz | 5.4 to 6.6 dB | 6.02 to 6.11 | 6.02 to 6.11 | 6.02 to 6.11 | gain |
 | p1db, 900 MHz, code 4 (terda.toml) | at least 7 dBm | 14.96 | 12.58 | 16.10 | p1db |
 | p1db_extracted (terda_core.toml) | at least 7 dBm | 14.96 | 12.58 | 16.10 | p1db |
-| oip3, 697 and 703 MHz | at least 16 dBm | 27.1 | 24.5 | 28.6 | oip3 |
+| oip3, 696 and 702 MHz | at least 16 dBm | 27.1 | 24.5 | 28.6 | oip3 |
 | ripple_rf, worst sideband | at most -50 dBc | -66.0 | -66.2 | -65.0 | ripple |
 | ripple_logic, worst sideband | at most -50 dBc | -105.8 | -105.0 | -104.6 | ripple |
 | ripple_rf_settled, ripple_logic_settled (project rows) | at most 0.5 dB | 0.05, 0.08 | 0.04, 0.08 | 0.09, 0.11 | ripple |
@@ -153,7 +153,7 @@ failed is on the pending list.
 
 `make bench BENCH=p1db CORNER=ss_cold` runs one bench at one corner, `make signoff` runs
 `signoff run signoff/terda.toml`, and `make ci` runs the CI script `.ci/run`, which builds
-the RTL and the layout, runs the tests and runs `signoff run` on every configuration in
+the RTL, the path model, the sequencer's gate netlist and the layout, runs the tests and runs `signoff run` on every configuration in
 signoff/. `make layout-plot` renews the layout picture from the GDS, and `make datasheet-plots
 RUNS=build/signoff/terda/spec` the datasheet's curves from a finished sign-off run. `make logic`
 runs the sequencer's testbench, reset test and d_cosim walk. `make crossings` and
@@ -188,7 +188,7 @@ which both configurations simulate in place of the schematic core.
 |---|---|---|
 | gain | AC at 500 and 900 MHz, path 1 at codes 0 to 4 | step_db (8 values) |
 | p1db | 13 drive levels at 900 MHz and code 4 (1 dB steps near compression), a reset and a 10 ns record each | p1db_dbm, vdg_peak_v, vdg_rms_v, lv_drain_min_v, vdg_rated_pout_dbm, iq_ma |
-| oip3 | Two tones at 697 and 703 MHz, about -6 dBm each, 1 us record | oip3_dbm, im3_dbc |
+| oip3 | Two tones at 696 and 702 MHz, about -6 dBm each, one 167 ns record on 6 MHz bins after 200 ns | oip3_dbm, im3_dbc |
 | ripple | 20 mV at 10 MHz on each supply in turn, 0 dBm at 900 MHz, two 100 ns records | rf_sideband_dbc, logic_sideband_dbc, record deltas |
 | wakeup | pd released at 50 ns, 900 MHz carrier | wake_us, cs_gate_peak_v |
 | pd | Both paths down, the sequencer as its synthesized kit cells with the 20 MHz clock running | ipd_ua, ipd_logic_ua, iref_pin_mv, pd_min_v, gated_clock_mv |

@@ -23,7 +23,7 @@ code one step per clock to the target.
 
 While en is low the path is powered down. Its vc divider and header are off, iref is steered to
 vss and the cascode gate lines are held at ground, so only leakage flows. When en rises the
-sequencer releases pd, waits WAKE_CYCLES = 12 clocks (0.6 us at 20 MHz) for vc and the bias to
+sequencer releases pd three clocks later, behind its enable synchronizer, waits WAKE_CYCLES = 12 clocks (0.6 us at 20 MHz) for vc and the bias to
 settle, and then moves the thermometer code one step per clock toward the target. A later
 change of target is followed the same way, once two successive samples of the target pins
 agree. ready is high when every enabled path is at its target. en falling raises pd at once and
@@ -114,7 +114,7 @@ corner. One path runs into the 4:1 transformer model with the other path powered
 | Gain shift from the other path | other path off and on, AC | 0.01 | 0.01 to 0.11 | 0.12 | dB | at most 0.3 (stretch) | extracted | aggregation |
 | Output P1dB | 50 Ohm load | 12.58 (ss_cold) | 14.96 | 16.10 (ff_hot) | dBm | at least 7 | extracted | p1db |
 | Transducer gain at P1dB | | 11.00 (ff_hot) | 11.78 | 12.33 (ss_cold) | dB | | extracted | p1db |
-| OIP3 | 697 and 703 MHz, about -6 dBm a tone | 24.5 (ss_cold) | 27.1 | 28.6 (ff_hot) | dBm | at least 16 | extracted | oip3 |
+| OIP3 | 696 and 702 MHz, about -6 dBm a tone | 24.5 (ss_cold) | 27.1 | 28.6 (ff_hot) | dBm | at least 16 | extracted | oip3 |
 | RF supply ripple sideband | 20 mV at 10 MHz on vdd, 0 dBm out | -66.2 (ss_cold) | -66.0 | -65.0 (ff_hot) | dBc | at most -50 | extracted | ripple |
 | Logic supply ripple sideband | 20 mV at 10 MHz on vdd_logic, 0 dBm out | -105.8 (tt) | -105.8 | -104.6 (ff_hot) | dBc | at most -50 | extracted | ripple |
 | Ripple sidebands, mismatch | 10 samples at tt, worst | | -66.0 (RF), -105.3 (logic) | | dBc | at most -50 | extracted | ripple |
@@ -148,6 +148,34 @@ the 2.7 uA of gate leakage counted above.
 
 The sequencer is timed at 50 MHz, 2.5 times its 20 MHz nominal clock. It has 280 kit cells after
 synthesis and 334 after routing (with clock and repair buffers) on a 164.5 by 164.5 um die.
+
+## Behavioural model
+
+model/terda_path.va is a Verilog-A model of one path, with the pins of terda_path in the same
+order (vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4), so that a deck can
+swap one for the other. `make model` compiles it with OpenVAF for ngspice. Its differential
+output current is gm times the input voltage, with gm per conducting cell times 1 + g1 + 2 g2
++ 4 g3 + 8 g4 cells, compressed by a Rapp law with a cubic term. gm and the compression current
+follow vdd linearly, and the gain follows a wake-up state that lags pd by tau_wake and counts
+only past wake_on. Every parameter defaults to its fit at tt, and the model bench fits them
+again at each corner from block runs of the transistors.
+
+| Parameter | Meaning | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| rin | differential input resistance | 96.9 | 105.2 | 88.6 | Ohm |
+| gm_cell | transconductance per conducting cell | 4.70 | 4.86 | 4.45 | mS |
+| gm_vdd | relative change of gm with vdd | 0.16 | 0.23 | 0.13 | 1/V |
+| isat | compression current at 16 cells | 54.0 | 50.8 | 57.4 | mA |
+| isat_vdd | relative change of isat with vdd | 0.77 | 1.31 | 0.52 | 1/V |
+| order | Rapp order | 3.16 | 2.15 | 3.48 | |
+| cubic | cubic term of the compression | 0.875 | 0.875 | 0.75 | |
+| cout, cout_off | drain capacitance per side, running and powered down | 641, 693 | 657, 711 | 626, 674 | fF |
+| tau_wake | wake-up time constant | 60 | 85 | 54 | ns |
+| wake_on | wake-up state at which the gain starts | 0.85 | 0.94 | 0.67 | |
+
+The fitted values above were printed by the model bench in the runs that made the model rows
+(fitted parameters are printed by every run and not stored). The model has no noise, no AM-PM
+and no memory beyond its output capacitance and wake-up state.
 
 ## Typical curves
 
