@@ -29,14 +29,14 @@ set amp = "$&amp"
 alterparam ripple_rf=0.02
 reset
 alter vdrive sin = [ 0 $amp 900meg ]
-tran 10p 250n 45n
+tran 20p 250n 45n
 wrdata ripple_rf.txt v(load)
 
 alterparam ripple_rf=0
 alterparam ripple_logic=0.02
 reset
 alter vdrive sin = [ 0 $amp 900meg ]
-tran 10p 250n 45n
+tran 20p 250n 45n
 wrdata ripple_logic.txt v(load)
 .endc
 .end

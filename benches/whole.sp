@@ -44,11 +44,12 @@ set wr_vecnames
 
 * Walk up to code 4 from en, code 4 record two vc time constants after the last step,
 * then the target drops to 0 at 1.8 us and the code 0 record follows the walk down.
-* Step checked against 10 ps at tt: gain and range within 0.01 dB, vc dip within 0.01 mV.
+* The 40 ps step was checked against 20 ps at tt and ss_cold: gain and range within 0.02 dB,
+* vc dip within 0.01 mV, times within 1 ns.
 echo "walk 1.19e-6" > whole_times.txt
 echo "t4 1.75e-6" >> whole_times.txt
 echo "t0 2.39e-6" >> whole_times.txt
-tran 20p 2.4u
+tran 40p 2.4u
 let idd_start = -i(vdd)[0] * 1000
 echo "both paths running in the operating point, RF supply $&idd_start mA"
 wrdata whole.txt v(outp,outn) v(in1p,in1n) v(in2p,in2n) v(en) v(pd1) v(pd2) v(xdut.xpath1.vc) v(xdut.xpath2.vc) v(ready)

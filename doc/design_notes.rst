@@ -266,3 +266,14 @@ signoff sim). The wakeup deck's largest step went from 10 to 20 ps, about 55 poi
 cycle, and the wake-up read 0.3020, 0.5058 and 0.2132 us against 0.3020, 0.5058 and 0.2132 us.
 The post script's oip3 test now builds its signal on a grid of at most 10 ps, as the deck steps,
 because the short record no longer averages away the interpolation error of a 25 ps grid.
+
+The run of 85f12b9 with those changes still took 33 minutes on the same slow machine. Its last
+6.5 minutes were the fault run of coupling_unit, which reran the whole model bench at every
+corner two at a time, each run searching the drive up to 12 dBm. The model_gain row now reads
+its figure from model_ac, a bench of the model fit's AC block runs alone, which gives the same
+gain (15.112 dB at tt) in about 11 seconds a corner, and catches the slip at every corner
+(11.1, 11.6 and 10.5 dB). The largest steps of the whole and ripple decks were doubled as
+well, to 40 and 20 ps. The whole bench then read gain 15.196 and 15.324 dB, range 24.10 to
+24.40 and 24.03 to 24.34 dB and en to target 0.883 and 0.911 us at tt and ss_cold, against
+15.206 and 15.335 dB, 24.09 to 24.39 and 24.02 to 24.33 dB and 0.883 and 0.912 us before. The
+ripple sidebands moved by at most 0.01 dB at the three corners.

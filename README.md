@@ -52,7 +52,7 @@ flow rows from the routed sequencer. Corners: tt (2.5 V, 1.2 V, 27 C), ss_cold (
 | startup, wrong states | 0 | 0 | 0 | 0 | startup |
 | model_p1db, model P1dB | at least 7 dBm | 14.95 | 12.55 | 16.10 | model |
 | model_agreement, model against transistors | at most 1 dB | 0.012 | 0.033 | 0.002 | model |
-| model_gain, model gain at code 4 (project row) | at least 12 dB | 15.11 | 15.30 | 14.74 | model |
+| model_gain, model gain at code 4 (project row) | at least 12 dB | 15.11 | 15.30 | 14.74 | model_ac |
 | logic_bench, testbench failures | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
 | flow_setup, worst of slow and fast | at least 0 ns | 9.92 | | | flow |
@@ -199,6 +199,7 @@ which both configurations simulate in place of the schematic core.
 | startup | 100 ns and 10 us ramps of each supply in both orders, pd low and undefined while the logic supply ramps, peaks over the ramps | wrong_bits |
 | aggregation | AC gain of each path with the other down and running | shift_db |
 | model | Command bench. Block runs of one path at the corner (AC gain per code at two supplies, the p1db bench's levels at 900 MHz with a search around 1 dB of compression, a wake-up with the drains held at vdd), the fit, then the fitted model through the same source and transformer | p1db_dbm, p1db_error_db, gain_code4_db, step_db, wake_us, fitted parameters |
+| model_ac | Command bench. The AC block runs of the model bench alone, the small-signal parameters fitted from them, and the model's gain per code through the fixture against the transistors' | gain_code4_db, gain_error_db, step_db |
 | aclr | Command bench. The model fitted as above from AC and compression runs, then 59 tones 100 kHz apart at 900 MHz with seeded phases at -5 dBm output, 10 us coherent record | aclr_dbc, lower and upper side |
 | logic | Command bench, no corner. Self-checking SystemVerilog testbench around a reference model in Icarus (36 directed and random cases at WAKE_CYCLES 12 and REST_CYCLES 8, 54 at 30 and 20), the reset test with the kit's clock-gate model, and the RTL in d_cosim driving the path model | failures, unknown_outputs, cosim_step_db |
 | flow | Command bench, no corner. flow/run.sh through the stock ORFS flow to a routed block, then OpenSTA on the routed netlist and parasitics, one corner at a time | setup_slack_ns, hold_slack_ns, route_violations |
@@ -216,7 +217,7 @@ benches/post.py.
 |---|---|---|---|
 | divider_leg (signoff/terda.toml) | tests/faults/divider_leg.patch | upper leg of the vc divider 7.59 um long instead of 5.79 um, vc about 9 percent low | startup row at every corner (vc of the running path against 0.66 of vdd) |
 | layout_gate_line (signoff/terda_core.toml) | tests/faults/layout_gate_line.patch | one cell of cg3 contacted to the cg4 line in the layout script | lvs |
-| coupling_unit (signoff/terda.toml) | tests/faults/coupling_unit.patch | the four input coupling units 17.7 um square instead of 57.7 um, about 4 dB less drive at the gates | model_gain row at every corner (the fitted model's gain at code 4 under 12 dB) |
+| coupling_unit (signoff/terda.toml) | tests/faults/coupling_unit.patch | the four input coupling units 17.7 um square instead of 57.7 um, about 4 dB less drive at the gates | model_gain row at every corner (the gain at code 4 of the model fitted by model_ac under 12 dB) |
 | logic_wake_short (signoff/terda.toml) | tests/faults/logic_wake_short.patch | the wake-up wait compares with WAKE_CYCLES - 2, so the first step comes one clock early | logic_bench row (the testbench's failures) |
 
 ## CI time

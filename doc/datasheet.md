@@ -130,7 +130,7 @@ corner. One path runs into the 4:1 transformer model with the other path powered
 | Peak drain-gate voltage of a cascode | at the P1dB drive | 3.63 (ss_cold) | 4.29 | 4.77 (ff_hot) | V | recorded | extracted | p1db |
 | Model P1dB | | 12.55 (ss_cold) | 14.95 | 16.10 (ff_hot) | dBm | at least 7 | model | model |
 | Model P1dB error against transistors | same corner | 0.002 (ff_hot) | 0.012 | 0.033 (ss_cold) | dB | at most 1 | model and extracted | model |
-| Model voltage gain | code 4 | 14.74 (ff_hot) | 15.11 | 15.30 (ss_cold) | dB | at least 12 (project row) | model | model |
+| Model voltage gain | code 4 | 14.74 (ff_hot) | 15.11 | 15.30 (ss_cold) | dB | at least 12 (project row) | model | model_ac |
 | ACLR | 6 MHz multitone at 900 MHz, -5 dBm out, 6 MHz offset, worse side | 63.3 (ss_cold) | 68.0 | 71.5 (ff_hot) | dBc | at least 45 (stretch) | model | aclr |
 | Sequencer setup slack | 50 MHz clock with 1 ns uncertainty, 5 percent derate, routed | 9.92 (slow) | | 10.56 (fast) | ns | at least 0 | routed netlist with parasitics | flow |
 | Sequencer hold slack | same | 0.099 (fast) | | 0.375 (slow) | ns | at least 0 | routed netlist with parasitics | flow |
