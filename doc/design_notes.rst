@@ -277,3 +277,5 @@ well, to 40 and 20 ps. The whole bench then read gain 15.196 and 15.324 dB, rang
 24.40 and 24.03 to 24.34 dB and en to target 0.883 and 0.911 us at tt and ss_cold, against
 15.206 and 15.335 dB, 24.09 to 24.39 and 24.02 to 24.33 dB and 0.883 and 0.912 us before. The
 ripple sidebands moved by at most 0.01 dB at the three corners.
+The CI run of 1bd6c97 with all of these changes took 19 minutes on a clean clone (126 CPU
+minutes), with the fault phase down from 6.5 to 1.9 minutes.

@@ -21,7 +21,7 @@ sequencer wakes each path, waits, and walks its thermometer code one step per cl
 
 ## Results
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit f52e239
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 1bd6c97
 (`signoff run signoff/terda.toml` and `signoff run signoff/terda_core.toml`, both SIGNOFF PASS).
 The drawn core terda_core of both paths is simulated extracted (Magic, capacitance only,
 fingers merged by `make extract`), and the blocks outside it (terda_bias, terda_input,
@@ -39,26 +39,26 @@ flow rows from the routed sequencer. Corners: tt (2.5 V, 1.2 V, 27 C), ss_cold (
 | p1db_extracted (terda_core.toml) | at least 7 dBm | 14.96 | 12.58 | 16.10 | p1db |
 | oip3, 696 and 702 MHz | at least 16 dBm | 27.1 | 24.5 | 28.6 | oip3 |
 | ripple_rf, worst sideband | at most -50 dBc | -66.0 | -66.2 | -65.0 | ripple |
-| ripple_logic, worst sideband | at most -50 dBc | -105.8 | -105.0 | -104.6 | ripple |
+| ripple_logic, worst sideband | at most -50 dBc | -105.8 | -104.9 | -104.6 | ripple |
 | ripple_rf_settled, ripple_logic_settled (project rows) | at most 0.5 dB | 0.05, 0.08 | 0.04, 0.08 | 0.09, 0.11 | ripple |
 | wakeup | at most 1 us | 0.30 | 0.51 | 0.21 | wakeup |
 | pd_current, both supplies, sequencer as kit cells | at most 10 uA at ff_hot | | | 2.82 | pd |
 | quiescent, RF supply per path | at most 45 mA at tt | 24.2 | | | quiescent |
 | function_typical_gain, function_gain | at least 12 dB | 15.2 | 15.3 | 14.8 | whole |
-| function_typical_range, function_range | 21.6 to 26.4 dB | 24.09 to 24.39 | 24.02 to 24.33 | 24.11 to 24.40 | whole |
+| function_typical_range, function_range | 21.6 to 26.4 dB | 24.10 to 24.40 | 24.03 to 24.34 | 24.12 to 24.41 | whole |
 | function_target, en to target gain (project row) | at most 1.0 us | 0.88 | 0.91 | 0.87 | whole |
 | stability, ring 200 ns after a kick | at most 1 mV | 0.0002 | 0.0005 | 0.00003 | stability |
 | stability_mu, smallest mu (project row) | at least 1 | 1.020 | 1.020 | 1.020 | mu |
 | startup, wrong states | 0 | 0 | 0 | 0 | startup |
-| model_p1db, model P1dB | at least 7 dBm | 14.95 | 12.55 | 16.10 | model |
-| model_agreement, model against transistors | at most 1 dB | 0.012 | 0.033 | 0.002 | model |
+| model_p1db, model P1dB | at least 7 dBm | 14.95 | 12.55 | 16.12 | model |
+| model_agreement, model against transistors | at most 1 dB | 0.009 | 0.033 | 0.024 | model |
 | model_gain, model gain at code 4 (project row) | at least 12 dB | 15.11 | 15.30 | 14.74 | model_ac |
 | logic_bench, testbench failures | 0 | 0 | | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
 | flow_setup, worst of slow and fast | at least 0 ns | 9.92 | | | flow |
 | flow_hold, worst of slow and fast | at least 0 ns | 0.099 | | | flow |
 | flow_route, violations after routing | 0 | 0 | | | flow |
-| aclr on the model (stretch) | at least 45 dBc | 68.0 | 63.3 | 71.5 | aclr |
+| aclr on the model (stretch) | at least 45 dBc | 68.1 | 63.3 | 71.5 | aclr |
 | aggregation (stretch) | at most 0.3 dB | 0.01 to 0.11 | 0.02 to 0.12 | 0.01 to 0.11 | aggregation |
 | cascode_stress, peak drain-gate (recorded) | none | 4.29 V | 3.63 V | 4.77 V | p1db |
 
@@ -222,27 +222,35 @@ benches/post.py.
 
 ## CI time
 
-The CI run of .ci/run on a clean clone of commit 750fa35 took 22 minutes on 8 cores, with 137
-CPU minutes in all (user time of the whole script). The two configurations run side by side.
-The table gives each bench's ngspice time, summed over its corners and mismatch samples and
-taken from the file times of its run folders in that run. Runs of the crossings shared the
-machine for part of that time, so these times are somewhat high.
+The CI run of .ci/run on a clean clone of commit 1bd6c97 took 19 minutes on 8 cores, with 126
+CPU minutes in all (user and system time of the whole script). The two configurations run side
+by side, and signoff's spec phase of terda.toml took 16.4 minutes, its faults 1.9 minutes. The
+table gives each bench's time, summed over its corners and mismatch samples and taken from the
+file times of its run folders in that run (for a fault, the span of its run folder). The same
+machine has run the same benches up to 20 percent slower at other times, and earlier runs of
+this issue's benches took 29 to 35 minutes before the changes listed in doc/design_notes.rst
+(CI over 30 minutes).
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
-| terda | ripple | 3 corners + 10 samples | 41.9 |
 | terda | whole | 3 | 28.3 |
-| terda | oip3 | 3 | 22.6 |
-| terda | wakeup | 3 | 20.0 |
-| terda | p1db | 3 | 11.6 |
-| terda_core | p1db | 3 | 11.8 |
-| terda | stability | 3 | 3.4 |
-| terda | gain | 3 corners + 30 samples | 3.0 |
-| terda | startup | 3, and 3 more for the divider_leg fault (63 s) | 2.8 |
-| terda | pd | 1 (ff_hot) | 0.4 |
-| terda | aggregation, mu, quiescent | 3, 3, 1 | 0.2 |
+| terda | ripple | 3 corners + 10 samples | 24.3 |
+| terda_core | p1db | 3 | 13.1 |
+| terda | p1db | 3 | 12.5 |
+| terda | wakeup | 3 | 11.3 |
+| terda | oip3 | 3 | 9.9 |
+| terda | model | 3 | 7.6 |
+| terda | aclr | 3 | 7.4 |
+| terda | pd | 1 (ff_hot), sequencer as kit cells | 5.8 |
+| terda | stability | 3 | 3.6 |
+| terda | gain | 3 corners + 30 samples | 3.5 |
+| terda | startup | 3 | 2.7 |
+| terda | logic | 1 | 1.6 |
+| terda | flow | 1 | 1.2 |
+| terda | model_ac, aggregation, mu, quiescent | 3, 3, 3, 1 | 0.5 |
+| terda | faults divider_leg, logic_wake_short, coupling_unit (span of each) | | 1.9, 1.7, 0.3 |
 | terda_core | drc, lvs, pex, layout_gate_line fault | | 0.3 |
-| | Total of the benches | | 146 |
+| | Total of the benches | | about 137 |
 
 Outside CI, `make crossings` took 173 CPU minutes for every bench at five crossings and
-`make mismatch` 18.6 CPU minutes for 250 samples of the gain bench.
+`make mismatch` 18.6 CPU minutes for 250 samples of the gain bench (both on commit 80f9652).

@@ -91,7 +91,7 @@ rating. A user who needs the full P1dB at ff_hot must accept that peak stress.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit f52e239
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 1bd6c97
 (`signoff run signoff/terda.toml`), unless the Run column names another. Min and max are taken
 over the corners tt (2.5 V, 1.2 V, 27 C), ss_cold (2.25 V, 1.08 V, -40 C, slow passives) and
 ff_hot (2.75 V, 1.32 V, 85 C, fast passives), and Typ is tt. Source names the netlist. In
@@ -109,8 +109,8 @@ corner. One path runs into the 4:1 transformer model with the other path powered
 | Gain step, mismatch | 30 samples at tt | 5.96 | | 6.14 | dB | 5.4 to 6.6 | extracted | gain |
 | Gain step, mismatch | 250 samples at tt (make mismatch, doc/crossings.rst, commit 80f9652) | 5.93 | | 6.15 | dB | | extracted | gain |
 | Voltage gain spread | code 4, 250 samples at tt, sigma | | 0.18 | | dB | | extracted | gain |
-| Whole-macro gain | both paths, after the sequencer's walk to code 4, smaller carrier | 14.84 (ff_hot) | 15.21 | 15.33 (ss_cold) | dB | at least 12 | extracted | whole |
-| Gain range | code 0 to code 4, 500 and 900 MHz carriers | 24.02 | 24.09 to 24.39 | 24.40 | dB | 21.6 to 26.4 | extracted | whole |
+| Whole-macro gain | both paths, after the sequencer's walk to code 4, smaller carrier | 14.83 (ff_hot) | 15.20 | 15.32 (ss_cold) | dB | at least 12 | extracted | whole |
+| Gain range | code 0 to code 4, 500 and 900 MHz carriers | 24.03 | 24.10 to 24.40 | 24.41 | dB | 21.6 to 26.4 | extracted | whole |
 | Gain shift from the other path | other path off and on, AC | 0.01 | 0.01 to 0.11 | 0.12 | dB | at most 0.3 (stretch) | extracted | aggregation |
 | Output P1dB | 50 Ohm load | 12.58 (ss_cold) | 14.96 | 16.10 (ff_hot) | dBm | at least 7 | extracted | p1db |
 | Transducer gain at P1dB | | 11.00 (ff_hot) | 11.78 | 12.33 (ss_cold) | dB | | extracted | p1db |
@@ -128,10 +128,10 @@ corner. One path runs into the 4:1 transformer model with the other path powered
 | Ringing after an input kick | 200 ns after, codes 0 and 4 | | 0.0002 | 0.0005 (ss_cold) | mV | at most 1 | extracted | stability |
 | Wrong states at power-up | both supply orders, 100 ns and 10 us ramps | | 0 | 0 | | 0 | extracted | startup |
 | Peak drain-gate voltage of a cascode | at the P1dB drive | 3.63 (ss_cold) | 4.29 | 4.77 (ff_hot) | V | recorded | extracted | p1db |
-| Model P1dB | | 12.55 (ss_cold) | 14.95 | 16.10 (ff_hot) | dBm | at least 7 | model | model |
-| Model P1dB error against transistors | same corner | 0.002 (ff_hot) | 0.012 | 0.033 (ss_cold) | dB | at most 1 | model and extracted | model |
+| Model P1dB | | 12.55 (ss_cold) | 14.95 | 16.12 (ff_hot) | dBm | at least 7 | model | model |
+| Model P1dB error against transistors | same corner | 0.009 (tt) | 0.009 | 0.033 (ss_cold) | dB | at most 1 | model and extracted | model |
 | Model voltage gain | code 4 | 14.74 (ff_hot) | 15.11 | 15.30 (ss_cold) | dB | at least 12 (project row) | model | model_ac |
-| ACLR | 6 MHz multitone at 900 MHz, -5 dBm out, 6 MHz offset, worse side | 63.3 (ss_cold) | 68.0 | 71.5 (ff_hot) | dBc | at least 45 (stretch) | model | aclr |
+| ACLR | 6 MHz multitone at 900 MHz, -5 dBm out, 6 MHz offset, worse side | 63.3 (ss_cold) | 68.1 | 71.5 (ff_hot) | dBc | at least 45 (stretch) | model | aclr |
 | Sequencer setup slack | 50 MHz clock with 1 ns uncertainty, 5 percent derate, routed | 9.92 (slow) | | 10.56 (fast) | ns | at least 0 | routed netlist with parasitics | flow |
 | Sequencer hold slack | same | 0.099 (fast) | | 0.375 (slow) | ns | at least 0 | routed netlist with parasitics | flow |
 | Sequencer route violations | after detailed routing | | 0 | | | 0 | routed layout | flow |
@@ -165,7 +165,7 @@ again at each corner from block runs of the transistors.
 | rin | differential input resistance | 96.9 | 105.2 | 88.6 | Ohm |
 | gm_cell | transconductance per conducting cell | 4.70 | 4.86 | 4.45 | mS |
 | gm_vdd | relative change of gm with vdd | 0.16 | 0.23 | 0.13 | 1/V |
-| isat | compression current at 16 cells | 54.0 | 50.8 | 57.4 | mA |
+| isat | compression current at 16 cells | 54.0 | 50.8 | 57.6 | mA |
 | isat_vdd | relative change of isat with vdd | 0.77 | 1.31 | 0.52 | 1/V |
 | order | Rapp order | 3.16 | 2.15 | 3.48 | |
 | cubic | cubic term of the compression | 0.875 | 0.875 | 0.75 | |
