@@ -166,7 +166,7 @@ again at each corner from block runs of the transistors.
 | gm_cell | transconductance per conducting cell | 4.70 | 4.86 | 4.45 | mS |
 | gm_vdd | relative change of gm with vdd | 0.16 | 0.23 | 0.13 | 1/V |
 | isat | compression current at 16 cells | 54.0 | 50.8 | 57.6 | mA |
-| isat_vdd | relative change of isat with vdd | 0.77 | 1.31 | 0.52 | 1/V |
+| isat_vdd | relative change of isat with vdd | 0.77 | 1.31 | 0.54 | 1/V |
 | order | Rapp order | 3.16 | 2.15 | 3.48 | |
 | cubic | cubic term of the compression | 0.875 | 0.875 | 0.75 | |
 | cout, cout_off | drain capacitance per side, running and powered down | 641, 693 | 657, 711 | 626, 674 | fF |
