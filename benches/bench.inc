@@ -52,7 +52,72 @@ iref 0 out 100u
 rpar out 0 1meg
 .ends terda_iref
 
-* whole macro with one-path sources, kit logic buffers and the transformer
+* Package: a bond wire of 1 nH and 0.1 Ohm on every pin, vss on two such wires in parallel,
+* and 100 fF from each RF pad to the die's vss. The board-side pins come first, the die's
+* pads second. The mutual inductance of the two vss wires is left out.
+.param vss_wires = 2
+.subckt terda_package vdd vdd_logic vss in1p in1n in2p in2n outp outn iref1 iref2
++ pd1 g1_1 g1_2 g1_3 g1_4 pd2 g2_1 g2_2 g2_3 g2_4
++ die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_outn die_iref1 die_iref2
++ die_pd1 die_g1_1 die_g1_2 die_g1_3 die_g1_4 die_pd2 die_g2_1 die_g2_2 die_g2_3 die_g2_4
+* ground, vss_wires in parallel
+lvss vss wvss {1n / vss_wires}
+rvss wvss die_vss {0.1 / vss_wires}
+
+* supplies
+lvdd vdd wvdd 1n
+rvdd wvdd die_vdd 0.1
+llogic vdd_logic wlogic 1n
+rlogic wlogic die_logic 0.1
+
+* RF pins with their pads
+lin1p in1p win1p 1n
+rin1p win1p die_in1p 0.1
+cin1p die_in1p die_vss 100f
+lin1n in1n win1n 1n
+rin1n win1n die_in1n 0.1
+cin1n die_in1n die_vss 100f
+lin2p in2p win2p 1n
+rin2p win2p die_in2p 0.1
+cin2p die_in2p die_vss 100f
+lin2n in2n win2n 1n
+rin2n win2n die_in2n 0.1
+cin2n die_in2n die_vss 100f
+loutp outp woutp 1n
+routp woutp die_outp 0.1
+coutp die_outp die_vss 100f
+loutn outn woutn 1n
+routn woutn die_outn 0.1
+coutn die_outn die_vss 100f
+
+* reference and logic pins
+liref1 iref1 wiref1 1n
+riref1 wiref1 die_iref1 0.1
+liref2 iref2 wiref2 1n
+riref2 wiref2 die_iref2 0.1
+lpd1 pd1 wpd1 1n
+rpd1 wpd1 die_pd1 0.1
+lg11 g1_1 wg11 1n
+rg11 wg11 die_g1_1 0.1
+lg12 g1_2 wg12 1n
+rg12 wg12 die_g1_2 0.1
+lg13 g1_3 wg13 1n
+rg13 wg13 die_g1_3 0.1
+lg14 g1_4 wg14 1n
+rg14 wg14 die_g1_4 0.1
+lpd2 pd2 wpd2 1n
+rpd2 wpd2 die_pd2 0.1
+lg21 g2_1 wg21 1n
+rg21 wg21 die_g2_1 0.1
+lg22 g2_2 wg22 1n
+rg22 wg22 die_g2_2 0.1
+lg23 g2_3 wg23 1n
+rg23 wg23 die_g2_3 0.1
+lg24 g2_4 wg24 1n
+rg24 wg24 die_g2_4 0.1
+.ends terda_package
+
+* whole macro behind its package, with one-path sources, kit logic buffers and the transformer
 * b1x/b2x are the thermometer bits g4..g1 of path 1 and path 2
 .subckt terda_fixture vdd vdd_logic drive1 drive2 pd1 b11 b12 b13 b14 pd2 b21 b22 b23 b24
 + in1p in1n in2p in2n outp outn load
@@ -74,7 +139,13 @@ xl24 b24 g2_4 vdd_logic 0 terda_logic
 
 * ammeter for the macro's own logic-supply current
 vsense_logic vdd_logic dut_logic 0
-xdut vdd dut_logic 0 in1p in1n in2p in2n outp outn iref1 iref2
-+ pd1_buf g1_1 g1_2 g1_3 g1_4 pd2_buf g2_1 g2_2 g2_3 g2_4 terda_analog
+xpkg vdd dut_logic 0 in1p in1n in2p in2n outp outn iref1 iref2
++ pd1_buf g1_1 g1_2 g1_3 g1_4 pd2_buf g2_1 g2_2 g2_3 g2_4
++ die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_outn die_iref1
++ die_iref2 die_pd1 die_g1_1 die_g1_2 die_g1_3 die_g1_4 die_pd2 die_g2_1 die_g2_2 die_g2_3 die_g2_4
++ terda_package
+xdut die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_outn die_iref1
++ die_iref2 die_pd1 die_g1_1 die_g1_2 die_g1_3 die_g1_4 die_pd2 die_g2_1 die_g2_2 die_g2_3 die_g2_4
++ terda_analog
 xbalun outp outn vdd load terda_balun
 .ends terda_fixture

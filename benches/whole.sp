@@ -30,8 +30,14 @@ xsrc2 in2p in2n drive2 terda_source
 xiref1 iref1 terda_iref
 xiref2 iref2 terda_iref
 
-xdut vdd vdd_logic 0 in1p in1n in2p in2n outp outn iref1 iref2
-+ pd1 g1_1 g1_2 g1_3 g1_4 pd2 g2_1 g2_2 g2_3 g2_4 terda_analog
+xpkg vdd vdd_logic 0 in1p in1n in2p in2n outp outn iref1 iref2
++ pd1 g1_1 g1_2 g1_3 g1_4 pd2 g2_1 g2_2 g2_3 g2_4
++ die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_outn die_iref1
++ die_iref2 die_pd1 die_g1_1 die_g1_2 die_g1_3 die_g1_4 die_pd2 die_g2_1 die_g2_2 die_g2_3 die_g2_4
++ terda_package
+xdut die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_outn die_iref1
++ die_iref2 die_pd1 die_g1_1 die_g1_2 die_g1_3 die_g1_4 die_pd2 die_g2_1 die_g2_2 die_g2_3 die_g2_4
++ terda_analog
 xbalun outp outn vdd load terda_balun
 
 .options method=gear reltol=1e-4
