@@ -6,6 +6,7 @@
 .include $ROOT/spice/terda_bias.spice
 .include $ROOT/spice/terda_input.spice
 .include $ROOT/spice/terda_vc.spice
+.include $ROOT/spice/terda_damp.spice
 
 * 4:1 output transformer, centre-tapped primary, Q = 30 at 700 MHz as a shunt loss
 * (30 x 2 pi x 700 MHz x 100 nH = 13.2 kOhm across each winding)

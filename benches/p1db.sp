@@ -15,6 +15,7 @@ xfix vdd vdd_logic drive1 drive2 pd1 hi hi hi hi hi lo lo lo lo in1p in1n in2p i
 + v(xfix.xdut.xpath2.vc) v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2)
 + v(xfix.xdut.xpath2.xcore.cg3) v(xfix.xdut.xpath2.xcore.cg4)
 + v(xfix.xdut.xpath1.xcore.xgm_xcell15_midp) v(xfix.xdut.xpath1.xcore.xgm_xcell15_midn)
++ i(l.xfix.xpkg.lvss) i(l.xfix.xpkg.loutp) i(l.xfix.xpkg.loutn)
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,7 +44,7 @@ foreach pin -30 -8 -6 -4 -2 0 1 2 3 4 5 6 7
   let vc_start = v(xfix.xdut.xpath1.vc)[0]
   echo "idd_start_ma = $&start"
   echo "level $k at $pin dBm starts with outp $&outp_start V, vc $&vc_start V"
-  wrdata p1db_{$k}.txt v(load) v(outp) v(outn) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1) v(xfix.xdut.xpath1.xcore.cg2) v(xfix.xdut.xpath1.xcore.cg3) v(xfix.xdut.xpath1.xcore.cg4) v(xfix.xdut.xpath2.vc) v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2) v(xfix.xdut.xpath2.xcore.cg3) v(xfix.xdut.xpath2.xcore.cg4) v(xfix.xdut.xpath1.xcore.xgm_xcell15_midp) v(xfix.xdut.xpath1.xcore.xgm_xcell15_midn)
+  wrdata p1db_{$k}.txt v(load) v(outp) v(outn) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1) v(xfix.xdut.xpath1.xcore.cg2) v(xfix.xdut.xpath1.xcore.cg3) v(xfix.xdut.xpath1.xcore.cg4) v(xfix.xdut.xpath2.vc) v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2) v(xfix.xdut.xpath2.xcore.cg3) v(xfix.xdut.xpath2.xcore.cg4) v(xfix.xdut.xpath1.xcore.xgm_xcell15_midp) v(xfix.xdut.xpath1.xcore.xgm_xcell15_midn) i(l.xfix.xpkg.lvss) i(l.xfix.xpkg.loutp) i(l.xfix.xpkg.loutn)
   let level = level + 1
 end
 .endc

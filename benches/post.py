@@ -25,11 +25,13 @@ from terda_meas import (  # noqa: E402
     envelope,
     im3_dbc,
     oip3_dbm,
+    peak_envelope_dbm,
     power_dbm,
     rated_output_dbm,
     read_key_values,
     read_wrdata,
     record_delta_db,
+    record_mean_rms,
     record_minimum,
     settling_time,
     sideband_dbc,
@@ -59,6 +61,16 @@ P1DB_LV_DRAINS = [
 ]
 # sg13_hv rating plus 10 percent
 P1DB_VDG_RATED = 3.6
+# bond wires of the package: the die's vss return and each drain
+SUPPLY_VSS = "i(l.xfix.xpkg.lvss)"
+SUPPLY_DRAINS = ["i(l.xfix.xpkg.loutp)", "i(l.xfix.xpkg.loutn)"]
+
+STRESS_LEVELS = "stress_levels.txt"
+STRESS_WAVE = "stress_{}.txt"
+STRESS_CARRIERS = (900e6, 800e6)
+STRESS_RECORD = 10e-9
+# The datasheet's rated peak envelope power at the load, with both paths driven.
+STRESS_RATED_PEP_DBM = 8.0
 
 OIP3_WAVE = "oip3.txt"
 OIP3_TONES = (696e6, 702e6)
@@ -172,6 +184,105 @@ def p1db(run_dir):
         )
     else:
         figures.append(("vdg_rated_pout_dbm", rated))
+
+    # bus currents per level and at P1dB
+    currents = supply_levels(run_dir, read_key_values(run_dir / P1DB_LEVELS), P1DB_WAVE, P1DB_RECORD)
+    names = ("vss_avg_ma", "vss_rms_ma", "drain_avg_ma", "drain_rms_ma")
+    for position, name in enumerate(names):
+        values = [level[position] for level in currents]
+        figures += [(name, value) for value in values]
+        figures.append((name.replace("_ma", "_p1db_ma"), at_p1db(values)))
+    return figures
+
+
+def supply_levels(run_dir, levels, pattern, record):
+    """vss return and worse drain current of every level: average and rms in mA, in file order."""
+    currents = []
+    for key in levels:
+        wave = read_wrdata(run_dir / pattern.format(key), [SUPPLY_VSS, *SUPPLY_DRAINS])
+        time = wave["time"]
+        start = last_record_start(time, record)
+        vss_mean, vss_rms = record_mean_rms(time, wave[SUPPLY_VSS], start, record)
+        drains = [record_mean_rms(time, wave[name], start, record) for name in SUPPLY_DRAINS]
+        currents.append((
+            abs(vss_mean) * 1e3,
+            vss_rms * 1e3,
+            max(abs(mean) for mean, _ in drains) * 1e3,
+            max(rms for _, rms in drains) * 1e3,
+        ))
+    return currents
+
+
+def stress_levels(run_dir):
+    """Drive, code of path 2, peak envelope power and worst peak drain-gate voltage of every level."""
+    levels = read_key_values(run_dir / STRESS_LEVELS)
+    records = []
+    for key, level_dbm in levels.items():
+        match = re.fullmatch(r"code([34])_(\d+)", key)
+        if match is None:
+            raise MeasurementError(f"{run_dir / STRESS_LEVELS}: level name {key!r} is not codeN_K")
+        wave = read_wrdata(run_dir / STRESS_WAVE.format(key), [LOAD, *P1DB_DRAINS, *P1DB_GATES])
+        time = wave["time"]
+        start = last_record_start(time, STRESS_RECORD)
+        tones = tone_amplitudes(time, wave[LOAD], STRESS_CARRIERS, start, STRESS_RECORD)
+        pep = peak_envelope_dbm([power_dbm(tone, LOAD_OHMS) for tone in tones])
+        peak, _ = drain_gate_stress(
+            time,
+            [wave[name] for name in P1DB_DRAINS],
+            [wave[name] for name in P1DB_GATES],
+            start,
+            STRESS_RECORD,
+        )
+        records.append((int(match.group(1)), level_dbm, pep, peak))
+    return records
+
+
+def at_power(pep_dbm, values, power_dbm_wanted, what):
+    """A figure interpolated in amplitude at one peak envelope power inside the sweep."""
+    order = np.argsort(pep_dbm)
+    amplitudes = 10 ** (np.asarray(pep_dbm, dtype=float)[order] / 20)
+    wanted = 10 ** (power_dbm_wanted / 20)
+    if not amplitudes[0] <= wanted <= amplitudes[-1]:
+        raise MeasurementError(
+            f"{what}: {power_dbm_wanted:.2f} dBm lies outside the sweep"
+            f" ({20 * np.log10(amplitudes[0]):.2f} to {20 * np.log10(amplitudes[-1]):.2f} dBm)"
+        )
+    if np.any(np.diff(amplitudes) <= 0):
+        raise MeasurementError(f"{what}: the peak envelope power does not rise with the drive")
+    return float(np.interp(wanted, amplitudes, np.asarray(values, dtype=float)[order]))
+
+
+def stress(run_dir):
+    records = stress_levels(run_dir)
+    currents = supply_levels(run_dir, read_key_values(run_dir / STRESS_LEVELS), STRESS_WAVE, STRESS_RECORD)
+    figures = []
+    for code in (3, 4):
+        chosen = [index for index, record in enumerate(records) if record[0] == code]
+        if len(chosen) < 2:
+            raise MeasurementError(f"{len(chosen)} levels with path 2 at code {code}, need at least 2")
+        drive = [records[index][1] for index in chosen]
+        pep = [records[index][2] for index in chosen]
+        peaks = [records[index][3] for index in chosen]
+        vss_avg = [currents[index][0] for index in chosen]
+        vss_rms = [currents[index][1] for index in chosen]
+        figures += [(f"pep_code{code}_dbm", value) for value in pep]
+        figures += [(f"vdg_peak_code{code}_v", value) for value in peaks]
+        figures += [(f"vss_avg_code{code}_ma", value) for value in vss_avg]
+        figures += [(f"vss_rms_code{code}_ma", value) for value in vss_rms]
+        if code == 3:
+            at_rating = at_power(pep, peaks, STRESS_RATED_PEP_DBM, "stress")
+            rated = rated_output_dbm(drive, pep, peaks, P1DB_VDG_RATED)
+            if rated is None:
+                print(f"pep_at_rating_dbm not reached: the peak stays under {P1DB_VDG_RATED} V in the sweep")
+            else:
+                figures.append(("pep_at_rating_dbm", rated))
+            figures.append(("vdg_peak_rated_v", at_rating))
+        else:
+            figures.append(("vss_avg_rated_ma", at_power(pep, vss_avg, STRESS_RATED_PEP_DBM, "vss average")))
+            figures.append(("vss_rms_rated_ma", at_power(pep, vss_rms, STRESS_RATED_PEP_DBM, "vss rms")))
+            figures.append(("vss_avg_top_ma", vss_avg[int(np.argmax(pep))]))
+            figures.append(("vss_rms_top_ma", vss_rms[int(np.argmax(pep))]))
+            figures.append(("pep_top_dbm", max(pep)))
     return figures
 
 
@@ -313,7 +424,7 @@ def mu(run_dir):
     return [("mu_min", value), ("mu_min_mhz", frequency / 1e6), ("mu_min_code", code)]
 
 
-BENCHES = {"p1db": p1db, "oip3": oip3, "ripple": ripple, "wakeup": wakeup, "whole": whole, "mu": mu}
+BENCHES = {"p1db": p1db, "stress": stress, "oip3": oip3, "ripple": ripple, "wakeup": wakeup, "whole": whole, "mu": mu}
 
 
 def main(argv):

@@ -19,11 +19,13 @@ from terda_meas import (
     envelope,
     im3_dbc,
     oip3_dbm,
+    peak_envelope_dbm,
     power_dbm,
     rated_output_dbm,
     read_key_values,
     read_wrdata,
     record_delta_db,
+    record_mean_rms,
     record_minimum,
     settling_time,
     sideband_dbc,
@@ -389,13 +391,15 @@ P1DB_LV_DRAINS = [
     "v(xfix.xdut.xpath1.xcore.xgm_xcell15_midp)",
     "v(xfix.xdut.xpath1.xcore.xgm_xcell15_midn)",
 ]
+SUPPLY_VSS = "i(l.xfix.xpkg.lvss)"
+SUPPLY_DRAINS = ["i(l.xfix.xpkg.loutp)", "i(l.xfix.xpkg.loutn)"]
 
 
 def drain_swing(level_dbm):
     return 0.6 + 0.03 * (level_dbm + 40)
 
 
-def write_p1db(run_dir, levels, saturation, gain_db):
+def write_p1db(run_dir, levels, saturation, gain_db, outn_worse=True):
     amplitudes = tanh_sweep(np.array(list(levels.values())), saturation, gain_db)
     (run_dir / "p1db_levels.txt").write_text(
         "".join(f"{key} {level}\n" for key, level in levels.items()))
@@ -413,6 +417,12 @@ def write_p1db(run_dir, levels, saturation, gain_db):
             columns[name] = np.full_like(time, 1.65 if "xpath1" in name else 0.0)
         columns[P1DB_LV_DRAINS[0]] = 0.6 - 0.1 * swing * carrier
         columns[P1DB_LV_DRAINS[1]] = 0.6 + 0.1 * swing * carrier
+
+        # die vss returns 24 mA plus a carrier; outn carries the larger carrier of the drains
+        drains = (5e-3, 6e-3) if outn_worse else (6e-3, 5e-3)
+        columns[SUPPLY_VSS] = -(24e-3 + 2e-3 * swing * carrier)
+        columns[SUPPLY_DRAINS[0]] = 12e-3 + drains[0] * swing * carrier
+        columns[SUPPLY_DRAINS[1]] = 12e-3 - drains[1] * swing * carrier
         write_wrdata(run_dir / f"p1db_{key}.txt", columns)
 
 
@@ -436,13 +446,106 @@ def test_post_p1db(tmp_path):
     expected = 20 * math.log10(math.sqrt(2 * 50 * 1e-3) ** -1 * (low + fraction * (high - low)))
     assert values["vdg_rated_pout_dbm"] == [pytest.approx(expected, abs=0.01)]
 
+    # bus currents, every level and at the P1dB drive
+    swings = drain_swing(np.array(list(levels.values())))
+    assert values["vss_avg_ma"] == pytest.approx([24.0] * len(levels), abs=0.01)
+    assert values["vss_rms_ma"] == pytest.approx(np.sqrt(24.0**2 + (2 * swings) ** 2 / 2), abs=0.01)
+    assert values["drain_avg_ma"] == pytest.approx([12.0] * len(levels), abs=0.01)
+    assert values["drain_rms_ma"] == pytest.approx(np.sqrt(12.0**2 + (6 * swings) ** 2 / 2), abs=0.01)
+    assert values["vss_rms_p1db_ma"] == [pytest.approx(math.sqrt(24.0**2 + 2 * swing**2), abs=0.02)]
+    assert values["drain_rms_p1db_ma"] == [pytest.approx(math.sqrt(12.0**2 + 18 * swing**2), abs=0.02)]
+
+
+@pytest.mark.parametrize("outn_worse", [True, False])
+def test_post_p1db_takes_the_worse_drain(tmp_path, outn_worse):
+    levels = dict(zip("0123", [-40.0, -5.0, -3.0, -1.0]))
+    write_p1db(tmp_path, levels, 1.865, 15.0, outn_worse)
+    values = figures(run_post("p1db", tmp_path))
+    swings = drain_swing(np.array(list(levels.values())))
+    assert values["drain_avg_ma"] == pytest.approx([12.0] * 4, abs=0.01)
+    assert values["drain_rms_ma"] == pytest.approx(np.sqrt(12.0**2 + (6 * swings) ** 2 / 2), abs=0.01)
+
+
+def test_post_p1db_missing_supply_column_fails(tmp_path):
+    write_p1db(tmp_path, {"0": -40.0, "1": -3.0, "2": -1.0}, 1.865, 15.0)
+    wave = read_wrdata(tmp_path / "p1db_2.txt", ["v(load)", "v(outp)", "v(outn)", *P1DB_GATES,
+                                                   *P1DB_LV_DRAINS, *SUPPLY_DRAINS])
+    write_wrdata(tmp_path / "p1db_2.txt", wave)
+    assert_fails(run_post("p1db", tmp_path), SUPPLY_VSS)
+
+
+def write_stress(run_dir, codes=(3, 4), drives=(-20.0, -14.0, -10.0, -6.0)):
+    """Two carriers at the load, path 2 a quarter of path 1's amplitude lower at code 3.
+
+    The worst drain-gate peak is 2.75 V plus the summed load amplitude.
+    """
+    lines = []
+    index = 0
+    for code in codes:
+        for drive in drives:
+            key = f"code{code}_{index}"
+            lines.append(f"{key} {drive}\n")
+            time = uneven_grid(31e-9, 3e-12, 12e-12, seed=index + 30)
+            first = 0.1 * 10 ** ((drive + 20) / 20)
+            second = first * (0.75 if code == 3 else 1.0)
+            load = first * np.cos(TWO_PI * 900e6 * time) + second * np.cos(TWO_PI * 800e6 * time + 0.3)
+            drain = (first + second) * np.cos(TWO_PI * 900e6 * time)
+            columns = {"time": time, "v(load)": load, "v(outp)": 2.75 + drain, "v(outn)": 2.75 - drain}
+            for name in P1DB_GATES:
+                columns[name] = np.full_like(time, 1.8 if "xpath1" in name else 0.0)
+            columns[SUPPLY_VSS] = -(48e-3 + 1e-3 * code) * np.ones_like(time)
+            columns[SUPPLY_DRAINS[0]] = 24e-3 * np.ones_like(time)
+            columns[SUPPLY_DRAINS[1]] = 24e-3 * np.ones_like(time)
+            write_wrdata(run_dir / f"stress_{key}.txt", columns)
+            index += 1
+    (run_dir / "stress_levels.txt").write_text("".join(lines))
+
+
+def stress_pep_dbm(drive, code):
+    first = 0.1 * 10 ** ((drive + 20) / 20)
+    second = first * (0.75 if code == 3 else 1.0)
+    return 10 * math.log10((first + second) ** 2 / (2 * 50) / 1e-3)
+
+
+def test_post_stress(tmp_path):
+    write_stress(tmp_path)
+    values = figures(run_post("stress", tmp_path))
+
+    # the peak reaches 3.6 V where the summed load amplitude is 0.85 V
+    assert values["pep_at_rating_dbm"] == [pytest.approx(10 * math.log10(0.85**2 / 100 / 1e-3), abs=0.01)]
+    # at the rated 8 dBm, the summed amplitude is sqrt(2 * 50 * 10^0.8 mW)
+    rated = math.sqrt(100 * 1e-3 * 10 ** 0.8)
+    assert values["vdg_peak_rated_v"] == [pytest.approx(2.75 + rated, abs=0.005)]
+    assert values["pep_code3_dbm"] == pytest.approx([stress_pep_dbm(d, 3) for d in (-20, -14, -10, -6)], abs=0.01)
+    assert values["vss_avg_rated_ma"] == [pytest.approx(52.0, abs=0.01)]
+    assert values["vss_rms_rated_ma"] == [pytest.approx(52.0, abs=0.01)]
+    assert values["pep_top_dbm"] == [pytest.approx(stress_pep_dbm(-6.0, 4), abs=0.01)]
+
+
+def test_post_stress_rating_outside_the_sweep_fails(tmp_path):
+    write_stress(tmp_path, drives=(-20.0, -16.0))
+    assert_fails(run_post("stress", tmp_path), "outside the sweep")
+
+
+def test_post_stress_needs_both_codes(tmp_path):
+    write_stress(tmp_path, codes=(3,))
+    assert_fails(run_post("stress", tmp_path), "code 4")
+
+
+def test_post_stress_garbled_level_name_fails(tmp_path):
+    write_stress(tmp_path)
+    text = (tmp_path / "stress_levels.txt").read_text().replace("code4_4", "code9_4")
+    (tmp_path / "stress_levels.txt").write_text(text)
+    assert_fails(run_post("stress", tmp_path), "code9_4")
+
 
 def test_post_p1db_stress_under_the_rating(tmp_path, monkeypatch):
     levels = dict(zip("0123", [-40.0, -5.0, -3.0, -1.0]))
     write_p1db(tmp_path, levels, 1.865, 15.0)
     for key in levels:
         path = tmp_path / f"p1db_{key}.txt"
-        wave = read_wrdata(path, ["v(load)", "v(outp)", "v(outn)", *P1DB_GATES, *P1DB_LV_DRAINS])
+        wave = read_wrdata(path, ["v(load)", "v(outp)", "v(outn)", *P1DB_GATES, *P1DB_LV_DRAINS,
+                                  SUPPLY_VSS, *SUPPLY_DRAINS])
         wave["v(outp)"] = 2.5 + (wave["v(outp)"] - 2.5) / 10
         wave["v(outn)"] = 2.5 + (wave["v(outn)"] - 2.5) / 10
         write_wrdata(path, wave)
@@ -774,6 +877,45 @@ def test_record_minimum(lower_first):
     assert record_minimum(time, waves, 2e-9, 5e-9) == pytest.approx(0.4, abs=1e-3)
     with pytest.raises(MeasurementError):
         record_minimum(time, waves, 20e-9, 5e-9)
+
+
+def test_record_mean_rms_of_a_rectified_carrier():
+    # class-B drain current: half-wave of 10 mA peak, mean 10/pi, rms 5 mA
+    time = uneven_grid(12e-9, 2e-12, 9e-12, seed=7)
+    current = 10e-3 * np.maximum(np.sin(TWO_PI * 900e6 * time), 0)
+    mean, rms = record_mean_rms(time, current, 1e-9, 10e-9)
+    assert mean == pytest.approx(10e-3 / math.pi, rel=2e-3)
+    assert rms == pytest.approx(5e-3, rel=2e-3)
+    mean, rms = record_mean_rms(time, -current, 1e-9, 10e-9)
+    assert mean == pytest.approx(-10e-3 / math.pi, rel=2e-3)
+    assert rms == pytest.approx(5e-3, rel=2e-3)
+
+
+def test_record_mean_rms_bad_input():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError, match="outside the data"):
+        record_mean_rms(time, time, 5e-9, 10e-9)
+    with pytest.raises(MeasurementError, match="positive"):
+        record_mean_rms(time, time, 0, 0)
+    values = np.ones_like(time)
+    values[50] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        record_mean_rms(time, values, 0, 10e-9)
+
+
+@pytest.mark.parametrize("tones", [[0.0, -6.0], [-6.0, 0.0]])
+def test_peak_envelope_of_two_tones(tones):
+    # amplitudes 1 and 0.5 of a 0 dBm tone: the envelope peak is 1.5 times, 3.52 dB
+    assert peak_envelope_dbm(tones) == pytest.approx(20 * math.log10(1 + 10 ** (-6 / 20)), abs=1e-9)
+    assert peak_envelope_dbm([3.0, 3.0]) == pytest.approx(9.0206, abs=1e-4)
+    assert peak_envelope_dbm([5.0]) == pytest.approx(5.0)
+
+
+def test_peak_envelope_bad_input():
+    with pytest.raises(MeasurementError):
+        peak_envelope_dbm([])
+    with pytest.raises(MeasurementError):
+        peak_envelope_dbm([1.0, float("nan")])
 
 
 @pytest.mark.parametrize("first, second", [(-46.0, -51.0), (-51.0, -46.0)])

@@ -159,6 +159,34 @@ def record_minimum(time, waves, start, period):
     return min(float(np.min(np.asarray(wave, dtype=float)[inside])) for wave in waves)
 
 
+def record_mean_rms(time, values, start, period, points=4096):
+    """Mean and rms of a waveform over a record, on a uniform grid."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not period > 0:
+        raise MeasurementError(f"record length {period} s must be positive")
+    if start < time[0] or start + period > time[-1] * (1 + 1e-12):
+        raise MeasurementError(
+            f"record {start:.6g} s + {period:.6g} s lies outside the data {time[0]:.6g} s to {time[-1]:.6g} s"
+        )
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("non-finite value in the record")
+    grid = start + period * np.arange(points) / points
+    samples = np.interp(grid, time, values)
+    return float(samples.mean()), float(np.sqrt(np.mean(samples**2)))
+
+
+def peak_envelope_dbm(tone_dbm):
+    """Peak envelope power of tones on separate frequencies, from the power of each.
+
+    The envelope peaks where the tones line up, so its amplitude is the sum of theirs.
+    """
+    powers = np.asarray(tone_dbm, dtype=float)
+    if powers.ndim != 1 or powers.size == 0 or not np.all(np.isfinite(powers)):
+        raise MeasurementError("peak envelope power needs one or more finite tone powers")
+    return float(20 * np.log10(np.sum(10 ** (powers / 20))))
+
+
 def record_delta_db(first_dbc, second_dbc, floor_dbc):
     """Difference of a sideband between two records, each taken with a floor added in amplitude.
 
