@@ -32,7 +32,7 @@ xfix vdd vdd_logic drive1 drive2 pd1 code1 code1 code1 code1 pd2 lo lo lo lo in1
 .save i(vdd) v(vdd) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1) v(xfix.xdut.xpath1.xcore.cg2)
 + v(xfix.xdut.xpath1.xcore.cg3) v(xfix.xdut.xpath1.xcore.cg4) v(xfix.xdut.xpath2.vc)
 + v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2) v(xfix.xdut.xpath2.xcore.cg3)
-+ v(xfix.xdut.xpath2.xcore.cg4)
++ v(xfix.xdut.xpath2.xcore.cg4) i(l.xfix.xpkg.loutp) i(l.xfix.xpkg.loutn)
 .control
 set num_threads=1
 let wrong = 0
@@ -103,13 +103,16 @@ foreach case 1 2 3 4 5 6
   echo "case $case: rf_first $order, pd mode $mode, ramps $slope, logic and RF up at $up s"
 
   * first supply ramp and one supply up, the other still at 0
-  * 1 mA is two thirds of one conducting cell and eight times the charging current of a
-  * 100 ns ramp.
-  meas tran irf_low min i(vdd) from=0 to=$second
-  echo "case $case: RF current peak $&irf_low A with one supply down"
-  if -irf_low > 1e-3
+  * A conducting cell shows in the drain current, which the transformer feeds. 1 mA is two
+  * thirds of one conducting cell and eight times the charging current of the drains on a
+  * 100 ns ramp. The supply decap of terda_damp draws its own 1.3 mA on that ramp through the
+  * vdd pin, which is why the drains are read here and not the whole RF current.
+  let idrain = i(l.xfix.xpkg.loutp) + i(l.xfix.xpkg.loutn)
+  meas tran idrain_top max idrain from=0 to=$second
+  echo "case $case: drain current peak $&idrain_top A with one supply down"
+  if idrain_top > 1e-3
     let wrong = wrong + 1
-    echo "case $case wrong: RF current peak $&irf_low A with one supply down"
+    echo "case $case wrong: drain current peak $&idrain_top A with one supply down"
   end
   foreach net xpath1.vc xpath1.xcore.cg1 xpath1.xcore.cg2 xpath1.xcore.cg3 xpath1.xcore.cg4 xpath2.vc xpath2.xcore.cg1 xpath2.xcore.cg2 xpath2.xcore.cg3 xpath2.xcore.cg4
     meas tran top max v(xfix.xdut.$net) from=0 to=$second
@@ -121,11 +124,11 @@ foreach case 1 2 3 4 5 6
   end
 
   * second ramp, both paths down (or, in modes 1 and 2, running at code 0 until pd rises)
-  meas tran irf_low min i(vdd) from=$second to=$settled
-  echo "case $case: RF current peak $&irf_low A over the second ramp"
-  if -irf_low > 1e-3 & $mode = 0
+  meas tran idrain_top max idrain from=$second to=$settled
+  echo "case $case: drain current peak $&idrain_top A over the second ramp"
+  if idrain_top > 1e-3 & $mode = 0
     let wrong = wrong + 1
-    echo "case $case wrong: RF current peak $&irf_low A over the second ramp"
+    echo "case $case wrong: drain current peak $&idrain_top A over the second ramp"
   end
   foreach net xpath1.vc xpath2.vc
     meas tran top max v(xfix.xdut.$net) from=$second to=$settled

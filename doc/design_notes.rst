@@ -279,3 +279,34 @@ well, to 40 and 20 ps. The whole bench then read gain 15.196 and 15.324 dB, rang
 ripple sidebands moved by at most 0.01 dB at the three corners.
 The CI run of 1bd6c97 with all of these changes took 19 minutes on a clean clone (126 CPU
 minutes), with the fault phase down from 6.5 to 1.9 minutes.
+
+Common-mode oscillation behind the package
+------------------------------------------
+
+With the package of the fixture (1 nH and 0.1 Ohm on every pin, vss on two wires, 100 fF RF
+pads) the macro oscillated in common mode near 4.1 GHz at code 4. The loop is the common-source
+devices of both paths with their sources on the die's vss: the ground wires carry their
+common-mode current, and the input wires, which the 100 Ohm termination does not load in common
+mode, resonate with the gate capacitance, so the devices present a negative resistance to the
+die's vss. The old kick bench could not see it, because it kicked the differential mode of a
+symmetric circuit with one path down.
+
+A first fix split the termination into two 50 Ohm halves with the centre tap on vss through
+10 pF. It made every one-path case stable, but with both paths at code 4 the macro still
+oscillated at every corner (2.9 V peak to peak on the drains at ff_hot with one vss wire, hand
+run of the packaged kick bench, schematic blocks, extracted core). Gate resistors, larger
+centre-tap capacitors and capacitors on the cascode gate lines did not help. Capacitance from the
+gates to vss did, but costs as much gain differentially as it damps in common mode. The drains
+were the place that responded: ``terda_damp`` puts 0.25 pF from each drain to a centre node with
+40 Ohm to vss, which each drain sees differentially only as 0.25 pF, and a 25 pF supply decap
+with 10 Ohm in series, which turns the vdd wire into a second, damped return. Both are in each
+path. The packaged kick bench then read under 0.02 mV at 200 ns in every case at ss_cold and
+ff_hot (hand runs of the stability bench, schematic blocks, extracted core).
+The snubber costs about 1.1 dB of gain at 900 MHz (14.0 against 15.1 dB at code 4 at tt, gain
+bench, schematic blocks) and the steps stay at 6.02 to 6.11 dB. The design review keeps the loop
+worked through.
+
+The supply decap draws about 1.3 mA while vdd ramps in 100 ns, which the startup bench counted
+as a wrong state (4 at tt), because it read the whole RF current against 1 mA during the ramps.
+The bench now reads the drain current there, where a conducting cell shows, and still holds the
+whole RF current to 10 uA in power-down.

@@ -211,3 +211,37 @@ schematic core unless the row says extracted. No limit was eased.
      - None in this cut. The pd_current row (10 uA) is met with the gate-level sequencer. Fewer
        target registers would save about 24 flip-flops.
      - pd bench with the gate netlist (pd_current at ff_hot), flow bench (cell count in its log)
+
+Review of the macro behind its package
+--------------------------------------
+
+Every locked row was met when the macro was put where a user puts it: behind bond wires, with
+the resistance of its buses, with two carriers and with a model that must predict figures it
+was not fitted on. Each case below was worked through with numbers and is fixed at its cause.
+The package is now part of the bench fixture (``terda_package`` in benches/bench.inc), so every
+row is judged behind it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - K1
+     - Behind 1 nH and 0.1 Ohm on every pin, vss on two wires (0.5 nH) and 100 fF on each RF
+       pad, the drains oscillate in common mode at 4.14 GHz at code 4 (683 mV peak to peak,
+       24 mV differential, ring_mv 24.2 at tt and 27.6 at ff_hot against 1 mV). The p1db
+       bench read 3.5 dB of false expansion at 5 dBm of drive. The kick bench could not see
+       it, because it kicked the differential mode of a symmetric circuit with path 2 down,
+       and mu is a differential two-port figure.
+     - high
+     - The input termination is split into two 50 Ohm halves whose centre tap goes to vss
+       through 10 pF, and each path carries ``terda_damp``: 0.25 pF from each drain to a
+       centre node with 40 Ohm to vss, and 25 pF of supply decap with 10 Ohm in series. The
+       loop is worked through below.
+     - stability bench behind the package, differential and common-mode kicks, codes 0 and
+       4, codes 4 and 4, 4 and 0, one vss wire; rows stability, stability_cm, stability_gate,
+       stability_early_dm and stability_early_cm at every corner
