@@ -24,12 +24,12 @@ proc device {type args} {
     return [magic::gencell_makecell sg13g2::$type {*}$args]
 }
 
-# cascode gate bar (m1) up to m3 at x
-proc gate_tap {x} {
-    rect metal1 [expr {$x - 0.2}] 8.345 [expr {$x + 0.2}] 8.85
-    rect metal2 [expr {$x - 0.2}] 8.45 [expr {$x + 0.2}] 8.85
-    rect via1 [expr {$x - 0.1}] 8.55 [expr {$x + 0.1}] 8.75
-    rect via2 [expr {$x - 0.1}] 8.55 [expr {$x + 0.1}] 8.75
+# cascode gate bar (m1) up to m3 at x, in the row at y
+proc gate_tap {x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y + 8.345}] [expr {$x + 0.2}] [expr {$y + 8.85}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y + 8.45}] [expr {$x + 0.2}] [expr {$y + 8.85}]
+    rect via1 [expr {$x - 0.1}] [expr {$y + 8.55}] [expr {$x + 0.1}] [expr {$y + 8.75}]
+    rect via2 [expr {$x - 0.1}] [expr {$y + 8.55}] [expr {$x + 0.1}] [expr {$y + 8.75}]
 }
 
 proc tag {name layer x0 y0 x1 y1} {
@@ -81,154 +81,340 @@ foreach line {1 2 3 4} {
 }
 load terda_core
 
+# bus sizing
+# Currents of one path at ff_hot and code 4, drawn core extracted (capacitance only), from a run
+# of the p1db bench's drive levels with ammeters in the drains: average and rms of the RF
+# supply current (all of which returns through the core's vss) and of one drain, at the P1dB
+# drive. Those exceed the figures at the rated-stress output (8.9 dBm), so the P1dB record sets
+# every width.
+set vss_avg_ma 40.0
+set vss_rms_ma 41.0
+set out_avg_ma 20.0
+set out_rms_ma 25.0
+
+# Maximum current densities from the SG13G2 Process Specification, Rev. 1.2, section 2.15
+# (11 years at 105 C). They are DC figures for electromigration, and the kit gives none for rms
+# current, so we hold the rms current to the same figures as well.
+set metal_ma_per_um 2.0
+set topmetal1_ma_per_um 15.0
+set via_ma 0.4
+set topvia1_ma 1.4
+
+proc sizing_current {} {
+    global vss_avg_ma vss_rms_ma out_avg_ma out_rms_ma
+    return [list [expr {max($vss_avg_ma, $vss_rms_ma)}] [expr {max($out_avg_ma, $out_rms_ma)}]]
+}
+lassign [sizing_current] vss_ma out_ma
+
+# Each check writes its line to magic.log and stops the script when a drawn width or via array
+# is under what its current needs.
+proc check_width {what current_ma density drawn_um} {
+    set need [expr {$current_ma / $density}]
+    puts [format "sizing: %s: %.2f mA needs %.2f um, %.2f um drawn" $what $current_ma $need $drawn_um]
+    if {$drawn_um < $need} {
+        error "$what: $drawn_um um drawn, $need um needed for $current_ma mA"
+    }
+}
+
+# Cuts that Magic puts in a via area (the kit's cifout squares-grid rules): Via1 to Via4 are
+# 0.19 um at 0.22 um spacing, or 0.29 um in arrays of at least 1.43 um a side; TopVia1 is
+# 0.42 um at 0.42 um with a 0.1 um border.
+proc via_cuts {kind width height} {
+    if {$kind == "topvia1"} {
+        set per_x [expr {int(floor(($width - 0.2 + 0.42) / 0.84))}]
+        set per_y [expr {int(floor(($height - 0.2 + 0.42) / 0.84))}]
+    } else {
+        set space [expr {($width >= 1.43 && $height >= 1.43) ? 0.29 : 0.22}]
+        set per_x [expr {int(floor(($width - 0.01 + $space) / (0.19 + $space)))}]
+        set per_y [expr {int(floor(($height - 0.01 + $space) / (0.19 + $space)))}]
+    }
+    return [expr {$per_x * $per_y}]
+}
+
+proc check_cuts {what current_ma cut_ma cuts} {
+    puts [format "sizing: %s: %.2f mA needs %d cuts, %d drawn" $what $current_ma \
+              [expr {int(ceil($current_ma / $cut_ma))}] $cuts]
+    if {$cuts * $cut_ma < $current_ma} {
+        error "$what: $cuts cuts carry [expr {$cuts * $cut_ma}] mA, $current_ma mA needed"
+    }
+}
+
 # array geometry
-# One row of 34 slots, each one side of a cell (lv common source under its hv cascode). The
-# two end slots are dummies.
+# Six rows of ten slots; each slot is one side of a cell (lv common source under its hv
+# cascode). The outer ring of slots is dummies. Rows repeat without mirroring, each with its
+# own input lines, cascode lines and buses on Metal4.
 set pitch 12.0
-set slots 34
+set row_pitch 19.0
+set columns 10
+set rows 6
 set y_lv 0.0
 set y_hv 5.8
-set x_end [expr {($slots - 1) * $pitch}]
+set x_end [expr {($columns - 1) * $pitch}]
 set y_cg {9.5 10.3 11.1 11.9 12.7}
 set y_gp -3.7
 set y_gn -4.9
-set outp_bus {13.6 20.6}
-set outn_bus {22.6 29.6}
-set vss_bus {-8.0 4.6}
+set vss_bus {-5.6 2.4}
+# The output bus stays above the cascodes, because over them it coupled 9.6 fF to each cell's
+# lv drain.
+set out_bus {9.0 12.8}
 
-# ring order
-# Ring k puts one cell in slots 16-k and 17+k, mirrored about the centre, with p and n swapping
-# sides from ring to ring, so every group's centroid is the array centre and p and n alternate
-# along the whole row. Each of cg2 to cg4 takes as many even rings as odd ones, which keeps the
-# centroid of its p side within 0.75 slot of the centre too. cg0 and cg1 take the two inner
-# rings, where a single cell's p and n lie closest together.
-set ring_group {0 1 4 4 3 3 4 4 2 2 4 3 3 4 4 4}
-for {set k 0} {$k < 16} {incr k} {
-    set group [lindex $ring_group $k]
-    set left [expr {16 - $k}]
-    set right [expr {17 + $k}]
-    if {$k % 2 == 0} {
-        set side($left) p
-        set side($right) n
-    } else {
-        set side($left) n
-        set side($right) p
+# slot order, bottom row first
+# A cell's p and n sides sit at points mirrored through the array centre, so every group's
+# centroid is the centre in both directions. The rows alternate between p and n sides, so each
+# row has one output bus and outp never runs beside outn. Every group of two or more cells has
+# as many p sides in the first row as in the third, centred in x, so the p sides of every group
+# share one centroid, half a row below the centre.
+set array_order {
+    {4p 4p 3p 2p 1p 3p 4p 4p}
+    {4n 4n 3n 2n 0n 3n 4n 4n}
+    {4p 4p 3p 0p 2p 3p 4p 4p}
+    {4n 4n 3n 1n 2n 3n 4n 4n}
+}
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set key $row,$column
+        if {$row == 0 || $row == $rows - 1 || $column == 0 || $column == $columns - 1} {
+            set slot_line($key) dummy
+            continue
+        }
+        set entry [lindex $array_order [expr {$row - 1}] [expr {$column - 1}]]
+        set slot_line($key) [string index $entry 0]
+        set side($key) [string index $entry 1]
+        set row_side($row) [string index $entry 1]
     }
-    set slot_line($left) $group
-    set slot_line($right) $group
 }
 
 # devices
-for {set slot 0} {$slot < $slots} {incr slot} {
-    set x [expr {$slot * $pitch}]
-    place $lv_cs cs$slot $x $y_lv
-    place $hv_cas cas$slot $x $y_hv
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $row_pitch}]
+        place $lv_cs cs${row}_$column $x [expr {$y + $y_lv}]
+        place $hv_cas cas${row}_$column $x [expr {$y + $y_hv}]
+    }
 }
+
+# side channels
+# Left of the array the cascode lines come down on Metal3 spines from the drivers, right of it
+# gp and gn run down to the gate-side edge on Metal2. Beyond them the Metal4 buses of every row
+# end in TopMetal1 straps, one per net on each side, with vss between outn and outp.
+set x_ring0 -6.6
+set x_ring1 [expr {$x_end + 6.6}]
+set x_left -5.5
+set x_right [expr {$x_end + 5.5}]
+set spine_pitch 0.8
+set spine_width 0.4
+for {set line 0} {$line < 5} {incr line} {
+    lappend x_spine [expr {$x_ring0 - 1.4 - $spine_pitch * $line}]
+}
+set x_gp [expr {$x_ring1 + 1.6}]
+set x_gn [expr {$x_ring1 + 3.2}]
+set gate_spine_width 1.0
+
+# Each side's strap is sized for the whole current of its net, because the level above may
+# meet the core on one side only.
+set strap_width(vss) 6.0
+set strap_width(outp) 4.0
+set strap_width(outn) 4.0
+set strap_gap 2.0
+set x_outer [expr {[lindex $x_spine end] - 1.2}]
+foreach net {outn vss outp} {
+    set strap(left,$net) [list [expr {$x_outer - $strap_width($net)}] $x_outer]
+    set x_outer [expr {$x_outer - $strap_width($net) - $strap_gap}]
+}
+set x_left_edge [expr {$x_outer + $strap_gap}]
+set x_outer [expr {$x_gn + 2.0}]
+foreach net {outn vss outp} {
+    set strap(right,$net) [list $x_outer [expr {$x_outer + $strap_width($net)}]]
+    set x_outer [expr {$x_outer + $strap_width($net) + $strap_gap}]
+}
+set x_right_edge [expr {$x_outer - $strap_gap}]
+
+# sizing checks
+# A row's vss bus takes a quarter of the vss current and is checked as if fed from one end. A
+# row's output bus takes half of its net's current, and because the level above joins the
+# straps of both sides, no part of it carries more than half of that.
+set active_rows [expr {$rows - 2}]
+set slots_per_side [expr {($columns - 2) * $active_rows / 2}]
+set bus_height(vss) [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0]}]
+set bus_height(out) [expr {[lindex $out_bus 1] - [lindex $out_bus 0]}]
+foreach {net current rows_of_net bus ends} [list vss $vss_ma $active_rows vss 1 \
+                                                outp $out_ma [expr {$active_rows / 2}] out 2 \
+                                                outn $out_ma [expr {$active_rows / 2}] out 2] {
+    set row_current [expr {$current / $rows_of_net}]
+    check_width "$net strap, TopMetal1" $current $topmetal1_ma_per_um $strap_width($net)
+    check_width "$net row bus, Metal4" [expr {$row_current / $ends}] $metal_ma_per_um \
+        $bus_height($bus)
+    set stack_height [expr {$bus_height($bus) - 0.4}]
+    check_cuts "$net row to strap, Via4" $row_current $via_ma \
+        [via_cuts via4 [expr {$strap_width($net) - 0.4}] $stack_height]
+    check_cuts "$net row to strap, TopVia1" $row_current $topvia1_ma \
+        [via_cuts topvia1 [expr {$strap_width($net) - 0.9}] $stack_height]
+}
+set slot_vss [expr {$vss_ma / (2 * $slots_per_side)}]
+set slot_out [expr {$out_ma / $slots_per_side}]
+check_width "slot source strap, Metal3" $slot_vss $metal_ma_per_um 2.6
+check_cuts "slot source strap, Via3" $slot_vss $via_ma [via_cuts via3 2.2 1.2]
+check_cuts "slot source strap, Via2" $slot_vss $via_ma [expr {2 * [via_cuts via2 0.2 1.4]}]
+check_width "slot drain riser, Metal3" $slot_out $metal_ma_per_um 1.0
+check_cuts "slot drain riser, Via3" $slot_out $via_ma [via_cuts via3 0.8 3.2]
+check_cuts "slot drain strap, Via2" $slot_out $via_ma [expr {7 * [via_cuts via2 0.2 0.8]}]
 
 # slot wiring
-for {set slot 0} {$slot < $slots} {incr slot} {
-    set x [expr {$slot * $pitch}]
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set key $row,$column
+        set x [expr {$column * $pitch}]
+        set y [expr {$row * $row_pitch}]
 
-    if {$slot == 0 || $slot == $slots - 1} {
-        # dummy: one plate shorts every column and both gate bars to vss
-        rect metal3 [expr {$x - 5.15}] -2.3 [expr {$x + 5.15}] 8.9
-        for {set column 0} {$column < 5} {incr column} {
-            set cx [expr {$x - 1.16 + 0.58 * $column}]
-            rect via2 [expr {$cx - 0.1}] -1.6 [expr {$cx + 0.1}] 1.8
+        if {$slot_line($key) == "dummy"} {
+            # one plate shorts every column and both gate bars to vss
+            rect metal3 [expr {$x - 5.15}] [expr {$y - 2.3}] [expr {$x + 5.15}] [expr {$y + 8.9}]
+            for {set finger 0} {$finger < 5} {incr finger} {
+                set cx [expr {$x - 1.16 + 0.58 * $finger}]
+                rect via2 [expr {$cx - 0.1}] [expr {$y - 1.6}] [expr {$cx + 0.1}] [expr {$y + 1.8}]
+            }
+            for {set finger 0} {$finger < 13} {incr finger} {
+                set cx [expr {$x - 4.98 + 0.83 * $finger}]
+                rect via2 [expr {$cx - 0.1}] [expr {$y + 3.4}] [expr {$cx + 0.1}] [expr {$y + 8.0}]
+            }
+            rect via2 [expr {$x - 1.0}] [expr {$y - 2.225}] [expr {$x + 1.0}] [expr {$y - 2.025}]
+            gate_tap [expr {$x - 4.565}] $y
+            gate_tap [expr {$x + 4.565}] $y
+            rect via3 [expr {$x - 4.8}] [expr {$y - 1.6}] [expr {$x + 4.8}] [expr {$y + 2.0}]
+            continue
         }
-        for {set column 0} {$column < 13} {incr column} {
-            set cx [expr {$x - 4.98 + 0.83 * $column}]
-            rect via2 [expr {$cx - 0.1}] 3.4 [expr {$cx + 0.1}] 8.0
+
+        # lv straps: sources to vss, drains up to the cascode
+        rect metal3 [expr {$x - 1.3}] [expr {$y - 1.7}] [expr {$x + 1.3}] [expr {$y - 0.1}]
+        rect metal3 [expr {$x - 1.3}] [expr {$y + 0.2}] [expr {$x + 1.3}] [expr {$y + 4.3}]
+        foreach finger {-0.58 0.58} {
+            set cx [expr {$x + $finger}]
+            rect via2 [expr {$cx - 0.1}] [expr {$y - 1.6}] [expr {$cx + 0.1}] [expr {$y - 0.2}]
         }
-        rect via2 [expr {$x - 1.0}] -2.225 [expr {$x + 1.0}] -2.025
-        gate_tap [expr {$x - 4.565}]
-        gate_tap [expr {$x + 4.565}]
-        rect via3 [expr {$x - 4.8}] -1.6 [expr {$x + 4.8}] 4.2
-        continue
-    }
-
-    # lv straps: sources to vss, drains up to the cascode
-    rect metal3 [expr {$x - 1.3}] -1.7 [expr {$x + 1.3}] -0.1
-    rect metal3 [expr {$x - 1.3}] 0.2 [expr {$x + 1.3}] 4.3
-    foreach column {-0.58 0.58} {
-        set cx [expr {$x + $column}]
-        rect via2 [expr {$cx - 0.1}] -1.6 [expr {$cx + 0.1}] -0.2
-    }
-    foreach column {-1.16 0 1.16} {
-        set cx [expr {$x + $column}]
-        rect via2 [expr {$cx - 0.1}] 0.3 [expr {$cx + 0.1}] 1.8
-    }
-    rect via3 [expr {$x - 1.1}] -1.5 [expr {$x + 1.1}] -0.3
-
-    # hv straps: sources from the lv drains, drains to the riser
-    # Narrow straps at the two ends of the fingers keep the drain to source coupling low.
-    rect metal3 [expr {$x - 5.1}] 3.3 [expr {$x + 5.1}] 4.3
-    rect metal3 [expr {$x - 5.1}] 7.05 [expr {$x + 5.1}] 8.05
-    for {set column 0} {$column < 13} {incr column} {
-        set cx [expr {$x - 4.98 + 0.83 * $column}]
-        if {$column % 2 == 1} {
-            rect via2 [expr {$cx - 0.1}] 3.4 [expr {$cx + 0.1}] 4.2
-        } else {
-            rect via2 [expr {$cx - 0.1}] 7.15 [expr {$cx + 0.1}] 7.95
+        foreach finger {-1.16 0 1.16} {
+            set cx [expr {$x + $finger}]
+            rect via2 [expr {$cx - 0.1}] [expr {$y + 0.3}] [expr {$cx + 0.1}] [expr {$y + 1.8}]
         }
-    }
+        rect via3 [expr {$x - 1.1}] [expr {$y - 1.5}] [expr {$x + 1.1}] [expr {$y - 0.3}]
 
-    # common-source gate to gp or gn, both stubs cross both lines
-    rect metal2 [expr {$x - 0.2}] [expr {$y_gn - 0.6}] [expr {$x + 0.2}] -2.0
-    if {$side($slot) == "p"} { set y_in $y_gp } else { set y_in $y_gn }
-    rect via2 [expr {$x - 0.1}] [expr {$y_in - 0.1}] [expr {$x + 0.1}] [expr {$y_in + 0.1}]
+        # hv straps: sources from the lv drains, drains to the riser
+        # Narrow straps at the two ends of the fingers keep the drain to source coupling low.
+        rect metal3 [expr {$x - 5.1}] [expr {$y + 3.3}] [expr {$x + 5.1}] [expr {$y + 4.3}]
+        rect metal3 [expr {$x - 5.1}] [expr {$y + 7.05}] [expr {$x + 5.1}] [expr {$y + 8.05}]
+        for {set finger 0} {$finger < 13} {incr finger} {
+            set cx [expr {$x - 4.98 + 0.83 * $finger}]
+            if {$finger % 2 == 1} {
+                rect via2 [expr {$cx - 0.1}] [expr {$y + 3.4}] [expr {$cx + 0.1}] [expr {$y + 4.2}]
+            } else {
+                rect via2 [expr {$cx - 0.1}] [expr {$y + 7.15}] [expr {$cx + 0.1}] [expr {$y + 7.95}]
+            }
+        }
 
-    # cascode gate to its line
-    set y_line [lindex $y_cg $slot_line($slot)]
-    set jx [expr {$x - 4.565}]
-    gate_tap $jx
-    rect metal3 [expr {$jx - 0.15}] 8.5 [expr {$jx + 0.15}] [expr {$y_line + 0.2}]
-    rect via2 [expr {$jx - 0.1}] [expr {$y_line - 0.1}] [expr {$jx + 0.1}] [expr {$y_line + 0.1}]
+        # common-source gate to gp or gn, both stubs cross both lines
+        rect metal2 [expr {$x - 0.2}] [expr {$y + $y_gn - 0.6}] [expr {$x + 0.2}] [expr {$y - 2.0}]
+        if {$side($key) == "p"} { set y_in [expr {$y + $y_gp}] } else { set y_in [expr {$y + $y_gn}] }
+        rect via2 [expr {$x - 0.1}] [expr {$y_in - 0.1}] [expr {$x + 0.1}] [expr {$y_in + 0.1}]
 
-    # drain riser through both output buses, cut only into its own
-    set rx [expr {$x + 2.0}]
-    rect metal3 [expr {$rx - 0.5}] 7.05 [expr {$rx + 0.5}] [lindex $outn_bus 1]
-    if {$side($slot) == "p"} { set bus $outp_bus } else { set bus $outn_bus }
-    rect via3 [expr {$rx - 0.4}] [expr {[lindex $bus 0] + 0.3}] [expr {$rx + 0.4}] \
-        [expr {[lindex $bus 1] - 0.3}]
-}
+        # cascode gate to its line
+        set y_line [expr {$y + [lindex $y_cg $slot_line($key)]}]
+        set jx [expr {$x - 4.565}]
+        gate_tap $jx $y
+        rect metal3 [expr {$jx - 0.15}] [expr {$y + 8.5}] [expr {$jx + 0.15}] [expr {$y_line + 0.2}]
+        rect via2 [expr {$jx - 0.1}] [expr {$y_line - 0.1}] [expr {$jx + 0.1}] [expr {$y_line + 0.1}]
 
-# array lines
-# Current density from the SG13G2 Process Specification, Rev. 1.2, section 2.15 (11 years at
-# 105 C): Metal2 to Metal5 2 mA/um, Via3 0.4 mA a cut. Each output bus carries 12 mA, so it
-# needs 6 um of Metal4 and is drawn 7 um wide (14 mA). The vss bus takes the sources of both
-# sides, 24 mA, so it needs 12 um and is drawn 12.6 um wide. A slot's riser and source strap
-# carry 0.75 mA on at least 1 um of Metal3 and land on more than 10 Via3 cuts.
-set x_left [expr {-$pitch / 2.0 + 0.5}]
-set x_right [expr {$x_end + $pitch / 2.0 - 0.5}]
-rect metal3 $x_left [expr {$y_gp - 0.3}] $x_right [expr {$y_gp + 0.3}]
-rect metal3 $x_left [expr {$y_gn - 0.3}] $x_right [expr {$y_gn + 0.3}]
-rect metal4 -6.6 [lindex $outp_bus 0] [expr {$x_end + 6.6}] [lindex $outp_bus 1]
-rect metal4 -6.6 [lindex $outn_bus 0] [expr {$x_end + 6.6}] [lindex $outn_bus 1]
-rect metal4 -6.6 [lindex $vss_bus 0] [expr {$x_end + 6.6}] [lindex $vss_bus 1]
-
-# substrate ring around the array, tied to the vss bus at both ends
-set ring_x0 -6.6
-set ring_x1 [expr {$x_end + 6.6}]
-set ring_y0 -3.1
-set ring_y1 9.65
-foreach {x0 y0 x1 y1} [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + 0.6}] \
-                           $ring_x0 [expr {$ring_y1 - 0.6}] $ring_x1 $ring_y1 \
-                           $ring_x0 $ring_y0 [expr {$ring_x0 + 0.6}] $ring_y1 \
-                           [expr {$ring_x1 - 0.6}] $ring_y0 $ring_x1 $ring_y1] {
-    rect ptap $x0 $y0 $x1 $y1
-    rect ptapc [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
-}
-foreach rx [list $ring_x0 [expr {$ring_x1 - 0.6}]] {
-    foreach cut {via1 via2 via3} {
-        rect $cut [expr {$rx + 0.2}] -2.3 [expr {$rx + 0.4}] 4.0
+        # drain riser into the row's output bus
+        set rx [expr {$x + 2.0}]
+        rect metal3 [expr {$rx - 0.5}] [expr {$y + 7.05}] [expr {$rx + 0.5}] \
+            [expr {$y + [lindex $out_bus 1]}]
+        rect via3 [expr {$rx - 0.4}] [expr {$y + [lindex $out_bus 0] + 0.3}] [expr {$rx + 0.4}] \
+            [expr {$y + [lindex $out_bus 1] - 0.3}]
     }
 }
 
-# driver row: four blocks of level shifter and clamp left of the array
+# row lines and buses
+# Every row's vss and output bus end in both side straps. The bottom dummy row's vss ends on
+# the right only, because the cascode spines pass on its left.
+proc strap_stack {x0 y0 x1 y1} {
+    rect metal5 $x0 $y0 $x1 $y1
+    rect via4 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect via5 [expr {$x0 + 0.45}] [expr {$y0 + 0.2}] [expr {$x1 - 0.45}] [expr {$y1 - 0.2}]
+}
+
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $row_pitch}]
+    set x0 [expr {$row == 0 ? $x_ring0 : [lindex $strap(left,vss) 0]}]
+    set x1 [lindex $strap(right,vss) 1]
+    rect metal4 $x0 [expr {$y + [lindex $vss_bus 0]}] $x1 [expr {$y + [lindex $vss_bus 1]}]
+    foreach edge {left right} {
+        if {$row == 0 && $edge == "left"} { continue }
+        lassign $strap($edge,vss) sx0 sx1
+        strap_stack $sx0 [expr {$y + [lindex $vss_bus 0]}] $sx1 [expr {$y + [lindex $vss_bus 1]}]
+    }
+    if {$row == 0 || $row == $rows - 1} { continue }
+
+    set net out$row_side($row)
+    set y0 [expr {$y + [lindex $out_bus 0]}]
+    set y1 [expr {$y + [lindex $out_bus 1]}]
+    rect metal4 [lindex $strap(left,$net) 0] $y0 [lindex $strap(right,$net) 1] $y1
+    foreach edge {left right} {
+        lassign $strap($edge,$net) sx0 sx1
+        strap_stack $sx0 $y0 $sx1 $y1
+    }
+
+    # gp and gn out to their spines
+    rect metal3 $x_left [expr {$y + $y_gp - 0.3}] [expr {$x_gp + 0.5}] [expr {$y + $y_gp + 0.3}]
+    rect metal3 $x_left [expr {$y + $y_gn - 0.3}] [expr {$x_gn + 0.5}] [expr {$y + $y_gn + 0.3}]
+    foreach xs [list $x_gp $x_gn] ys [list $y_gp $y_gn] {
+        rect via2 [expr {$xs - 0.3}] [expr {$y + $ys - 0.2}] [expr {$xs + 0.3}] [expr {$y + $ys + 0.2}]
+    }
+
+    # cascode lines from their spines
+    foreach offset $y_cg xs $x_spine {
+        set yl [expr {$y + $offset}]
+        rect metal2 [expr {$xs - 0.3}] [expr {$yl - 0.2}] $x_right [expr {$yl + 0.2}]
+        rect via2 [expr {$xs - 0.1}] [expr {$yl - 0.1}] [expr {$xs + 0.1}] [expr {$yl + 0.1}]
+    }
+}
+
+# substrate ring around every row, tied to its vss bus at both ends
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $row_pitch}]
+    set ring_y0 [expr {$y - 3.1}]
+    set ring_y1 [expr {$y + 9.65}]
+    foreach {x0 y0 x1 y1} [list $x_ring0 $ring_y0 $x_ring1 [expr {$ring_y0 + 0.6}] \
+                               $x_ring0 [expr {$ring_y1 - 0.6}] $x_ring1 $ring_y1 \
+                               $x_ring0 $ring_y0 [expr {$x_ring0 + 0.6}] $ring_y1 \
+                               [expr {$x_ring1 - 0.6}] $ring_y0 $x_ring1 $ring_y1] {
+        rect ptap $x0 $y0 $x1 $y1
+        rect ptapc [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+    }
+    # the tie's Metal2 and Metal3 run past its cuts for the endcap enclosures (M2.c1, M3.c1)
+    foreach rx [list $x_ring0 [expr {$x_ring1 - 0.6}]] {
+        rect metal2 [expr {$rx + 0.15}] [expr {$y - 2.6}] [expr {$rx + 0.45}] [expr {$y + 2.3}]
+        rect metal3 [expr {$rx + 0.15}] [expr {$y - 2.6}] [expr {$rx + 0.45}] [expr {$y + 2.3}]
+        foreach cut {via1 via2 via3} {
+            rect $cut [expr {$rx + 0.2}] [expr {$y - 2.3}] [expr {$rx + 0.4}] [expr {$y + 2.0}]
+        }
+    }
+}
+
+# spines
+set y_bottom_edge -9.0
+set y_strap_top [expr {($rows - 1) * $row_pitch + [lindex $vss_bus 1]}]
+foreach xs [list $x_gp $x_gn] ys [list $y_gp $y_gn] {
+    set half [expr {$gate_spine_width / 2.0}]
+    rect metal2 [expr {$xs - $half}] $y_bottom_edge [expr {$xs + $half}] \
+        [expr {($rows - 2) * $row_pitch + $ys + 0.3}]
+}
+
+# driver row: four blocks of level shifter and clamp above the array
+# The row starts right of the cascode spines, so they pass it on the left, and sits high enough
+# that the hold capacitors' TopMetal1 plates clear the top of the side straps.
 set ls_pitch 46.0
-set ls_x0 -200.0
-set ls_y 4.0
+set ls_x0 [expr {[lindex $x_spine 0] + 2.0}]
+set ls_dy [expr {($rows - 1) * $row_pitch + 19.0}]
+set ls_y [expr {$ls_dy + 4.0}]
 set bottom_nets {inb latch latch_b out vss vc vdd_logic}
 set top_nets {in inb latch latch_b pdh}
 set track_gap 3.6
@@ -350,7 +536,7 @@ foreach line {1 2 3 4} {
 
     # line driver output up to its cascode line
     set ox [expr {$bx + 43.3}]
-    set y_line [lindex $y_cg $line]
+    set y_line [expr {$ls_dy + [lindex $y_cg $line]}]
     rect via3 [expr {$ox - 0.1}] [expr {$y_bottom(out) - 0.1}] [expr {$ox + 0.1}] \
         [expr {$y_bottom(out) + 0.1}]
     rect metal3 [expr {$ox - 0.15}] [expr {$y_bottom(out) - 0.25}] [expr {$ox + 0.15}] \
@@ -375,34 +561,60 @@ foreach line {1 2 3 4} {
         [expr {[lindex $xs 0] + 0.3}] [expr {$y_top(in) + 0.25}]
 }
 
-# shared tracks of the driver row; vss runs on into the array's bus, cg0 takes vc
-set row_x0 [expr {$ls_x0 - 1.0}]
-set cg0_x -11.0
-rect metal4 $row_x0 [expr {$y_bottom(vss) - 0.3}] -6.0 [expr {$y_bottom(vss) + 0.3}]
-rect metal4 $row_x0 [expr {$y_bottom(vc) - 0.3}] [expr {$cg0_x + 0.3}] [expr {$y_bottom(vc) + 0.3}]
-rect metal4 $row_x0 [expr {$y_bottom(vdd_logic) - 0.3}] -16.0 [expr {$y_bottom(vdd_logic) + 0.3}]
-rect metal4 $row_x0 [expr {$y_top(pdh) - 0.25}] -16.0 [expr {$y_top(pdh) + 0.25}]
-set y_cg0 [lindex $y_cg 0]
+# shared tracks of the driver row
+# They run from the left edge, where vc, vdd_logic and pdh have their pins. vss lands on the
+# left vss strap, vc drops into the cg0 spine.
+set row_x0 [expr {$x_left_edge - 1.0}]
+set row_x1 [expr {$ls_x0 + 4 * $ls_pitch}]
+set y_vss $y_bottom(vss)
+lassign $strap(left,vss) sx0 sx1
+rect metal4 $row_x0 [expr {$y_vss - 0.3}] $row_x1 [expr {$y_vss + 0.3}]
+rect metal4 $sx0 [expr {$y_vss - 0.3}] $sx1 [expr {$y_vss + 5.7}]
+strap_stack $sx0 [expr {$y_vss - 0.3}] $sx1 [expr {$y_vss + 5.7}]
+set cg0_x [lindex $x_spine 0]
+rect metal4 $row_x0 [expr {$y_bottom(vc) - 0.3}] $row_x1 [expr {$y_bottom(vc) + 0.3}]
 rect via3 [expr {$cg0_x - 0.1}] [expr {$y_bottom(vc) - 0.1}] [expr {$cg0_x + 0.1}] [expr {$y_bottom(vc) + 0.1}]
-rect metal3 [expr {$cg0_x - 0.15}] [expr {$y_bottom(vc) - 0.25}] [expr {$cg0_x + 0.15}] [expr {$y_cg0 + 0.2}]
-rect via2 [expr {$cg0_x - 0.1}] [expr {$y_cg0 - 0.1}] [expr {$cg0_x + 0.1}] [expr {$y_cg0 + 0.1}]
+rect metal4 $row_x0 [expr {$y_bottom(vdd_logic) - 0.3}] $row_x1 [expr {$y_bottom(vdd_logic) + 0.3}]
+rect metal4 $row_x0 [expr {$y_top(pdh) - 0.25}] $row_x1 [expr {$y_top(pdh) + 0.25}]
 
-# cascode lines, from each one's driver to the array's far end
-foreach y $y_cg x0 [concat $cg0_x $ls_left_end] {
-    rect metal2 [expr {$x0 - 0.3}] [expr {$y - 0.2}] $x_right [expr {$y + 0.2}]
+# cascode lines from the drivers to their spines, spines down to the first row
+set half [expr {$spine_width / 2.0}]
+foreach line {0 1 2 3 4} xs $x_spine {
+    if {$line == 0} {
+        set y_end [expr {$y_bottom(vc) + 0.25}]
+    } else {
+        set y_line [expr {$ls_dy + [lindex $y_cg $line]}]
+        set ox [lindex $ls_left_end [expr {$line - 1}]]
+        rect metal2 [expr {$xs - 0.3}] [expr {$y_line - 0.2}] [expr {$ox + 0.3}] [expr {$y_line + 0.2}]
+        rect via2 [expr {$xs - 0.1}] [expr {$y_line - 0.1}] [expr {$xs + 0.1}] [expr {$y_line + 0.1}]
+        set y_end [expr {$y_line + 0.2}]
+    }
+    rect metal3 [expr {$xs - $half}] [expr {$row_pitch + [lindex $y_cg $line] - 0.2}] \
+        [expr {$xs + $half}] $y_end
+}
+
+# TopMetal1 straps on both sides, the left vss one up to the driver row
+foreach edge {left right} {
+    foreach net {vss outp outn} {
+        lassign $strap($edge,$net) sx0 sx1
+        set top $y_strap_top
+        if {$edge == "left" && $net == "vss"} { set top [expr {$y_vss + 5.7}] }
+        rect metal6 $sx0 [expr {[lindex $vss_bus 0]}] $sx1 $top
+    }
 }
 
 # hold capacitors over the driver row
-# The plates on Metal5 and TopMetal1 lie above every wire of the row, and the cell keeps its
-# size. They stay off the array to keep a vss plate away from the Metal4 output buses. Each
-# bottom plate reaches the row's vss track through a Metal5 tab on its left, and each top plate
-# rises to a via stack above the row, where a Metal4 jog meets its line driver's output riser.
-# line, MIM left edge, orientation (xhold4 is turned to lie along the row)
-set hold_place {1 -163.55 0 2 -117.55 0 3 -94.0 0 4 -63.0 90}
-set hold_bottom [expr {[lindex $vss_bus 0] + 0.6}]
-set y_stack 23.0
+# The plates on Metal5 and TopMetal1 lie above every wire of the row. They stay off the array
+# to keep a vss plate away from the Metal4 output buses. Each bottom plate reaches the row's
+# vss track through a Metal5 tab on its left, and each top plate rises to a via stack above the
+# row, where a Metal4 jog meets its line driver's output riser.
+# line, MIM left edge from the row's start, orientation (xhold4 is turned to lie along the row)
+set hold_place {1 36.45 0 2 82.45 0 3 106.0 0 4 137.0 90}
+set hold_bottom [expr {$ls_dy - 7.4}]
+set y_stack [expr {$ls_dy + 23.0}]
 set y_vss $y_bottom(vss)
-foreach {line left orientation} $hold_place {
+foreach {line offset orientation} $hold_place {
+    set left [expr {$ls_x0 + $offset}]
     lassign $hold_size($line) size_x size_y
     if {$orientation == 90} { lassign [list $size_y $size_x] size_x size_y }
     set right [expr {$left + $size_x}]
@@ -425,29 +637,39 @@ foreach {line left orientation} $hold_place {
     rect metal4 [expr {min($ox, $sx) - 0.3}] [expr {$y_stack - 0.3}] [expr {max($ox, $sx) + 0.3}] \
         [expr {$y_stack + 0.3}]
     rect via3 [expr {$ox - 0.1}] [expr {$y_stack - 0.1}] [expr {$ox + 0.1}] [expr {$y_stack + 0.1}]
-    set y_line [lindex $y_cg $line]
+    set y_line [expr {$ls_dy + [lindex $y_cg $line]}]
     rect metal3 [expr {$ox - 0.15}] $y_line [expr {$ox + 0.15}] [expr {$y_stack + 0.25}]
 }
 
 # ports
-pin outp metal4 0 [lindex $outp_bus 0] 4 [lindex $outp_bus 1]
-pin outn metal4 0 [lindex $outn_bus 0] 4 [lindex $outn_bus 1]
-pin vss metal4 0 [lindex $vss_bus 0] 4 [expr {[lindex $vss_bus 0] + 4}]
-pin gp metal3 0 [expr {$y_gp - 0.3}] 4 [expr {$y_gp + 0.3}]
-pin gn metal3 0 [expr {$y_gn - 0.3}] 4 [expr {$y_gn + 0.3}]
+# outp, outn and vss on the whole of both side straps, gp and gn at the gate-side edge below
+# the array, the driver row's inputs at the left edge
+foreach edge {left right} {
+    foreach net {outp outn vss} {
+        lassign $strap($edge,$net) sx0 sx1
+        pin $net metal6 $sx0 [lindex $vss_bus 0] $sx1 $y_strap_top
+    }
+}
+foreach net {gp gn} xs [list $x_gp $x_gn] {
+    set half [expr {$gate_spine_width / 2.0}]
+    pin $net metal2 [expr {$xs - $half}] $y_bottom_edge [expr {$xs + $half}] [expr {$y_bottom_edge + 1.0}]
+}
 pin vc metal4 $row_x0 [expr {$y_bottom(vc) - 0.3}] [expr {$row_x0 + 1}] [expr {$y_bottom(vc) + 0.3}]
 pin vdd_logic metal4 $row_x0 [expr {$y_bottom(vdd_logic) - 0.3}] [expr {$row_x0 + 1}] \
     [expr {$y_bottom(vdd_logic) + 0.3}]
 pin pdh metal4 $row_x0 [expr {$y_top(pdh) - 0.25}] [expr {$row_x0 + 1}] [expr {$y_top(pdh) + 0.25}]
 
 # inner nets that the benches probe
-foreach line {1 2 3 4} {
-    set y [lindex $y_cg $line]
-    tag cg$line metal2 [expr {$x_right - 2}] [expr {$y - 0.2}] $x_right [expr {$y + 0.2}]
+foreach line {1 2 3 4} xs [lrange $x_spine 1 end] {
+    set y [expr {$row_pitch + [lindex $y_cg $line]}]
+    tag cg$line metal3 [expr {$xs - 0.2}] $y [expr {$xs + 0.2}] [expr {$y + 1.0}]
 }
-# ring 15 is a cg4 cell, n in slot 1 and p in slot 32
-tag xgm.xcell15.midn metal3 [expr {1 * $pitch - 1.0}] 2.2 [expr {1 * $pitch + 1.0}] 2.8
-tag xgm.xcell15.midp metal3 [expr {32 * $pitch - 1.0}] 2.2 [expr {32 * $pitch + 1.0}] 2.8
+# cell 15 is a cg4 cell, n side in the first slot of the second row, p side in the last of the third
+set y [expr {2 * $row_pitch}]
+tag xgm.xcell15.midn metal3 [expr {$pitch - 1.0}] [expr {$y + 2.2}] [expr {$pitch + 1.0}] [expr {$y + 2.8}]
+set y [expr {3 * $row_pitch}]
+set x [expr {($columns - 2) * $pitch}]
+tag xgm.xcell15.midp metal3 [expr {$x - 1.0}] [expr {$y + 2.2}] [expr {$x + 1.0}] [expr {$y + 2.8}]
 
 select top cell
 save terda_core
