@@ -10,9 +10,9 @@ CORNER ?= tt
 RTL = rtl/terda_sequencer.sv
 VVP = build/rtl/terda_sequencer.vvp
 
-.PHONY: all rtl model netlist layout extract layout-plot datasheet-plots bench main test signoff ci clean crossings mismatch logic
+.PHONY: all rtl model netlist layout extract rc bench-rc layout-plot datasheet-plots bench main test signoff ci clean crossings mismatch logic
 
-all: rtl model netlist layout extract
+all: rtl model netlist layout extract rc
 
 rtl: $(VVP)
 
@@ -77,8 +77,18 @@ $(PEX): $(LAYOUT_GDS) $(LAYOUT_LVS) layout/merge_fingers.py
 	mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/terda_core.spice $@
 
+# The core with its wire resistance (signoff/terda_core_rc.toml) reads the GDS and the LVS
+# netlist and runs signoff's own extraction, so it needs the layout only.
+RC_CONFIG = signoff/terda_core_rc.toml
+
+rc: $(LAYOUT_GDS) $(LAYOUT_LVS)
+
+# one bench of the RC view at one corner, for example: make bench-rc BENCH=ir_drop CORNER=ff_hot
+bench-rc: rc
+	signoff sim $(RC_CONFIG) $(BENCH) --corner $(CORNER)
+
 layout-plot: $(LAYOUT_GDS)
-	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py $(LAYOUT_GDS) doc/terda_core_layout.png
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py $(LAYOUT_GDS) doc/terda_core_layout.png --strips 1
 
 # datasheet curves from a finished signoff run, for example after make signoff
 RUNS ?= build/signoff/terda/spec
