@@ -100,11 +100,8 @@ set topmetal1_ma_per_um 15.0
 set via_ma 0.4
 set topvia1_ma 1.4
 
-proc sizing_current {} {
-    global vss_avg_ma vss_rms_ma out_avg_ma out_rms_ma
-    return [list [expr {max($vss_avg_ma, $vss_rms_ma)}] [expr {max($out_avg_ma, $out_rms_ma)}]]
-}
-lassign [sizing_current] vss_ma out_ma
+set vss_ma [expr {max($vss_avg_ma, $vss_rms_ma)}]
+set out_ma [expr {max($out_avg_ma, $out_rms_ma)}]
 
 # Each check writes its line to magic.log and stops the script when a drawn width or via array
 # is under what its current needs.
@@ -117,8 +114,8 @@ proc check_width {what current_ma density drawn_um} {
 }
 
 # Cuts that Magic puts in a via area (the kit's cifout squares-grid rules): Via1 to Via4 are
-# 0.19 um at 0.22 um spacing, or 0.29 um in arrays of at least 1.43 um a side; TopVia1 is
-# 0.42 um at 0.42 um with a 0.1 um border.
+# 0.19 um at 0.22 um spacing, or at 0.29 um in areas of at least 1.43 um a side; TopVia1 is
+# 0.42 um at 0.42 um spacing with a 0.1 um border.
 proc via_cuts {kind width height} {
     if {$kind == "topvia1"} {
         set per_x [expr {int(floor(($width - 0.2 + 0.42) / 0.84))}]
@@ -154,8 +151,8 @@ set y_cg {9.5 10.3 11.1 11.9 12.7}
 set y_gp -3.7
 set y_gn -4.9
 set vss_bus {-5.6 2.4}
-# The output bus stays above the cascodes, because over them it coupled 9.6 fF to each cell's
-# lv drain.
+# The output bus lies above the cascodes, over the cascode lines. Over the cascodes it added
+# 47 fF to each output, most of it to vss.
 set out_bus {9.0 12.8}
 
 # slot order, bottom row first
