@@ -9,6 +9,9 @@ from pathlib import Path
 RAW = "ir_drop_op.raw"
 CORE = "xfix.xdut.xpath1.xcore."
 VC = "xfix.xdut.xpath1.vc"
+# The fixture puts the package between ground and the die, so the core's vss port lands on the
+# die's vss pad, not on ground.
+PORT = "xfix.die_vss"
 # A line more than this under vc means the drivers did not reach code 4.
 LINE_TOLERANCE_V = 0.05
 
@@ -57,12 +60,12 @@ def read_raw_point(text):
     return dict(zip(names, numbers))
 
 
-def vss_drop(values, core=CORE, reference=None):
+def vss_drop(values, core=CORE, reference=PORT):
     """Largest rise of the core's vss net over its port, in volts, and the node where it is.
 
     Every piece of the net counts. The current enters the net at the common-source sources,
-    so the largest rise is at one of them. The port lands on ground unless reference names
-    the node it lands on.
+    so the largest rise is at one of them. reference is the node the port lands on, or None
+    for ground.
     """
     pattern = re.compile(re.escape(core) + r"vss(__\S+)?$")
     pieces = {name: value for name, value in values.items() if pattern.match(name)}

@@ -24,8 +24,9 @@ def raw(pairs):
     return "\n".join(lines) + "\n"
 
 
-def point(pieces, cg4=1.45, vc=1.46):
-    pairs = [("vdd#branch", -0.024), ("xfix.xdut.xpath1.vc", vc), (CORE + "cg4", cg4)]
+def point(pieces, cg4=1.45, vc=1.46, port=0.0):
+    pairs = [("vdd#branch", -0.024), ("xfix.die_vss", port), ("xfix.xdut.xpath1.vc", vc),
+             (CORE + "cg4", cg4)]
     pairs += [(CORE + name, value) for name, value in pieces]
     pairs.append(("xfix.xdut.xpath2.xcore.vss__label1xt9", 0.050))
     return raw(pairs)
@@ -46,11 +47,14 @@ def test_worst_in_either_order():
     assert first[0] == pytest.approx(0.004)
 
 
-def test_reference_node_and_sign():
-    values = read_raw_point(point([("vss__a", 0.004), ("vss__b", 0.001)]))
-    values["xfix.die_vss"] = 0.002
-    drop, _ = vss_drop(values, reference="xfix.die_vss")
-    assert drop == pytest.approx(0.002)
+def test_port_node_and_sign():
+    values = read_raw_point(point([("vss__a", 0.004), ("vss__b", 0.001)], port=0.0015))
+    drop, _ = vss_drop(values)
+    assert drop == pytest.approx(0.0025)
+    drop, _ = vss_drop(values, reference=None)
+    assert drop == pytest.approx(0.004)
+    below = read_raw_point(point([("vss__a", 0.001)], port=0.003))
+    assert vss_drop(below)[0] == pytest.approx(-0.002)
     with pytest.raises(DropError):
         vss_drop(values, reference="xfix.missing")
 
