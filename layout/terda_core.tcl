@@ -82,15 +82,17 @@ foreach line {1 2 3 4} {
 load terda_core
 
 # bus sizing
-# Currents of one path at ff_hot and code 4, drawn core extracted (capacitance only), from a run
-# of the p1db bench's drive levels with ammeters in the drains: average and rms of the RF
-# supply current (all of which returns through the core's vss) and of one drain, at the P1dB
-# drive. Those exceed the figures at the rated-stress output (8.9 dBm), so the P1dB record sets
+# Currents of one path at ff_hot and code 4 at the P1dB drive, in mA: the RF supply current,
+# all of which returns through the core's vss, and the larger drain. They come from a run of
+# the p1db bench's drive levels with an ammeter in each drain (extracted core of commit
+# 3b5035f, capacitance only, bench fixture without the package), interpolated at 5.94 dBm of
+# drive, where the p1db bench put P1dB (16.20 dBm out). Near the rated-stress output (8.2 dBm
+# out) the same run read 28.3 mA of supply and 14.0 mA in a drain, so the P1dB record sets
 # every width.
-set vss_avg_ma 40.0
-set vss_rms_ma 41.0
-set out_avg_ma 20.0
-set out_rms_ma 25.0
+set vss_avg_ma 40.5
+set vss_rms_ma 41.5
+set out_avg_ma 20.2
+set out_rms_ma 25.3
 
 # Maximum current densities from the SG13G2 Process Specification, Rev. 1.2, section 2.15
 # (11 years at 105 C). They are DC figures for electromigration, and the kit gives none for rms
