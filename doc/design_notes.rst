@@ -133,27 +133,31 @@ Output capacitance of the drawn core
 ------------------------------------
 
 The schematic carries no wire load on outp and outn inside the core, only 50 fF a side for
-the route to the pads. The drawn output buses and drain straps add about 320 fF a side a path,
-so the gain at 900 MHz and code 4 fell from 16.1 to 15.1 dB on the extracted core (gain bench
-at tt), and the steps rose by about 0.1 dB (6.02 to 6.11 dB). The gate lines carry more wiring
-than estimated and gp and gn less:
+the route to the pads. The drawn output buses and drain straps of the first drawing, a strip
+of 34 slots, added about 320 fF a side a path, so the gain at 900 MHz and code 4 fell from 16.1
+to 15.1 dB on the extracted core (gain bench at tt), and the steps rose by about 0.1 dB (6.02
+to 6.11 dB). The redrawn array adds about 306 fF a side. The gate lines carry more wiring than
+estimated and gp and gn less:
 
 ======  ==================  ==========================
 Net     Extracted, fF       Schematic estimate, fF
 ======  ==================  ==========================
-outp    320                 50 (route to the pads)
-outn    313                 50 (route to the pads)
-gp      121                 320
-gn      121                 320
-cg1     171                 20
-cg2     187                 40
-cg3     213                 80
-cg4     252                 160
+outp    308                 50 (route to the pads)
+outn    305                 50 (route to the pads)
+gp      153                 320
+gn      148                 320
+cg1     204                 20
+cg2     235                 40
+cg3     287                 80
+cg4     324                 160
 ======  ==================  ==========================
 
-Extracted totals include coupling to neighbouring nets (signoff extract of the drawn core
-before the hold capacitors were added, capacitance only). The capacitors' straps add 8 to
-14 fF more to vss on each line.
+Extracted totals include coupling to neighbouring nets (``make extract`` of the redrawn array
+on commit 3b5035f, capacitance only, hold capacitors in place). The largest share of each
+output's total, 9 fF a cell and 144 fF a side, couples the cascode's drain to its own source
+through the device's fingers and straps, and was the same in the strip. About 90 fF couples to
+vss and 56 fF to the cascode lines under the output bus. outp and outn couple by 2.5 fF,
+against 51 fF in the strip, where their buses ran side by side.
 
 Layout rules met while drawing the core
 ---------------------------------------
@@ -174,11 +178,54 @@ each fixed in the script:
   area at 5625 um2. The 27.4 by 54.8 um hold capacitor of cg4 is drawn with a raised limit.
   It is one device, because LVS compares perimeter as well as area and two halves in parallel
   would not match it.
+- In the array, the via stacks that tie each row's ring to its vss bus ended with their last
+  cut at the end of the Metal2 and Metal3 (M2.c1, M3.c1, V2.c1 and V3.c1, 24 errors each).
+  Both metals now run 0.3 um past the cuts.
 
 LVS refuses the cparasitic wire loads as ideal elements, so ``make layout`` writes the LVS
 netlist of the core and its children without them. The extraction replaces them in every
-simulation. The first group order put every cg4 p side on one half of the row; the order now
-balances the p and n sides of every group about the array centre.
+simulation. The strip's first group order put every cg4 p side on one half of the row. In the
+array, the slot table mirrors each cell's sides through the centre. When the driver row moved
+above the array, its vc track first stopped at the cg0 spine, left of the drivers, and LVS found
+the twelve hv PMOS of the shifters and line drivers without vc. The track now runs the whole
+row.
+
+vss resistance of the strip
+---------------------------
+
+The strip's vss was one Metal4 bus, 12.6 um wide and about 400 um long, with its only pin at
+the left end. Capacitance-only extraction leaves its 2.8 Ohm out. A run at tt with that
+resistance added moved the 3 to 4 step from 5.92 to 5.60 dB at 900 MHz, because the drop
+under the bus doubles when the eight cells of cg4 turn on and lowers the gate drive of every
+conducting cell. The strip extracted with wire resistance read steps from 5.80 to 5.98 dB
+(gain bench at tt, hand run of its RC view on commit b233079), and its vss rose by 22.2 mV at
+code 4 (ir_drop bench at tt, hand run). The core is now an array whose rows end in TopMetal1
+straps on both sides. Its vss rises by 7.2 mV at tt (ir_drop bench, view with wire
+resistance), and the steps read 5.92 to 6.02 dB at every corner.
+signoff/terda_core_rc.toml holds the steps on the view with wire resistance.
+
+Output buses side by side
+-------------------------
+
+The first array gave each row an outp and an outn bus on Metal4, 0.4 um apart, with outp over
+the cascodes. outp and outn coupled by 152 fF (outp 485 fF in all), and on the view with wire
+resistance the gain at code 4 and 900 MHz fell to 13.08 dB at tt, against 14.18 dB for the
+strip (gain bench, hand runs). The rows now alternate between p and n sides, so each row has
+one output bus, and the vss strap sits between the outp and outn straps at each side. The
+coupling fell to 4.8 fF, but with its bus over the cascodes outp still came to 355 fF, 118 fF
+of it to vss. The bus now lies above the cascodes, over the cascode lines, and outp came down
+to 308 fF (90 fF to vss, 2.5 fF to outn). The gain at code 4 and 900 MHz on the view with wire
+resistance is 14.75 dB at tt in the bench fixture before the package was added, and 14.89 dB
+with it (signoff run of terda_core_rc.toml on commit f48f223).
+
+Driver row beside the array
+---------------------------
+
+The first array kept the strip's driver row on its left, which left about 18000 um2 empty above
+the row and made the cell 41743 um2. The row now sits above the array, starting right of the
+cascode spines, with its hold capacitors clear of the TopMetal1 straps. The cell is 217.8 by
+146.8 um, 31977 um2. The strip was 22695 um2, and the array's 28 dummy slots take most of the
+difference.
 
 Wake-up slower on the extracted core
 ------------------------------------

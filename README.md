@@ -168,20 +168,113 @@ frequency over 20 MHz and round up, for example 30 and 20 at 50 MHz.
 ## Layout
 
 One path's core, terda_core, is drawn by layout/terda_core.tcl with the kit's Magic device
-generators and no router. The 16 cells sit in one row of 34 slots at 12 um pitch, each slot
-an lv common-source device under its hv cascode, with a dummy slot at each end. Each cell's p
-and n sides sit in slots mirrored about the centre, so every group's centroid falls at the
-array centre, and p and n alternate along the row. outp and outn run as 7 um Metal4 buses and
-vss as 12.6 um Metal4, sized for 12 mA a side at the kit's 2 mA/um. The level shifters, clamps
-and the hold capacitors (on the MIM layers above the drivers) sit to the left of the array.
-The cell is 603.6 by 37.6 um.
+generators and no router. The transconductor is an array of six rows of ten slots at 12 by
+19 um, where each slot is one side of a cell, an lv common-source device under its hv cascode.
+The 28 slots of the outer ring are dummies with every terminal on vss, so every active slot has
+a neighbour of the same kind on each side. A cell's p and n sides sit at points mirrored through
+the array centre, which puts the centroid of every group at the centre in both directions. The
+four active rows alternate between p and n sides, so each row has one output bus and outp never
+runs beside outn. The script's slot table reads, from the top row down (group, then side):
+
+| Row | Slots 1 to 8 |
+|---|---|
+| 4 | 4n 4n 3n 1n 2n 3n 4n 4n |
+| 3 | 4p 4p 3p 0p 2p 3p 4p 4p |
+| 2 | 4n 4n 3n 2n 0n 3n 4n 4n |
+| 1 | 4p 4p 3p 2p 1p 3p 4p 4p |
+
+cg2, cg3 and cg4 each have as many p sides in row 1 as in row 3, centred in x, so their p sides
+share one centroid half a row below the centre and their n sides one half a row above it.
+
+Each row has its own ptap ring, tied to vss at both ends, gp and gn on Metal3 under the
+common-source devices, the five cascode lines on Metal2, an 8 um vss bus on Metal4 over the lv
+devices, and a 3.8 um output bus on Metal4 above the cascodes. Every bus ends in TopMetal1
+straps on both sides of the array, one each for outn, vss and outp, with vss between the two
+outputs. The cascode lines come down from the driver row on Metal3 spines left of the array,
+and gp and gn leave on Metal2 spines right of it. The driver row (four level shifters with
+their line clamps, and the hold capacitors on the MIM layers above them) sits above the array.
+The cell is 217.8 by 146.8 um (31977 um2, against 22695 um2 for the former strip of one row).
+
+| Port | Place | Layer |
+|---|---|---|
+| outp, outn, vss | left and right straps, whole length | TopMetal1 |
+| gp, gn | bottom edge, right of the array (gate side) | Metal2 |
+| vc, vdd_logic, pdh | left end of the driver row | Metal4 |
+| g1 to g4 | input track of each level shifter | Metal4 |
+
+The level above must join the straps of both sides.
 
 ![terda_core layout](doc/terda_core_layout.png)
 
-`make layout` writes build/layout/terda_core.gds, and `make extract` runs `signoff extract`
-and merges the extracted fingers of each device into one instance (layout/merge_fingers.py),
-which both configurations simulate in place of the schematic core.
+### Bus sizing
 
+Every bus and via array is sized in the script for one path at ff_hot and code 4 at the P1dB
+drive, which carries more current than the rated-stress output (8.9 dBm). The currents come
+from a hand run of the p1db bench's drive levels with ammeters in the drains, on the extracted
+array of commit 3b5035f (capacitance only, bench fixture before the package was added),
+interpolated at the P1dB drive: 40.5 mA average and 41.5 mA rms of
+supply current, all of which returns through the core's vss, and 20.2 mA average and 25.3 mA
+rms in a drain. Near the rated-stress output the same run read 28.3 mA and 14.0 mA. The kit's current
+densities are from the SG13G2 Process Specification, Rev. 1.2, section 2.15 (11 years at
+105 C): 2 mA/um for Metal2 to Metal5, 15 mA/um for TopMetal1, 0.4 mA a cut for Via1 to Via4
+and 1.4 mA a cut for TopVia1. They are DC limits, and the kit gives none for rms current, so
+the larger of average and rms is held to them. Each strap carries the whole current of its
+net, and the vss row buses are checked as if fed from one end. The output row buses take half
+of their row's current, because the straps of both sides are joined. The script counts the
+cuts that Magic draws in each via area (the counts agree with the GDS), writes every check to
+build/layout/magic.log and stops when one falls short:
+
+| Item | Current, mA | Needs | Drawn |
+|---|---|---|---|
+| vss strap, TopMetal1, each side | 41.5 | 2.77 um | 6.0 um |
+| outp and outn straps, TopMetal1, each side | 25.3 | 1.69 um | 4.0 um |
+| vss row bus, Metal4 | 10.4 | 5.19 um | 8.0 um |
+| output row bus, Metal4 (half of 12.7 mA) | 6.3 | 3.16 um | 3.8 um |
+| vss row to strap, Via4 and TopVia1 | 10.4 | 26 and 8 cuts | 192 and 54 cuts |
+| output row to strap, Via4 and TopVia1 | 12.7 | 32 and 10 cuts | 56 and 12 cuts |
+| slot source strap, Metal3 | 1.30 | 0.65 um | 2.6 um |
+| slot source strap, Via3 and Via2 | 1.30 | 4 and 4 cuts | 15 and 6 cuts |
+| slot drain riser, Metal3 | 1.58 | 0.79 um | 1.0 um |
+| slot drain riser Via3, drain strap Via2 | 1.58 | 4 and 4 cuts | 16 and 14 cuts |
+
+The cascode lines, gp, gn and the driver row's tracks carry only charge and leakage, and keep
+the widths of the strip.
+
+### Extracted views
+
+`make layout` writes build/layout/terda_core.gds and the LVS netlist, and `make extract` runs
+`signoff extract` and merges the extracted fingers of each device into one instance
+(layout/merge_fingers.py), which signoff/terda.toml and signoff/terda_core.toml simulate in
+place of the schematic core (capacitance only). signoff/terda_core_rc.toml extracts the core
+with its wire resistance itself (`make rc` builds what it reads). The fingers then end on
+different nodes and cannot be merged, so that view runs only the gain bench and ir_drop, an
+operating point of path 1 at code 4 whose figure ir_drop_mv is the largest rise of any piece of
+the core's vss net over its vss port (benches/ir_drop.py). The largest rise sits at a source
+finger of a common-source device, where the current enters the net.
+
+### Results of the redrawn core
+
+| Figure | tt | ss_cold | ff_hot | Configuration, bench |
+|---|---|---|---|---|
+| gain_step_rc, the 8 steps (limit 5.4 to 6.6 dB) | 5.92 to 6.02 | 5.92 to 6.02 | 5.93 to 6.01 | terda_core_rc, gain |
+| 3 to 4 step at 500 and 900 MHz | 5.92, 6.01 | 5.92, 6.01 | 5.93, 6.01 | terda_core_rc, gain |
+| gain at code 4, 900 MHz | 14.89 dB | 15.11 dB | 14.50 dB | terda_core_rc, gain |
+| ir_drop_mv, vss rise at code 4 | 7.23 mV | 6.69 mV | 7.76 mV | terda_core_rc, ir_drop |
+| p1db_extracted (at least 7 dBm) | @P1DB_TT@ | @P1DB_SS@ | 16.20 dBm | terda_core, p1db |
+
+The gain_step_rc rows come from `signoff run signoff/terda_core_rc.toml` on commit f48f223
+(SIGNOFF PASS, 17.2 CPU minutes for DRC, LVS, the extraction and the gain bench at three
+corners), with the bench fixture that has the package, and the ir_drop figures from
+`signoff sim` of the same configuration on commit 1db77e0. The strip read 22.2 mV of vss
+rise at tt in the same bench, and steps down to 5.80 dB at tt on its view with wire
+resistance. The p1db_extracted figures are hand runs of the p1db bench with `signoff sim`
+on the layout of commit 3b5035f in the bench fixture without the package. With the package
+the p1db bench found no compression at tt and ss_cold. In a hand run at ff_hot with the
+package and the bench's 10 mV drive, the path drew about 48 mA against 26 mA at its operating
+point, with the strip as well as with the array, so those runs give no figure for the core. The full `signoff run signoff/terda_core.toml` (DRC and LVS
+pass) was stopped there. The planted fault layout_gate_line is caught by lvs
+(`signoff run signoff/terda_core.toml --only faults`: 17 cascode gates on cg4 and 7 on cg3).
+The whole macro (signoff/terda.toml) has not been run on the redrawn core.
 ## Benches
 
 | Bench | What it runs | Figures |
