@@ -260,7 +260,7 @@ finger of a common-source device, where the current enters the net.
 | 3 to 4 step at 500 and 900 MHz | 5.92, 6.01 | 5.92, 6.01 | 5.93, 6.01 | terda_core_rc, gain |
 | gain at code 4, 900 MHz | 14.89 dB | 15.11 dB | 14.50 dB | terda_core_rc, gain |
 | ir_drop_mv, vss rise at code 4 | 7.23 mV | 6.69 mV | 7.76 mV | terda_core_rc, ir_drop |
-| p1db_extracted (at least 7 dBm) | @P1DB_TT@ | @P1DB_SS@ | 16.20 dBm | terda_core, p1db |
+| p1db_extracted (at least 7 dBm) | 15.14 dBm | 12.82 dBm | 16.20 dBm | terda_core, p1db |
 
 The gain_step_rc rows come from `signoff run signoff/terda_core_rc.toml` on commit f48f223
 (SIGNOFF PASS, 17.2 CPU minutes for DRC, LVS, the extraction and the gain bench at three
