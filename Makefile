@@ -31,20 +31,24 @@ $(MODEL): model/terda_path.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Sequencer synthesized by the stock flow, as a SPICE netlist of kit cells for the pd bench.
-# The flow's own make tracks the RTL but not a change of flow/config.mk.
+# Sequencer routed by the stock flow, as a SPICE netlist of kit cells for the pd bench. The
+# flow's own make tracks the RTL but not a change of flow/config.mk. The ports are put in the
+# order that the pd bench connects.
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-SYNTH_NETLIST = build/flow/results/ihp-sg13g2/terda_sequencer/base/1_2_yosys.v
+ROUTED_NETLIST = build/flow/results/ihp-sg13g2/terda_sequencer/base/6_final.v
 GATES = build/flow/terda_sequencer_gates.spice
+GATES_PORTS = clk rst_n en1 en2 target1.2 target1.1 target1.0 target2.2 target2.1 target2.0 \
+	pd1 g1.3 g1.2 g1.1 g1.0 pd2 g2.3 g2.2 g2.1 g2.0 ready
 
 netlist: $(GATES)
 
-$(SYNTH_NETLIST): $(RTL) flow/config.mk flow/constraint.sdc flow/run.sh
+$(ROUTED_NETLIST): $(RTL) flow/config.mk flow/constraint.sdc flow/run.sh flow/*.tcl
 	rm -rf build/flow/results build/flow/logs build/flow/reports build/flow/objects
-	flow/run.sh build/flow synth
+	flow/run.sh build/flow
 
-$(GATES): $(SYNTH_NETLIST) flow/gates_to_spice.py
-	$(PYTHON) flow/gates_to_spice.py $(SYNTH_NETLIST) $(STDCELL_SPICE) $@ --top terda_sequencer
+$(GATES): $(ROUTED_NETLIST) flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $(ROUTED_NETLIST) $(STDCELL_VERILOG)/sg13g2_stdcell.v \
+		$(STDCELL_SPICE) $@ --top terda_sequencer --ports "$(GATES_PORTS)"
 
 # drawn core; Magic runs in an empty folder so that no stale .mag shadows a generated device
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,405 +1,220 @@
 #!/usr/bin/env python3
-"""Gate-level Verilog of kit cells to a SPICE subcircuit, for example:
-flow/gates_to_spice.py 1_2_yosys.v sg13g2_stdcell.spice out.spice --top terda_sequencer
+"""Routed gate netlist of kit cells to a SPICE subcircuit through Yosys, for example:
+flow/gates_to_spice.py 6_final.v sg13g2_stdcell.v sg13g2_stdcell.spice out.spice --top terda_sequencer
 """
 
 import argparse
 import re
+import subprocess
 import sys
+import tempfile
+from pathlib import Path
 
 SUPPLY = "vdd_logic"
 GROUND = "vss"
-CELL_SUPPLY_PINS = {"VDD": SUPPLY, "VSS": GROUND}
+CELL_SUPPLY_PINS = ("VDD", "VSS")
 
 
 class NetlistError(Exception):
     pass
 
 
-# kit cell pins
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+# kit cells
 
 def read_cell_pins(path):
-    """Pin order of every subcircuit in a SPICE library, continuation lines joined."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
+    """Pin order of every subcircuit in a SPICE library."""
     cells = {}
-    for line in joined:
+    for line in joined_lines(Path(path).read_text()):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{path}: .subckt without a name")
-            pins = [word for word in words[2:] if "=" not in word]
-            cells[words[1]] = pins
+            cells[words[1]] = [word for word in words[2:] if "=" not in word]
     if not cells:
         raise NetlistError(f"{path}: no subcircuits")
     return cells
 
 
-# Verilog tokens
+def verilog_stubs(text):
+    """Port order of every module of the kit's Verilog, and the modules as bare blackboxes.
 
-TOKEN = re.compile(r"""
-    (?P<space>\s+)
-  | (?P<escaped>\\\S+)
-  | (?P<number>\d*'[sS]?[bBhHdDoO][0-9a-fA-FxXzZ_?]+|\d+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<symbol>[()\[\]{},;.:=])
-""", re.VERBOSE)
+    Yosys cannot parse the kit's specify blocks and unnamed primitive instances, so only the
+    header and the port directions of each module are kept.
+    """
+    ports, stubs = {}, []
+    for match in re.finditer(r"^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)^\s*endmodule", text, re.M | re.S):
+        name, header, body = match.groups()
+        ports[name] = [port.strip() for port in header.split(",") if port.strip()]
+        directions = re.findall(r"^\s*((?:input|output|inout)\b[^;]*;)", body, re.M)
+        stubs.append(f"module {name} ({', '.join(ports[name])});\n" + "\n".join(directions) + "\nendmodule\n")
+    if not ports:
+        raise NetlistError("no module in the kit's Verilog")
+    return ports, "\n".join(stubs)
 
 
-def strip_comments(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", " ", text)
-    return re.sub(r"\(\*.*?\*\)", " ", text, flags=re.DOTALL)
+def physical_only(cells):
+    """Cells with no function: fill, decap and tap have supply pins only, antenna cells a diode."""
+    return sorted(name for name, pins in cells.items()
+                  if set(pins) <= set(CELL_SUPPLY_PINS) or "antenna" in name)
 
 
-def tokenize(text):
-    tokens = []
-    position = 0
-    text = strip_comments(text)
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            line = text.count("\n", 0, position) + 1
-            raise NetlistError(f"unexpected character {text[position]!r} near line {line}")
-        position = match.end()
-        kind = match.lastgroup
-        if kind == "space":
+# Yosys
+
+def name_open_pins(text):
+    """Each empty pin connection, .Q(), given a net of its own.
+
+    write_spice puts a pin that Yosys holds as unconnected on the negative rail, which would
+    short an unused output to vss. A named net is declared implicitly.
+    """
+    count = 0
+
+    def named(match):
+        nonlocal count
+        count += 1
+        name = f"unconnected_{count}"
+        while re.search(rf"\b{name}\b", text):
+            name += "_"
+        return f".{match.group(1)}({name})"
+
+    return re.sub(r"\.(\w+)\(\s*\)", named, text)
+
+
+def write_spice(netlist, stubs, top, dropped):
+    """The top module as Yosys writes it, physical-only cells deleted, constants on the rails."""
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / "cells.v").write_text(stubs)
+        (folder / "netlist.v").write_text(name_open_pins(Path(netlist).read_text()))
+        deletes = " ".join(f"t:{cell}" for cell in dropped)
+        script = [
+            "read_verilog -lib cells.v",
+            "read_verilog netlist.v",
+            f"hierarchy -check -top {top}",
+            # without the top mark write_spice writes the top module as a subcircuit too
+            f"setattr -mod -unset top {top}",
+            "stat",
+        ]
+        if deletes:
+            script.append(f"delete {deletes}")
+        script.append(f"write_spice -big_endian -pos {SUPPLY} -neg {GROUND} out.spice")
+        (folder / "convert.ys").write_text("\n".join(script) + "\n")
+        result = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", "convert.ys"], cwd=folder,
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            found = [line for line in (result.stdout + result.stderr).splitlines() if "ERROR" in line]
+            raise NetlistError(f"yosys failed on {netlist}: {' '.join(found) or 'no error line'}")
+        return (folder / "out.spice").read_text()
+
+
+# supply pins
+
+def add_supplies(text, top, verilog_ports, cells, subckt, port_order=None):
+    """Yosys's subcircuit of `top` with the two supply pins on it and on every instance."""
+    lines = joined_lines(text)
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", top]]
+    if len(starts) != 1:
+        raise NetlistError(f"yosys wrote {len(starts)} subcircuits {top}")
+    first = starts[0]
+    ends = [index for index in range(first, len(lines)) if lines[index].split()[:1] == [".ENDS"]]
+    if not ends:
+        raise NetlistError(f"subcircuit {top} has no .ENDS")
+
+    pins = lines[first].split()[2:]
+    if port_order is not None:
+        if sorted(port_order) != sorted(pins):
+            missing = sorted(set(pins) ^ set(port_order))
+            raise NetlistError(f"ports of {top} differ from the order asked for: {' '.join(missing)}")
+        pins = list(port_order)
+    if SUPPLY in pins or GROUND in pins:
+        raise NetlistError(f"{top} has a port named {SUPPLY} or {GROUND}")
+
+    # write_spice joins the two names of an assigned net by a 0 V source, so those nets are merged
+    body = [line.split() for line in lines[first + 1:ends[0]]]
+    body = [words for words in body if words and not words[0].startswith("*")]
+    nets = {}
+
+    def find(node):
+        while nets.get(node, node) != node:
+            node = nets[node]
+        return node
+
+    rails = {SUPPLY, GROUND}
+    for words in body:
+        if words[0].upper().startswith("V"):
+            if len(words) != 5 or words[3:] != ["DC", "0"]:
+                raise NetlistError(f"{top}: element {' '.join(words)} is not a kit cell")
+            first_net, second_net = find(words[1]), find(words[2])
+            if first_net == second_net:
+                continue
+            kept = [net for net in (first_net, second_net) if net in rails or net in pins]
+            if len(kept) == 2:
+                raise NetlistError(f"{top}: {first_net} and {second_net} are joined")
+            keep = kept[0] if kept else second_net
+            nets[first_net if keep == second_net else second_net] = keep
+
+    output = [f".subckt {subckt} {' '.join(pins)} {SUPPLY} {GROUND}"]
+    counts = {}
+    for words in body:
+        if words[0].upper().startswith("V"):
             continue
-        value = match.group()
-        if kind == "escaped":
-            kind, value = "name", value[1:]
-        tokens.append((kind, value))
-    return tokens
-
-
-class Parser:
-    def __init__(self, tokens):
-        self.tokens = tokens
-        self.index = 0
-
-    def peek(self, offset=0):
-        if self.index + offset < len(self.tokens):
-            return self.tokens[self.index + offset][1]
-        return None
-
-    def take(self, expected=None):
-        if self.index >= len(self.tokens):
-            raise NetlistError(f"netlist ends early, expected {expected or 'more'}")
-        kind, value = self.tokens[self.index]
-        if expected is not None and value != expected:
-            raise NetlistError(f"expected {expected!r}, found {value!r}")
-        self.index += 1
-        return value
-
-    def take_name(self):
-        kind, value = self.tokens[self.index] if self.index < len(self.tokens) else (None, None)
-        if kind != "name":
-            raise NetlistError(f"expected a name, found {value!r}")
-        self.index += 1
-        return value
-
-    def take_int(self):
-        value = self.take()
-        if not value.isdigit():
-            raise NetlistError(f"expected an index, found {value!r}")
-        return int(value)
-
-
-class Module:
-    def __init__(self, name):
-        self.name = name
-        self.port_order = []
-        self.directions = {}
-        self.ranges = {}
-        self.assigns = []
-        self.instances = []
-
-    def bits(self, name):
-        """Bit names of a declared net, left index first."""
-        if name not in self.ranges:
-            raise NetlistError(f"{self.name}: net {name} is not declared")
-        bounds = self.ranges[name]
-        if bounds is None:
-            return [name]
-        left, right = bounds
-        step = -1 if left > right else 1
-        return [f"{name}[{index}]" for index in range(left, right + step, step)]
-
-
-def parse_range(parser):
-    if parser.peek() != "[":
-        return None
-    parser.take("[")
-    left = parser.take_int()
-    parser.take(":")
-    right = parser.take_int()
-    parser.take("]")
-    return left, right
-
-
-def parse_constant(text):
-    match = re.fullmatch(r"(\d*)'[sS]?([bBhHdDoO])([0-9a-fA-FxXzZ_?]+)", text)
-    if not match:
-        raise NetlistError(f"constant {text} is not sized")
-    width = int(match.group(1)) if match.group(1) else 32
-    digits = match.group(3).replace("_", "")
-    if re.search(r"[xXzZ?]", digits):
-        raise NetlistError(f"constant {text} has undefined bits")
-    base = {"b": 2, "o": 8, "d": 10, "h": 16}[match.group(2).lower()]
-    value = int(digits, base)
-    return ["1'b1" if (value >> bit) & 1 else "1'b0" for bit in range(width - 1, -1, -1)]
-
-
-def parse_expression(parser, module):
-    """Bits of an expression, most significant first, as net bit names or 1'b0 and 1'b1."""
-    token = parser.peek()
-    if token == "{":
-        parser.take("{")
-        bits = parse_expression(parser, module)
-        while parser.peek() == ",":
-            parser.take(",")
-            bits += parse_expression(parser, module)
-        parser.take("}")
-        return bits
-    if token is not None and re.fullmatch(r"\d*'.*", token):
-        return parse_constant(parser.take())
-    name = parser.take_name()
-    if parser.peek() != "[":
-        return module.bits(name)
-    parser.take("[")
-    left = parser.take_int()
-    if parser.peek() == ":":
-        parser.take(":")
-        right = parser.take_int()
-    else:
-        right = left
-    parser.take("]")
-    if module.ranges.get(name) is None:
-        raise NetlistError(f"{module.name}: {name} is not a vector")
-    declared = module.bits(name)
-    selected = [bit for bit in declared
-                if min(left, right) <= int(bit[len(name) + 1:-1]) <= max(left, right)]
-    if len(selected) != abs(left - right) + 1:
-        raise NetlistError(f"{module.name}: {name}[{left}:{right}] is out of range")
-    if (left >= right) != (module.ranges[name][0] >= module.ranges[name][1]):
-        selected.reverse()
-    return selected
-
-
-def parse_module(parser):
-    parser.take("module")
-    module = Module(parser.take_name())
-    if parser.peek() == "(":
-        parser.take("(")
-        while parser.peek() != ")":
-            module.port_order.append(parser.take_name())
-            if parser.peek() == ",":
-                parser.take(",")
-        parser.take(")")
-    parser.take(";")
-
-    while parser.peek() != "endmodule":
-        keyword = parser.peek()
-        if keyword is None:
-            raise NetlistError(f"{module.name}: no endmodule")
-        if keyword in ("input", "output", "inout", "wire"):
-            parser.take()
-            bounds = parse_range(parser)
-            while True:
-                name = parser.take_name()
-                if keyword != "wire":
-                    module.directions[name] = keyword
-                if name in module.ranges and module.ranges[name] != bounds:
-                    raise NetlistError(f"{module.name}: {name} declared with two widths")
-                module.ranges[name] = bounds
-                if parser.peek() != ",":
-                    break
-                parser.take(",")
-            parser.take(";")
-        elif keyword == "assign":
-            parser.take()
-            left = parse_expression(parser, module)
-            parser.take("=")
-            right = parse_expression(parser, module)
-            parser.take(";")
-            if len(left) != len(right):
-                raise NetlistError(f"{module.name}: assign of {len(right)} bits to {len(left)}")
-            module.assigns += list(zip(left, right))
-        else:
-            cell = parser.take_name()
-            name = parser.take_name()
-            parser.take("(")
-            pins = {}
-            while parser.peek() != ")":
-                if parser.peek() != ".":
-                    raise NetlistError(f"{module.name}: {name} is connected by position")
-                parser.take(".")
-                pin = parser.take_name()
-                parser.take("(")
-                bits = [] if parser.peek() == ")" else parse_expression(parser, module)
-                parser.take(")")
-                if len(bits) > 1:
-                    raise NetlistError(f"{module.name}: {name}.{pin} takes {len(bits)} bits")
-                if pin in pins:
-                    raise NetlistError(f"{module.name}: {name}.{pin} connected twice")
-                pins[pin] = bits[0] if bits else None
-                if parser.peek() == ",":
-                    parser.take(",")
-            parser.take(")")
-            parser.take(";")
-            module.instances.append((cell, name, pins))
-    parser.take("endmodule")
-
-    for port in module.port_order:
-        if port not in module.directions:
-            raise NetlistError(f"{module.name}: port {port} has no direction")
-    return module
-
-
-def read_modules(text):
-    parser = Parser(tokenize(text))
-    modules = {}
-    while parser.peek() is not None:
-        module = parse_module(parser)
-        modules[module.name] = module
-    if not modules:
-        raise NetlistError("no module in the netlist")
-    return modules
-
-
-# SPICE
-
-class Nets:
-    """Bit names joined by assigns, with rails for constants."""
-
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, bit):
-        self.parent.setdefault(bit, bit)
-        while self.parent[bit] != bit:
-            self.parent[bit] = self.parent[self.parent[bit]]
-            bit = self.parent[bit]
-        return bit
-
-    def join(self, first, second):
-        self.parent[self.find(first)] = self.find(second)
-
-
-def spice_name(bit):
-    return re.sub(r"[^A-Za-z0-9_]", "_", bit.replace("[", "_").replace("]", ""))
-
-
-def wrap(first, words, width=96):
-    lines = [first]
-    for word in words:
-        if len(lines[-1]) + 1 + len(word) > width:
-            lines.append("+")
-        lines[-1] += " " + word
-    return lines
-
-
-def convert(module, cells, subckt):
-    port_bits = []
-    for port in module.port_order:
-        port_bits += module.bits(port)
-
-    nets = Nets()
-    for left, right in module.assigns:
-        if left.startswith("1'b"):
-            raise NetlistError(f"{module.name}: assign to a constant")
-        nets.join(left, right)
-
-    # one SPICE node for each group of joined bits
-    names = {"1'b0": GROUND, "1'b1": SUPPLY}
-    taken = {GROUND, SUPPLY}
-    for bit in port_bits:
-        root = nets.find(bit)
-        if root in ("1'b0", "1'b1"):
-            raise NetlistError(f"{module.name}: port bit {bit} is tied to a constant")
-        if root in names:
-            raise NetlistError(f"{module.name}: ports {names[root]} and {bit} are joined")
-        node = spice_name(bit)
-        if node.lower() in taken:
-            raise NetlistError(f"{module.name}: port bit {bit} clashes with {node}")
-        names[root] = node
-        taken.add(node.lower())
-
-    def node_of(bit):
-        root = nets.find(bit)
-        if root not in names:
-            node = spice_name(root)
-            while node.lower() in taken:
-                node += "_"
-            names[root] = node
-            taken.add(node.lower())
-        return names[root]
-
-    lines = wrap(f".subckt {subckt}", [node_of(bit) for bit in port_bits] + [SUPPLY, GROUND])
-    instance_names = set()
-    dangling = 0
-    for cell, name, pins in module.instances:
-        if cell not in cells:
-            raise NetlistError(f"{module.name}: cell {cell} of {name} is not in the library")
-        order = cells[cell]
-        unknown = sorted(set(pins) - set(order))
-        if unknown:
-            raise NetlistError(f"{module.name}: {cell} has no pin {', '.join(unknown)} ({name})")
-        nodes = []
-        for pin in order:
-            if pin in pins:
-                if pins[pin] is None:
-                    dangling += 1
-                    node = f"unconnected_{dangling}"
-                    while node.lower() in taken:
-                        node += "_"
-                    taken.add(node.lower())
-                    nodes.append(node)
-                else:
-                    nodes.append(node_of(pins[pin]))
-            elif pin in CELL_SUPPLY_PINS:
-                nodes.append(CELL_SUPPLY_PINS[pin])
-            else:
-                raise NetlistError(f"{module.name}: pin {pin} of {name} ({cell}) is not connected")
-        instance = "x" + spice_name(name)
-        while instance.lower() in instance_names:
-            instance += "_"
-        instance_names.add(instance.lower())
-        lines.append(f"{instance} {' '.join(nodes)} {cell}")
-    lines.append(f".ends {subckt}")
-    return lines
+        if not words[0].upper().startswith("X"):
+            raise NetlistError(f"{top}: element {words[0]} is not a kit cell")
+        cell, nodes = words[-1], [find(node) for node in words[1:-1]]
+        if cell not in cells or cell not in verilog_ports:
+            raise NetlistError(f"{top}: cell {cell} is not in the kit's SPICE and Verilog")
+        signal_pins = [pin for pin in cells[cell] if pin not in CELL_SUPPLY_PINS]
+        if cells[cell][-2:] != list(CELL_SUPPLY_PINS) or signal_pins != verilog_ports[cell]:
+            raise NetlistError(f"{cell}: Verilog ports {verilog_ports[cell]} do not match the SPICE pins {cells[cell]}")
+        if len(nodes) != len(signal_pins):
+            raise NetlistError(f"{top}: {words[0]} ({cell}) has {len(nodes)} nodes for {len(signal_pins)} pins")
+        output.append(f"{words[0]} {' '.join(nodes)} {SUPPLY} {GROUND} {cell}")
+        counts[cell] = counts.get(cell, 0) + 1
+    if not counts:
+        raise NetlistError(f"{top} holds no cell")
+    output.append(f".ends {subckt}")
+    return output, counts
 
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     arguments.add_argument("netlist")
-    arguments.add_argument("library", help="SPICE file of the kit's cells")
+    arguments.add_argument("verilog", help="Verilog of the kit's cells")
+    arguments.add_argument("library", help="SPICE of the kit's cells")
     arguments.add_argument("output")
     arguments.add_argument("--top", required=True)
     arguments.add_argument("--subckt", help="subcircuit name (default TOP_gates)")
+    arguments.add_argument("--ports", help="port order of the subcircuit, as Yosys names the bits")
     options = arguments.parse_args(argv)
 
+    subckt = options.subckt or f"{options.top}_gates"
     try:
         cells = read_cell_pins(options.library)
-        with open(options.netlist) as handle:
-            modules = read_modules(handle.read())
-        if options.top not in modules:
-            raise NetlistError(f"no module {options.top} in {options.netlist}")
-        subckt = options.subckt or f"{options.top}_gates"
-        lines = convert(modules[options.top], cells, subckt)
+        verilog_ports, stubs = verilog_stubs(Path(options.verilog).read_text())
+        if not Path(options.netlist).is_file():
+            raise NetlistError(f"{options.netlist}: not found")
+        dropped = physical_only(cells)
+        raw = write_spice(options.netlist, stubs, options.top, dropped)
+        order = options.ports.split() if options.ports else None
+        lines, counts = add_supplies(raw, options.top, verilog_ports, cells, subckt, order)
     except (NetlistError, OSError) as error:
         print(f"gates_to_spice: {error}", file=sys.stderr)
         return 1
 
-    header = f"* {subckt}: kit cells of {options.top}, from its gate netlist"
-    with open(options.output, "w") as handle:
-        handle.write("\n".join([header] + lines) + "\n")
+    header = [
+        f"* {subckt}: {sum(counts.values())} kit cells of {options.top}, written by flow/gates_to_spice.py",
+        f"* from {Path(options.netlist).name} through Yosys write_spice, without physical-only cells",
+    ]
+    Path(options.output).write_text("\n".join(header + lines) + "\n")
     return 0
 
 

@@ -14,3 +14,7 @@
 .subckt sg13g2_dfrbpq_1 Q CLK D
 + RESET_B VDD VSS
 .ends
+.subckt sg13g2_fill_1 VDD VSS
+.ends
+.subckt sg13g2_decap_4 VDD VSS
+.ends

@@ -50,6 +50,8 @@ module small(clk, rst_n, data, q, ready, spare);
   sg13g2_tielo _5_ (
     .L_LO(spare)
   );
+  sg13g2_fill_1 FILLER_0_0 ();
+  sg13g2_decap_4 FILLER_0_1 ();
   assign q[0] = \stage.held[1] ;
   assign ready = _0_;
 endmodule
