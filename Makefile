@@ -113,25 +113,25 @@ ci:
 # every bench at the crossings of the ranges, outside CI, for example:
 # make crossings BENCHES="wakeup gain" JOBS=2
 CROSSINGS_CONFIG = signoff/crossings/terda.toml
-CROSSINGS ?= ss_cold ff_lowv_hot ss_lowv_hot ss_bcs_cold ff_wcs_hot
+CROSSINGS ?= ss_cold ff_lowv_hot ss_lowv_hot ss_bcs_cold ff_wcs_hot ss_highv_cold sf_highv_cold fs_lowv_cold
 BENCHES ?= $(shell $(PYTHON) scripts/crossings.py benches $(CONFIG))
 JOBS ?= 2
 CROSSINGS_DOC = doc/crossings.rst
+CROSSINGS_TABLE = $(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --benches "$(BENCHES)" \
+	--corners "$(CROSSINGS)" --output $(CROSSINGS_DOC)
 
-# The table is written even when a run fails, so the failure shows in it. The schematic
-# benches need the sequencer RTL only, not the layout.
-crossings: rtl model netlist
+# The table is written even when a run fails, so the failure shows in it. The logic and flow
+# benches take no corner and are left out.
+crossings: rtl model netlist extract
 	$(PYTHON) scripts/crossings.py run $(CROSSINGS_CONFIG) --benches "$(BENCHES)" \
 		--corners "$(CROSSINGS)" --jobs $(JOBS); status=$$?; \
-	$(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --corners "$(CROSSINGS)" \
-		--output $(CROSSINGS_DOC) && exit $$status
+	$(CROSSINGS_TABLE) && exit $$status
 
 # longer mismatch run of the gain bench at tt, for example: make mismatch SAMPLES=250 JOBS=2
 SAMPLES ?= 250
 mismatch:
 	$(PYTHON) scripts/crossings.py mismatch $(CONFIG) --samples $(SAMPLES) --jobs $(JOBS); status=$$?; \
-	$(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --corners "$(CROSSINGS)" \
-		--output $(CROSSINGS_DOC) && exit $$status
+	$(CROSSINGS_TABLE) && exit $$status
 
 clean:
 	rm -rf build
