@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
-"""Model bench: fit the path model to block runs at this corner, then hold its P1dB to the transistors'."""
+"""Model bench: fit the path model to block runs at this corner, then hold it to the transistors' own benches."""
 
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
+import post  # noqa: E402
 from terda_meas import MeasurementError  # noqa: E402
 from terda_model import bench, fit  # noqa: E402
+
+P1DB_LEVELS = 13
 
 
 def main():
@@ -22,24 +26,26 @@ def main():
     block = bench.ac_block(corner, transistors, [corner.vdd, low_supply])
     transistor_gains = bench.ac_fixture(transistors, "ac_fixture")
 
-    # compression at maximum gain, then two levels at the low supply
+    # compression at maximum gain and the fit carrier, then two levels at the low supply
     parameters, powers, compression_rms = bench.nominal_fit(corner, transistors, block)
-    transistor_p1db = bench.p1db_of(powers)
     gm_nominal = abs(block[corner.vdd][0])
     gm_low = abs(block[low_supply][0])
     step = low_supply - corner.vdd
     parameters["gm_vdd"] = (gm_low / gm_nominal - 1) / step
 
     upper = bench.first_compressed(powers)
-    low_powers = bench.run_sweep(transistors, "sweep_low", [bench.REFERENCE_LEVEL, upper], low_supply)
+    low_powers = bench.run_sweep(
+        transistors, "sweep_low", [bench.REFERENCE_LEVEL, upper], low_supply, bench.FIT_CARRIER
+    )
     low_drop = bench.drops_db(low_powers)[upper]
+    low_share = block[low_supply][4]
     low_limit = fit.fit_limit(
-        [bench.input_amplitude(upper, parameters["rin"])],
+        [bench.input_amplitude(upper, low_share)],
         [low_drop],
         gm_low,
         parameters["order"],
         parameters["cubic"],
-        bench.input_amplitude(bench.REFERENCE_LEVEL, parameters["rin"]),
+        bench.input_amplitude(bench.REFERENCE_LEVEL, low_share),
     )
     parameters["isat_vdd"] = (low_limit / parameters["isat"] - 1) / step
 
@@ -52,25 +58,35 @@ def main():
         bench.WAKE_SOFTNESS,
     )
     parameters.update(tau_wake=tau, wake_on=threshold, wake_soft=bench.WAKE_SOFTNESS)
-    transistor_minutes = bench.cpu_minutes()
+    fit_minutes = bench.cpu_minutes()
     card = bench.write_card(corner, parameters)
 
-    # the model through the same source, fixture and transformer
+    # the transistors' own p1db and oip3 benches, each in a folder of its own
+    transistor_p1db = bench.bench_run(
+        transistors, "p1db", post.p1db, analyses=P1DB_LEVELS, outputs=[post.P1DB_LEVELS]
+    )
+    transistor_oip3 = bench.bench_run(transistors, "oip3", post.oip3, analyses=1, outputs=[post.OIP3_WAVE])
+
+    # the model through the same source, package, fixture and transformer
     model = corner.model(parameters)
     model_gains = bench.ac_fixture(model, "model_ac_fixture")
-    model_powers = bench.model_sweep(model)
-    model_p1db = bench.p1db_of(model_powers)
+    model_p1db = bench.p1db_of(bench.model_sweep(model))
+    model_oip3 = bench.bench_run(model, "oip3", post.oip3, analyses=1, outputs=[post.OIP3_WAVE])
     model_wave = bench.wake_run(model, "model_wake")
     model_wake = bench.wake_time(model_wave, bench.wake_release(model_wave, corner.vdd_logic))
 
     print(f"fitted parameters in {card}")
     figures = bench.report_parameters(parameters)
     figures += [
+        ("fit_carrier_mhz", bench.FIT_CARRIER / 1e6),
         ("fit_compression_rms_db", compression_rms),
         ("fit_wakeup_rms", wake_rms),
         ("p1db_dbm", model_p1db.output_dbm),
-        ("transistor_p1db_dbm", transistor_p1db.output_dbm),
-        ("p1db_error_db", abs(model_p1db.output_dbm - transistor_p1db.output_dbm)),
+        ("transistor_p1db_dbm", transistor_p1db["p1db_dbm"]),
+        ("p1db_error_db", abs(model_p1db.output_dbm - transistor_p1db["p1db_dbm"])),
+        ("oip3_dbm", model_oip3["oip3_dbm"]),
+        ("transistor_oip3_dbm", transistor_oip3["oip3_dbm"]),
+        ("oip3_error_db", model_oip3["oip3_dbm"] - transistor_oip3["oip3_dbm"]),
         ("gain_code4_db", model_gains[-1]),
         ("transistor_gain_code4_db", transistor_gains[-1]),
     ]
@@ -79,8 +95,8 @@ def main():
     figures += [
         ("wake_us", model_wake * 1e6),
         ("transistor_wake_us", transistor_wake * 1e6),
-        ("transistor_levels", len(powers) + len(low_powers)),
-        ("transistor_cpu_min", transistor_minutes),
+        ("fit_levels", len(powers) + len(low_powers)),
+        ("fit_cpu_min", fit_minutes),
         ("cpu_min", bench.cpu_minutes()),
     ]
     bench.print_figures(figures)

@@ -1,8 +1,11 @@
 * TERDA power-down current, both paths down with the sequencer clock running
 .include $ROOT/benches/bench.inc
 .include $ROOT/build/flow/terda_sequencer_gates.spice
-vdd vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
+* Both supplies ramp up in 20 ns, so the operating point is the one at 0 V and every latch of
+* the sequencer settles on the ramp. With the supplies on from the start, the routed sequencer
+* had no operating point at sf and -40 C. Reset is released 20 ns after the ramps.
+vdd vdd 0 pwl(0 0 1n 0 21n {vdd})
+vlogic vdd_logic 0 pwl(0 0 1n 0 21n {vdd_logic})
 
 * 20 MHz clock through 50 Ohm with 1 ns edges, reset released, both enables low
 vclk clk_src 0 pulse(0 {vdd_logic} 10n 1n 1n 24n 50n)
@@ -23,7 +26,7 @@ xin_t20 t2_0_b lo vdd_logic 0 sg13g2_buf_1
 xin_t21 t2_1_b lo vdd_logic 0 sg13g2_buf_1
 xin_t22 t2_2_b lo vdd_logic 0 sg13g2_buf_1
 
-* Sequencer as its synthesized kit cells, supplied through the logic ammeter so that its
+* Sequencer as its routed kit cells, supplied through the logic ammeter so that its
 * leakage and clock power count. RTL bit g1[0] drives the macro's g1_1.
 xseq clk_b rst_n_b en1_b en2_b t1_2_b t1_1_b t1_0_b t2_2_b t2_1_b t2_0_b
 + pd1 g1_4 g1_3 g1_2 g1_1 pd2 g2_4 g2_3 g2_2 g2_1 ready dut_logic 0 terda_sequencer_gates

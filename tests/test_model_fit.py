@@ -189,3 +189,28 @@ def test_good_log_and_missing_log(tmp_path):
     ngspice.check_log(log, analyses=2)
     with pytest.raises(ngspice.SimulationError, match="no run log"):
         ngspice.check_log(tmp_path / "other.log")
+
+
+def test_sweep_powers_reads_the_fit_carrier(tmp_path):
+    time = np.arange(0, 30e-9 + 1e-15, 10e-12)
+    (tmp_path / "sweep_levels.txt").write_text("sweep_m30 -30\nsweep_p2 2\n")
+    write_wave(tmp_path / "sweep_m30.txt", time, 0.1 * np.sin(2 * np.pi * 500e6 * time))
+    write_wave(tmp_path / "sweep_p2.txt", time, 0.1 * np.sin(2 * np.pi * 900e6 * time))
+    powers = bench.sweep_powers(tmp_path, "sweep", 500e6)
+    assert powers[-30] == pytest.approx(10 * np.log10(0.01 / 100 / 1e-3), abs=0.01)
+    # a tone at 900 MHz is no power at 500 MHz
+    assert powers[2] < powers[-30] - 60
+
+
+def test_input_amplitude_takes_its_share_of_the_drive():
+    assert bench.input_amplitude(0, 0.25) == pytest.approx(0.25 * np.sqrt(0.8))
+    assert bench.input_amplitude(0) == pytest.approx(0.5 * np.sqrt(0.8))
+
+
+def test_half_the_share_doubles_the_fitted_limit():
+    levels = [-30, -8, -4, 0, 2, 4, 5, 6]
+    powers = dict(zip(levels, output_dbm(levels, rapp_law(0.067, 1.4, 0.5))))
+    full = bench.fit_sweep(powers, GM, 0.5)
+    half = bench.fit_sweep(powers, GM, 0.25)
+    assert half[0] / full[0] == pytest.approx(0.5, rel=0.02)
+    assert half[1:3] == pytest.approx(full[1:3], rel=0.02)

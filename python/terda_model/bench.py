@@ -30,6 +30,10 @@ SUPPLY_FRACTION = 0.95
 # first transistor levels; the sweep then closes in on the two levels about 1 dB of compression
 FIRST_LEVELS = [-30, -8, -4, 0, 2, 4]
 
+# Carrier of the compression sweep. A fit of the law to a 500 MHz sweep left 1.585 dB rms at tt,
+# so the sweep stays at 900 MHz until the law covers the load at the band's lower edge.
+FIT_CARRIER = P1DB_CARRIER
+
 # Wake-up block run: a 200 MHz carrier at 10 mV on the gates, 100 ps steps, one path with its
 # outputs held at the supply. The 20 ns envelope window still resolves the 0.2 us rise.
 WAKE_CARRIER = 200e6
@@ -73,7 +77,7 @@ class Corner:
         return DeckWriter(self.run_dir, self.header, self.netlist, parameters)
 
 
-def sweep_powers(run_dir, name):
+def sweep_powers(run_dir, name, carrier=P1DB_CARRIER):
     """Output power of every level of a compression deck, the record and tone as the p1db bench takes them."""
     levels = read_key_values(Path(run_dir) / f"{name}_levels.txt")
     powers = {}
@@ -84,15 +88,15 @@ def sweep_powers(run_dir, name):
         time = wave["time"]
         if time[-1] < P1DB_STOP * (1 - 1e-6):
             raise MeasurementError(f"{key}.txt ends at {time[-1]:.6g} s, before {P1DB_STOP:g} s")
-        amplitude = tone_amplitude(time, wave["v(load)"], P1DB_CARRIER, time[-1] - P1DB_RECORD, P1DB_RECORD)
+        amplitude = tone_amplitude(time, wave["v(load)"], carrier, time[-1] - P1DB_RECORD, P1DB_RECORD)
         powers[int(round(level))] = power_dbm(amplitude, LOAD_OHMS)
     return powers
 
 
-def run_sweep(writer, name, levels, supply=None):
-    deck = writer.compression(name, levels, supply)
+def run_sweep(writer, name, levels, supply=None, carrier=P1DB_CARRIER):
+    deck = writer.compression(name, levels, supply, carrier)
     ngspice.run(deck, analyses=len(levels), outputs=[f"{name}_levels.txt"])
-    return sweep_powers(writer.run_dir, name)
+    return sweep_powers(writer.run_dir, name, carrier)
 
 
 def drops_db(powers):
@@ -125,12 +129,12 @@ def next_level(powers):
     return between[len(between) // 2]
 
 
-def transistor_sweep(writer, name):
-    powers = run_sweep(writer, name, FIRST_LEVELS)
+def transistor_sweep(writer, name, carrier=P1DB_CARRIER):
+    powers = run_sweep(writer, name, FIRST_LEVELS, carrier=carrier)
     count = 0
     while (level := next_level(powers)) is not None:
         count += 1
-        powers.update(run_sweep(writer, f"{name}{count}", [level]))
+        powers.update(run_sweep(writer, f"{name}{count}", [level], carrier=carrier))
     return powers
 
 
@@ -144,24 +148,24 @@ def first_compressed(powers):
     return min(level for level in powers if level != REFERENCE_LEVEL and drops[level] >= 1.0)
 
 
-def input_amplitude(level, termination=100.0):
-    """Differential input peak of the model, its termination against the two 50 Ohm sources."""
-    return decks.drive_amplitude(level) * termination / (termination + 100.0)
+def input_amplitude(level, share=0.5):
+    """Differential input peak at the path's pins, for the share of the open-circuit drive they take."""
+    return decks.drive_amplitude(level) * share
 
 
-def fit_sweep(powers, gm, termination=100.0):
+def fit_sweep(powers, gm, share=0.5):
     drops = drops_db(powers)
     levels = [level for level in sorted(powers) if level != REFERENCE_LEVEL]
     return fit.fit_compression(
-        [input_amplitude(level, termination) for level in levels],
+        [input_amplitude(level, share) for level in levels],
         [drops[level] for level in levels],
         gm,
-        input_amplitude(REFERENCE_LEVEL, termination),
+        input_amplitude(REFERENCE_LEVEL, share),
     )
 
 
 def ac_block(corner, writer, supplies):
-    deck = writer.ac_block([4], supplies)
+    deck = writer.ac_block([4], supplies, FIT_CARRIER)
     ngspice.run(deck, outputs=["ac_block.txt"])
     values = read_key_values(corner.run_dir / "ac_block.txt")
     results = {}
@@ -172,11 +176,13 @@ def ac_block(corner, writer, supplies):
             admittance = complex(values[f"y_re_{key}"], values[f"y_im_{key}"])
             idc = values[f"idc_{key}"]
             share = values[f"share_{key}"]
+            share_fit = values[f"share_fit_{key}"]
         except KeyError as error:
             raise MeasurementError(f"ac_block.txt: no value {error.args[0]}") from None
-        if not 0 < share < 1:
-            raise MeasurementError(f"ac_block.txt: the input takes {share:.4g} of the drive")
-        results[supply] = (gm, admittance, idc, share)
+        for value in (share, share_fit):
+            if not 0 < value < 1:
+                raise MeasurementError(f"ac_block.txt: the input takes {value:.4g} of the drive")
+        results[supply] = (gm, admittance, idc, share, share_fit)
     try:
         results["down"] = complex(values["y_re_down"], values["y_im_down"])
     except KeyError as error:
@@ -195,7 +201,7 @@ def ac_fixture(writer, name):
 
 
 def small_signal_parameters(corner, block):
-    gm, admittance, idc, share = block[corner.vdd]
+    gm, admittance, idc, share, _ = block[corner.vdd]
     omega = 2 * math.pi * P1DB_CARRIER
     # The termination is set so that the model's input takes the same share of the drive as
     # the transistors' at 900 MHz, gate capacitance included.
@@ -277,10 +283,21 @@ def report_parameters(parameters):
 
 
 def nominal_fit(corner, writer, block):
-    """gm, output admittance and compression at the corner's own supply; shared by both benches."""
+    """gm and output admittance at 900 MHz, compression at the fit carrier, at the corner's own supply."""
     parameters = small_signal_parameters(corner, block)
-    powers = transistor_sweep(writer, "sweep")
+    powers = transistor_sweep(writer, "sweep", FIT_CARRIER)
     gm = parameters["gm_cell"] * CELLS
-    limit, order, cubic, rms = fit_sweep(powers, gm, parameters["rin"])
+    limit, order, cubic, rms = fit_sweep(powers, gm, block[corner.vdd][4])
     parameters.update(isat=limit, order=order, cubic=cubic)
     return parameters, powers, rms
+
+
+def bench_run(writer, bench, measure, analyses=0, outputs=()):
+    """A bench deck of benches/ run in its own folder, and its figures as the bench's post script reads them."""
+    folder = writer.folder(bench if writer.parameters is None else f"model_{bench}")
+    try:
+        deck = folder.bench_deck(bench)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
+    ngspice.run(deck, analyses=analyses, outputs=outputs)
+    return dict(measure(folder.run_dir))

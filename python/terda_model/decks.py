@@ -62,6 +62,7 @@ n1 vdd vdd_logic vss in1p in1n outp outn iref1 pd1 g1_1 g1_2 g1_3 g1_4 terda_va
 n2 vdd vdd_logic vss in2p in2n outp outn iref2 pd2 g2_1 g2_2 g2_3 g2_4 terda_va
 .ends terda_analog_model"""
     # Static logic for long records: the kit buffers would cost more than the model itself.
+    # The model sits behind the same package as in terda_fixture.
     static = """.subckt terda_fixture_static vdd vdd_logic drive1 drive2 pd1 b11 b12 b13 b14 pd2 b21 b22 b23 b24
 + in1p in1n in2p in2n outp outn load
 xsrc1 in1p in1n drive1 terda_source
@@ -78,8 +79,14 @@ r21 b21 g2_1 50
 r22 b22 g2_2 50
 r23 b23 g2_3 50
 r24 b24 g2_4 50
-xdut vdd vdd_logic 0 in1p in1n in2p in2n outp outn iref1 iref2
-+ pd1_in g1_1 g1_2 g1_3 g1_4 pd2_in g2_1 g2_2 g2_3 g2_4 terda_analog_model
+xpkg vdd vdd_logic 0 in1p in1n in2p in2n outp outn iref1 iref2
++ pd1_in g1_1 g1_2 g1_3 g1_4 pd2_in g2_1 g2_2 g2_3 g2_4
++ die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_outn die_iref1
++ die_iref2 die_pd1 die_g1_1 die_g1_2 die_g1_3 die_g1_4 die_pd2 die_g2_1 die_g2_2 die_g2_3 die_g2_4
++ terda_package
+xdut die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_outn die_iref1
++ die_iref2 die_pd1 die_g1_1 die_g1_2 die_g1_3 die_g1_4 die_pd2 die_g2_1 die_g2_2 die_g2_3 die_g2_4
++ terda_analog_model
 xbalun outp outn vdd load terda_balun
 .ends terda_fixture_static"""
     return analog + "\n\n" + fixture + "\n\n" + static
@@ -151,8 +158,9 @@ vb4 b4 0 {vdd_logic*(code>=4)}
 vquiet quiet 0 0
 """
 
-    def ac_block(self, codes, supplies):
-        """Short-circuit transconductance and output admittance at 900 MHz, one path."""
+    def ac_block(self, codes, supplies, fit_carrier):
+        """Short-circuit transconductance and output admittance at 900 MHz, one path, and the
+        input's share of the drive at the carrier of the compression fit."""
         cases = []
         for supply in supplies:
             for code in codes:
@@ -173,6 +181,9 @@ echo "gm_re_{key} $&gre" >> ac_block.txt
 echo "gm_im_{key} $&gim" >> ac_block.txt
 let share = abs(v(inp, inn) / v(drive))
 echo "share_{key} $&share" >> ac_block.txt
+ac lin 1 {fit_carrier:.9g} {fit_carrier:.9g}
+let share_fit = abs(v(inp, inn) / v(drive))
+echo "share_fit_{key} $&share_fit" >> ac_block.txt
 alterparam in_ac=0
 alterparam out_ac=1
 reset
@@ -226,24 +237,49 @@ echo "gain_{code} $&gain" >> {name}.txt
         text += self.control_start() + f'echo "" > {name}.txt\n' + cases + ".endc\n.end\n"
         return self.write(f"{name}.sp", text)
 
-    def compression(self, name, levels, supply=None):
-        """Drive levels at 900 MHz and code 4, each from its own operating point, as the p1db bench runs them."""
+    def compression(self, name, levels, supply=None, carrier=P1DB_CARRIER):
+        """Drive levels at code 4, each from its own operating point, as the p1db bench runs them."""
         loops = []
         for level in levels:
             key = f"{name}_{level:+d}".replace("+", "p").replace("-", "m")
             loops.append(f"""reset
-alter vdrive sin = [ 0 {drive_amplitude(level):.9g} 900meg ]
+alter vdrive sin = [ 0 {drive_amplitude(level):.9g} {carrier:.9g} ]
 tran {P1DB_STEP:g} {P1DB_STOP:g}
 wrdata {key}.txt v(load)
 echo "{key} {level}" >> {name}_levels.txt
 """)
-        text = self.preamble("TERDA compression sweep at 900 MHz, path 1 at code 4, path 2 powered down")
+        text = self.preamble(
+            f"TERDA compression sweep at {carrier / 1e6:g} MHz, path 1 at code 4, path 2 powered down"
+        )
         text += self.supplies_and_code(supply)
-        text += "vdrive drive1 0 sin(0 0.01 900meg)\nvpd1 pd1 0 0\n"
+        text += f"vdrive drive1 0 sin(0 0.01 {carrier:.9g})\nvpd1 pd1 0 0\n"
         text += self.fixture("drive1", static=self.parameters is not None)
         text += ".options method=gear reltol=1e-4\n.save v(load)\n"
         text += self.control_start() + f'echo "" > {name}_levels.txt\n' + "".join(loops) + ".endc\n.end\n"
         return self.write(f"{name}.sp", text)
+
+    def folder(self, name):
+        """The same writer in a folder of its own under the run folder."""
+        path = self.run_dir / name
+        path.mkdir(parents=True, exist_ok=True)
+        return DeckWriter(path, self.header, self.netlist, self.parameters)
+
+    def bench_deck(self, bench):
+        """A bench deck of benches/ on this corner's header and netlist; the model takes the static fixture.
+
+        The deck must instantiate terda_fixture, which is the only cell the model replaces.
+        """
+        source = ROOT / "benches" / f"{bench}.sp"
+        lines = source.read_text().splitlines()
+        include = f".include $ROOT/benches/bench.inc"
+        if not lines or not lines[0].startswith("*") or include not in lines:
+            raise ValueError(f"{source}: no title line or no {include}")
+        body = "\n".join(line for line in lines[1:] if line != include).replace("$ROOT", str(ROOT))
+        if self.parameters is not None:
+            body, count = re.subn(r"^\+ terda_fixture$", "+ terda_fixture_static", body, flags=re.M)
+            if count != 1:
+                raise ValueError(f"{source}: {count} terda_fixture instances, the model replaces one")
+        return self.write(f"{bench}.sp", self.preamble(lines[0][1:].strip()) + body + "\n")
 
     def wakeup(self, name, carrier, amplitude, release, stop, step):
         """pd released at `release` with a small carrier; writes the differential output current."""
