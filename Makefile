@@ -31,20 +31,24 @@ $(MODEL): model/terda_path.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Sequencer synthesized by the stock flow, as a SPICE netlist of kit cells for the pd bench.
-# The flow's own make tracks the RTL but not a change of flow/config.mk.
+# Sequencer routed by the stock flow, as a SPICE netlist of kit cells for the pd bench. The
+# flow's own make tracks the RTL but not a change of flow/config.mk. The ports are put in the
+# order that the pd bench connects.
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-SYNTH_NETLIST = build/flow/results/ihp-sg13g2/terda_sequencer/base/1_2_yosys.v
+ROUTED_NETLIST = build/flow/results/ihp-sg13g2/terda_sequencer/base/6_final.v
 GATES = build/flow/terda_sequencer_gates.spice
+GATES_PORTS = clk rst_n en1 en2 target1.2 target1.1 target1.0 target2.2 target2.1 target2.0 \
+	pd1 g1.3 g1.2 g1.1 g1.0 pd2 g2.3 g2.2 g2.1 g2.0 ready
 
 netlist: $(GATES)
 
-$(SYNTH_NETLIST): $(RTL) flow/config.mk flow/constraint.sdc flow/run.sh
+$(ROUTED_NETLIST): $(RTL) flow/config.mk flow/constraint.sdc flow/run.sh flow/*.tcl
 	rm -rf build/flow/results build/flow/logs build/flow/reports build/flow/objects
-	flow/run.sh build/flow synth
+	flow/run.sh build/flow
 
-$(GATES): $(SYNTH_NETLIST) flow/gates_to_spice.py
-	$(PYTHON) flow/gates_to_spice.py $(SYNTH_NETLIST) $(STDCELL_SPICE) $@ --top terda_sequencer
+$(GATES): $(ROUTED_NETLIST) flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $(ROUTED_NETLIST) $(STDCELL_VERILOG)/sg13g2_stdcell.v \
+		$(STDCELL_SPICE) $@ --top terda_sequencer --ports "$(GATES_PORTS)"
 
 # drawn core; Magic runs in an empty folder so that no stale .mag shadows a generated device
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -119,25 +123,25 @@ ci:
 # every bench at the crossings of the ranges, outside CI, for example:
 # make crossings BENCHES="wakeup gain" JOBS=2
 CROSSINGS_CONFIG = signoff/crossings/terda.toml
-CROSSINGS ?= ss_cold ff_lowv_hot ss_lowv_hot ss_bcs_cold ff_wcs_hot
+CROSSINGS ?= ss_cold ff_lowv_hot ss_lowv_hot ss_bcs_cold ff_wcs_hot ss_highv_cold sf_highv_cold fs_lowv_cold
 BENCHES ?= $(shell $(PYTHON) scripts/crossings.py benches $(CONFIG))
 JOBS ?= 2
 CROSSINGS_DOC = doc/crossings.rst
+CROSSINGS_TABLE = $(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --benches "$(BENCHES)" \
+	--corners "$(CROSSINGS)" --output $(CROSSINGS_DOC)
 
-# The table is written even when a run fails, so the failure shows in it. The schematic
-# benches need the sequencer RTL only, not the layout.
-crossings: rtl model netlist
+# The table is written even when a run fails, so the failure shows in it. The logic and flow
+# benches take no corner and are left out.
+crossings: rtl model netlist extract
 	$(PYTHON) scripts/crossings.py run $(CROSSINGS_CONFIG) --benches "$(BENCHES)" \
 		--corners "$(CROSSINGS)" --jobs $(JOBS); status=$$?; \
-	$(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --corners "$(CROSSINGS)" \
-		--output $(CROSSINGS_DOC) && exit $$status
+	$(CROSSINGS_TABLE) && exit $$status
 
 # longer mismatch run of the gain bench at tt, for example: make mismatch SAMPLES=250 JOBS=2
 SAMPLES ?= 250
 mismatch:
 	$(PYTHON) scripts/crossings.py mismatch $(CONFIG) --samples $(SAMPLES) --jobs $(JOBS); status=$$?; \
-	$(PYTHON) scripts/crossings.py table $(CROSSINGS_CONFIG) --corners "$(CROSSINGS)" \
-		--output $(CROSSINGS_DOC) && exit $$status
+	$(CROSSINGS_TABLE) && exit $$status
 
 clean:
 	rm -rf build
