@@ -82,17 +82,16 @@ foreach line {1 2 3 4} {
 load terda_core
 
 # bus sizing
-# Currents of one path at ff_hot and code 4 at the P1dB drive, in mA: the RF supply current,
-# all of which returns through the core's vss, and the larger drain. They come from a run of
-# the p1db bench's drive levels with an ammeter in each drain (extracted core of commit
-# 3b5035f, capacitance only, bench fixture without the package), interpolated at 5.94 dBm of
-# drive, where the p1db bench put P1dB (16.20 dBm out). Near the rated-stress output (8.2 dBm
-# out) the same run read 28.3 mA of supply and 14.0 mA in a drain, so the P1dB record sets
-# every width.
-set vss_avg_ma 40.5
-set vss_rms_ma 41.5
-set out_avg_ma 20.2
-set out_rms_ma 25.3
+# Currents of one path at ff_hot and code 4 at the P1dB drive, in mA: the return current in the
+# die's vss bond wire, all of which leaves through the core's vss, and the larger drain. They
+# are the p1db bench's vss_avg_p1db_ma, vss_rms_p1db_ma, drain_avg_p1db_ma and drain_rms_p1db_ma
+# (signoff sim of signoff/terda_core.toml, extracted core, macro behind its package, P1dB
+# 15.15 dBm). At the rated output power (8.2 dBm, vdg_rated_pout_dbm) the same sweep reads far
+# less, so the P1dB record sets every width.
+set vss_avg_ma 41.7
+set vss_rms_ma 42.6
+set out_avg_ma 20.7
+set out_rms_ma 25.2
 
 # Maximum current densities from the SG13G2 Process Specification, Rev. 1.2, section 2.15
 # (11 years at 105 C). They are DC figures for electromigration, and the kit gives none for rms
