@@ -112,7 +112,8 @@ bench. [signoff/pending](signoff/pending) lists what is not met or not built, an
 | terda_ls | spice/terda_ls.spice | Input inverter on vdd_logic, cross-coupled hv shifter and line driver on vc |
 | terda_core | spice/terda_core.spice, layout/terda_core.tcl | terda_gm, four terda_ls on cg1 to cg4, cg0 tied to vc, line clamps for power-down, MIM hold capacitors of about 0.28 pF a cell on cg1 to cg4. Drawn in Magic and simulated extracted |
 | terda_bias | spice/terda_bias.spice | Diode-connected lv reference (7.5 per cell side), 2 kOhm rppd feeds, iref steering and gate clamps in power-down |
-| terda_input | spice/terda_input.spice | 100 Ohm rppd termination, 10 pF cap_cmim coupling per side |
+| terda_input | spice/terda_input.spice | 100 Ohm rppd termination in two halves with the centre tap on vss through 10 pF, 10 pF cap_cmim coupling per side |
+| terda_damp | spice/terda_damp.spice | Common-mode drain snubber (0.25 pF from each drain to a centre node, 40 Ohm to vss) and a 25 pF supply decap with 10 Ohm in series |
 | terda_vc | spice/terda_vc.spice | rhigh divider (12.5 kOhm, 0.66), 40 pF filter, hv header and pull-down, fail-safe pd translator into vdd |
 | terda_path | spice/terda_path.spice | One path |
 | terda_analog | spice/terda_analog.spice | Two paths with outp and outn joined |
@@ -280,14 +281,15 @@ The whole macro (signoff/terda.toml) has not been run on the redrawn core.
 | Bench | What it runs | Figures |
 |---|---|---|
 | gain | AC at 500 and 900 MHz, path 1 at codes 0 to 4 | step_db (8 values) |
-| p1db | 13 drive levels at 900 MHz and code 4 (1 dB steps near compression), a reset and a 10 ns record each | p1db_dbm, vdg_peak_v, vdg_rms_v, lv_drain_min_v, vdg_rated_pout_dbm, iq_ma |
+| p1db | 13 drive levels at 900 MHz and code 4 (1 dB steps near compression), a reset and a 10 ns record each, with the currents in the vss and drain bond wires | p1db_dbm, vdg_peak_v, vdg_rms_v, lv_drain_min_v, vdg_rated_pout_dbm, iq_ma, vss_avg_ma, vss_rms_ma, drain_avg_ma, drain_rms_ma (each level and at P1dB) |
+| stress | Both paths driven, 900 and 800 MHz carriers on 100 MHz bins, eight levels with path 2 at code 3 (its cg4 cascodes grounded), then eight with both at code 4 | vdg_peak_rated_v at the rated peak envelope power, pep_at_rating_dbm, vss_avg_rated_ma, vss_rms_rated_ma, per-level figures |
 | oip3 | Two tones at 696 and 702 MHz, about -6 dBm each, one 167 ns record on 6 MHz bins after 200 ns | oip3_dbm, im3_dbc |
 | ripple | 20 mV at 10 MHz on each supply in turn, 0 dBm at 900 MHz, two 100 ns records | rf_sideband_dbc, logic_sideband_dbc, record deltas |
 | wakeup | pd released at 50 ns, 900 MHz carrier | wake_us, cs_gate_peak_v |
-| pd | Both paths down, the sequencer as its synthesized kit cells with the 20 MHz clock running | ipd_ua, ipd_logic_ua, iref_pin_mv, pd_min_v, gated_clock_mv |
+| pd | Both paths down, the sequencer as its routed kit cells with the 20 MHz clock running | ipd_ua, ipd_logic_ua, iref_pin_mv, pd_min_v, gated_clock_mv |
 | quiescent | Path 1 at code 4 without signal | iq_ma |
 | whole | Sequencer RTL in d_cosim, both paths, 500 and 900 MHz carriers: reset, power-down, enable with target 4, wake-up and walk, record, walk down to 0, record | gain_db, range_db, target_us, pd_entry_us, vc_dip_mv |
-| stability | Differential input kick, codes 0 and 4 | ring_mv |
+| stability | Differential and common-mode kicks into path 1's board pins: path 1 at codes 0 and 4 with path 2 down, codes 4 and 4, 4 and 0, and codes 4 and 4 on one vss wire | ring_mv, ring_cm_mv, ring_gate_mv (200 ns after), early_dm_mv, early_cm_mv (20 to 22 ns after) |
 | mu | S-parameters from the differential input to the 50 Ohm side of the transformer, codes 0 and 4, 10 MHz to 10 GHz | mu_min |
 | startup | 100 ns and 10 us ramps of each supply in both orders, pd low and undefined while the logic supply ramps, peaks over the ramps | wrong_bits |
 | aggregation | AC gain of each path with the other down and running | shift_db |
@@ -296,6 +298,12 @@ The whole macro (signoff/terda.toml) has not been run on the redrawn core.
 | aclr | Command bench. The model fitted as above from AC and compression runs, then 59 tones 100 kHz apart at 900 MHz with seeded phases at -5 dBm output, 10 us coherent record | aclr_dbc, lower and upper side |
 | logic | Command bench, no corner. Self-checking SystemVerilog testbench around a reference model in Icarus (36 directed and random cases at WAKE_CYCLES 12 and REST_CYCLES 8, 54 at 30 and 20), the reset test with the kit's clock-gate model, and the RTL in d_cosim driving the path model | failures, unknown_outputs, cosim_step_db |
 | flow | Command bench, no corner. flow/run.sh through the stock ORFS flow to a routed block, then OpenSTA on the routed netlist and parasitics, one corner at a time | setup_slack_ns, hold_slack_ns, route_violations |
+
+Every bench reaches the macro through the package that benches/bench.inc states as
+``terda_package``: a bond wire of 1 nH and 0.1 Ohm on every pin, signal and supply alike, vss on
+two such wires in parallel (0.5 nH, 0.05 Ohm, their mutual inductance left out), and 100 fF from
+each RF pad (in1p to in2n, outp, outn) to the die's vss. The stability bench also runs the vss
+on one wire as a margin case. Gains are taken at the board side of the wires.
 
 One-path benches instantiate terda_analog with the other path powered down. The transformer
 (two coupled 100 nH primary halves and a 100 nH secondary, k = 0.995, Q = 30 at 700 MHz as a
