@@ -53,8 +53,8 @@ iref 0 out 100u
 rpar out 0 1meg
 .ends terda_iref
 
-* Package: a bond wire of 1 nH and 0.1 Ohm on every pin, vss on two such wires in parallel,
-* and 100 fF from each RF pad to the die's vss. The board-side pins come first, the die's
+* Package: a bond wire of 1 nH and 0.1 Ohm on every pin of the chip, vss on two such wires in
+* parallel, and 100 fF from each RF pad to the die's vss. The board-side pins come first, the die's
 * pads second. The mutual inductance of the two vss wires is left out.
 .param vss_wires = 2
 .subckt terda_package vdd vdd_logic vss in1p in1n in2p in2n outp outn iref1 iref2
@@ -91,31 +91,25 @@ loutn outn woutn 1n
 routn woutn die_outn 0.1
 coutn die_outn die_vss 100f
 
-* reference and logic pins
+* reference pins
 liref1 iref1 wiref1 1n
 riref1 wiref1 die_iref1 0.1
 liref2 iref2 wiref2 1n
 riref2 wiref2 die_iref2 0.1
-lpd1 pd1 wpd1 1n
-rpd1 wpd1 die_pd1 0.1
-lg11 g1_1 wg11 1n
-rg11 wg11 die_g1_1 0.1
-lg12 g1_2 wg12 1n
-rg12 wg12 die_g1_2 0.1
-lg13 g1_3 wg13 1n
-rg13 wg13 die_g1_3 0.1
-lg14 g1_4 wg14 1n
-rg14 wg14 die_g1_4 0.1
-lpd2 pd2 wpd2 1n
-rpd2 wpd2 die_pd2 0.1
-lg21 g2_1 wg21 1n
-rg21 wg21 die_g2_1 0.1
-lg22 g2_2 wg22 1n
-rg22 wg22 die_g2_2 0.1
-lg23 g2_3 wg23 1n
-rg23 wg23 die_g2_3 0.1
-lg24 g2_4 wg24 1n
-rg24 wg24 die_g2_4 0.1
+
+* pd and the gain bits come from the sequencer on the same die, so they pass without a bond
+* wire. An inductor there would also ring at tens of GHz against the few fF of a level-shifter
+* input and hold the solver to picosecond steps on every logic edge.
+rpd1 pd1 die_pd1 1
+rg11 g1_1 die_g1_1 1
+rg12 g1_2 die_g1_2 1
+rg13 g1_3 die_g1_3 1
+rg14 g1_4 die_g1_4 1
+rpd2 pd2 die_pd2 1
+rg21 g2_1 die_g2_1 1
+rg22 g2_2 die_g2_2 1
+rg23 g2_3 die_g2_3 1
+rg24 g2_4 die_g2_4 1
 .ends terda_package
 
 * whole macro behind its package, with one-path sources, kit logic buffers and the transformer

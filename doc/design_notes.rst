@@ -357,3 +357,12 @@ The supply decap draws about 1.3 mA while vdd ramps in 100 ns, which the startup
 as a wrong state (4 at tt), because it read the whole RF current against 1 mA during the ramps.
 The bench now reads the drain current there, where a conducting cell shows, and still holds the
 whole RF current to 10 uA in power-down.
+
+Bond wires on the sequencer's outputs
+-------------------------------------
+
+The first packaged fixture put a 1 nH wire on pd and the gain bits as well, which are nets from
+the sequencer to the analog macro on the same die. Each wire rang near 70 GHz against the few
+fF of a level-shifter input with a Q in the thousands, so the whole bench at tt still ran after
+28 CPU minutes against 9.4 before the package (signoff sim, stopped by hand). Those nets now
+pass through 1 Ohm without a wire, and the package keeps its wires on the chip's pins.

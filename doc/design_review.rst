@@ -245,3 +245,179 @@ row is judged behind it. No limit was eased.
      - stability bench behind the package, differential and common-mode kicks, codes 0 and
        4, codes 4 and 4, 4 and 0, one vss wire; rows stability, stability_cm, stability_gate,
        stability_early_dm and stability_early_cm at every corner
+   * - K2
+     - The core's vss was one Metal4 bus 12.6 um wide and about 400 um long with its only pin at
+       one end, and capacitance-only extraction left out its 2.8 Ohm. With that resistance
+       added at tt the 3 to 4 step fell from 5.92 to 5.60 dB at 900 MHz and the code 4 gain by
+       0.73 dB, because the drop doubles when cg4's eight cells turn on.
+     - medium
+     - The core is redrawn as a six by ten common-centroid array with dummies on every side,
+       a ptap ring round every row, and TopMetal1 straps for outp, vss and outn on both sides.
+       signoff/terda_core_rc.toml extracts it with wire resistance.
+     - row gain_step_rc on the RC view at every corner; the ir_drop bench prints the rise of
+       vss at code 4 (stretch row ir_drop_rc)
+   * - K3
+     - The buses were sized for the quiescent current, but class-AB operation raises the
+       average: at ff_hot the vss bus carried 28.7 mA at the rated-stress output and 36.2 mA at
+       P1dB, and both paths idle at code 4 already draw 48.6 mA through the shared vss.
+     - medium
+     - The p1db bench prints the average and rms current in the vss and drain bond wires at
+       each level and at P1dB, and the layout script sizes every bus and via array from the
+       ff_hot P1dB figures with its arithmetic in the script. The stress bench records both
+       paths at code 4 for the straps that the macro's assembly will share.
+     - p1db bench (vss_avg_p1db_ma, drain_rms_p1db_ma), stress bench (vss_avg_rated_ma,
+       vss_rms_rated_ma), the sizing lines of magic.log, which stop make layout on a shortfall
+   * - K4
+     - The rated-stress output (8.4 dBm at ff_hot) was a single-carrier figure. Two aggregated
+       carriers of 8.4 dBm each put 2.75 + 2 x 0.85 = 4.45 V across a cascode whose gate is
+       grounded.
+     - medium
+     - The rating is a peak envelope power, 8.0 dBm at the load, with both paths driven and
+       the other path at code 3 so that its cg4 cascodes see the full swing. An OFDM signal
+       with 9 dB of peak-to-average ratio must then average -1 dBm or less.
+     - stress bench, project row stress_rated (vdg_peak_rated_v at most 3.6 V, every corner)
+   * - K6
+     - scripts/crossings.py merged configurations itself and judged each figure against its
+       limits, ignoring the corners of a row, as_printed and the rule for a negative figure
+       under a lone max.
+     - medium
+     - The script quotes each row's verdict from the spec/table.md that ``signoff sim`` leaves
+       in the run's folder, and keeps only the run stamps and the assembly of the table. A
+       missing or garbled table, an unfinished run or a non-zero exit is listed as a failure.
+     - tests/test_crossings.py; doc/crossings.rst
+   * - K7
+     - doc/crossings.rst came from runs made before the model, logic and flow benches, with
+       uncommitted changes, and had no skewed process corner. In review runs the pd bench
+       stopped at slow n, fast p, -40 C and 1.08 V logic with 'Timestep too small' at rst_n.
+     - low
+     - The crossings gain sf and fs cold at the supply that stresses the level shifters and the
+       vc header most, and slow and cold at the high RF supply. The pd bench ramps both supplies
+       from 0 in 20 ns, so the sequencer's latches settle on the ramp. Every bench was rerun at
+       every crossing from a clean clone at the final commit.
+     - make crossings, doc/crossings.rst (generated)
+   * - K8
+     - The pd bench carried the synthesized sequencer (280 cells), not the routed one with its
+       hold and clock buffers.
+     - low
+     - flow/gates_to_spice.py converts the routed netlist with Yosys's own write_spice, after
+       dropping the physical-only cells, and adds the two supply pins. The pd bench carries all
+       334 cells.
+     - pd bench (pd_current at ff_hot), tests/test_gates.py
+
+The common-mode loop at the worst corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the fix was built, a reviewer who had no part in it worked the loop through from the
+specification, the plan and the netlists, against a first proposal that damped it at the
+input pads alone (the centre-tapped termination). Figures come from plain ngspice decks of the
+packaged macro (terda_core extracted with capacitance only, the other blocks as schematics): an
+AC current driven into the die's vss, whose impedance was fitted with a rational function (orders
+4, 6 and 8 agree) to find the loop's poles and their Q, where a negative Q is a growing ring.
+Transient kicks confirmed the worst case.
+
+The loop is the common-source devices of both paths, whose sources sit on the die's vss. The vss
+wires carry their common-mode current. On the gate side the gates reach board ground through the
+10 pF coupling capacitors and the input wires, which act as 0.5 nH in common mode, and the
+100 Ohm termination is invisible in common mode. Seen from the die's vss the devices act as
+source followers with an inductive gate network, so the impedance is roughly
+(1 - w^2 Lg Cgs) / gm, which turns negative above the resonance of the gate-side wire with the
+gate capacitance (Re Z of the die's vss down to -2.2 Ohm between 3.5 and 4.15 GHz at tt, code 4,
+pole at 4.3 GHz). The drains take part too: with ideal output pins the mode moves to 5.5 GHz.
+
+.. list-table:: Q of the loop at code 4 without damping
+   :header-rows: 1
+
+   * - Case
+     - Two vss wires
+     - One vss wire
+   * - One path at code 4
+     - -5.8
+     - -3.6
+   * - Codes 4 and 0
+     - -5.3
+     - -3.5
+   * - Codes 4 and 4
+     - -2.6
+     - -2.0
+   * - One path at code 0
+     - +4.6
+     - +2.9
+
+.. list-table:: Findings on the first proposal
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+   * - L1
+     - With the centre-tapped termination alone, one path is stable (Q +7 to +11) but codes 4
+       and 4 still oscillate at every corner. At ss_cold with one vss wire a common-mode kick
+       leaves a steady 2.1 V peak to peak on the drain pads and 1.18 V on the gates (Q -5.7
+       at 4.54 GHz). Both paths' common-mode current shares the ground wires, which doubles
+       the effective gm against the same damping per path.
+     - high
+     - Damping added on the drain side and on the supply (``terda_damp``), below.
+   * - L2
+     - The pad-side damping cannot be raised enough. In common mode the pads see 25 Ohm plus
+       the capacitor, and 25 Ohm is the floor that the 100 Ohm differential termination sets.
+       A 40 pF centre-tap capacitor, 50 Ohm in series with it, the termination moved to the gate
+       side of the coupling capacitors, and 25 or 50 Ohm series gate resistors all left codes 4
+       and 4 unstable (Q -2.7 to -6.7). A damped decap from vdd to vss alone improved it to
+       -15.
+     - high
+     - The termination stays centre-tapped, since it makes every one-path case stable at no
+       differential cost, and the remaining loop is damped on the ground side.
+   * - L3
+     - The mode also depends on the output wires. With ideal output pins codes 4 and 4
+       oscillate at 5.5 GHz even with 0.2 nH of vss (Q -28.7), so a board with much shorter
+       output wires than the stated 1 nH behaves differently.
+     - low
+     - The datasheet states that stability is shown for the stated package.
+
+Checked and found sound in that review: the gain steps with the centre-tapped termination (6.02
+to 6.03 dB at 500 MHz and 6.02 to 6.11 dB at 900 MHz at all three corners, within 0.001 dB of the
+design before), the input match at the board pins (S11 -22.4 to -30.7 dB), and the halves of the
+termination (50.1 Ohm at tt). Power-down current, wake-up and the ripple path were only
+calculated: the centre-tap capacitor blocks DC, charges through about 25 Ohm in about 0.5 ns,
+and presents 1.6 kOhm at 10 MHz.
+
+The damping that was then chosen was found with the same AC pole fit, first with ideal elements
+and then with the kit's devices. Gate-side measures were tried first, because tying the gates to the die's vss (100 pF,
+ideal) removes the negative resistance. Any gate-to-vss capacitance large enough to help (5 pF a side, Q +48) loads the
+differential input as much as the common mode, which costs about 2.5 dB of gain. Large capacitors
+on the cascode gate lines (5 to 100 pF) and resistors in series with the cascode gates changed
+nothing, and a 100 Ohm resistor in each cell's source (a tail) helped (Q +12) at 150 mV of
+headroom. The drain side responds: capacitors from each drain to a centre node with a resistor
+to vss damp the drains' common mode while differentially each drain only sees the capacitor.
+0.5 pF a side with 20 Ohm on the macro, together with a damped supply decap of 50 pF and 5 Ohm
+(two paths' worth of ``terda_damp``), gives the Q below. A larger snubber damps more, but 1 pF
+a side costs 2.4 dB of gain at 900 MHz and 0.5 pF costs 1.2 dB.
+
+.. list-table:: Q of the damped loop, kit devices, worst of the loop's poles
+   :header-rows: 1
+
+   * - Case
+     - tt, two wires / one
+     - ss_cold, two wires / one
+     - ff_hot, two wires / one
+   * - One path at code 0
+     - +4.0 / +3.0
+     - +3.6 / +2.7
+     - +4.4 / +3.2
+   * - One path at code 4
+     - +3.1 / +3.1
+     - +2.7 / +2.8
+     - +3.7 / +3.5
+   * - Codes 4 and 0
+     - +3.2 / +3.3
+     - +2.9 / +3.2
+     - +3.8 / +3.7
+   * - Codes 4 and 4
+     - +4.7 / +6.5
+     - +4.0 / +6.3
+     - +5.3 / +7.5
+
+A second family of poles near 12 to 13 GHz has Q of 8 to 18 in every case, with and without the
+damping. The packaged kick bench then confirmed the fix on the transistors at every corner.

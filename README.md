@@ -300,9 +300,11 @@ The whole macro (signoff/terda.toml) has not been run on the redrawn core.
 | flow | Command bench, no corner. flow/run.sh through the stock ORFS flow to a routed block, then OpenSTA on the routed netlist and parasitics, one corner at a time | setup_slack_ns, hold_slack_ns, route_violations |
 
 Every bench reaches the macro through the package that benches/bench.inc states as
-``terda_package``: a bond wire of 1 nH and 0.1 Ohm on every pin, signal and supply alike, vss on
-two such wires in parallel (0.5 nH, 0.05 Ohm, their mutual inductance left out), and 100 fF from
-each RF pad (in1p to in2n, outp, outn) to the die's vss. The stability bench also runs the vss
+``terda_package``: a bond wire of 1 nH and 0.1 Ohm on every pin of the chip (vdd, vdd_logic,
+the RF pins and iref), vss on two such wires in parallel (0.5 nH, 0.05 Ohm, their mutual
+inductance left out), and 100 fF from each RF pad (in1p to in2n, outp, outn) to the die's vss.
+pd and the gain bits come from the sequencer on the same die, so they reach the analog macro
+without a wire. The stability bench also runs the vss
 on one wire as a margin case. Gains are taken at the board side of the wires.
 
 One-path benches instantiate terda_analog with the other path powered down. The transformer

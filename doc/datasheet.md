@@ -81,13 +81,30 @@ REST_CYCLES by its frequency over 20 MHz and round up (30 and 20 at 50 MHz).
 |---|---|---|
 | vdd | 2.75 V | Highest simulated supply. Without signal the powered-down cascodes see vdd itself from drain to gate, so the sg13_hv rating of 3.3 V is a hard upper bound, but nothing between 2.75 and 3.3 V is simulated |
 | vdd_logic | 1.32 V | The sg13_lv devices' 1.2 V plus 10 percent, and the highest simulated logic supply |
-| Output power at rated cascode stress | 8.4 dBm | Output power at which the peak drain-gate voltage of the powered-down cascodes reaches 3.6 V (the sg13_hv rating plus 10 percent), lowest over the corners (ff_hot; 10.6 dBm at tt, 12.4 dBm at ss_cold), p1db bench |
+| Peak envelope power at the load | 8.0 dBm | Rated with both paths driven and the other path at code 3, so that its cg4 cascodes keep their gates grounded while the drains swing. At 8.0 dBm the largest drain-gate voltage over all 128 cascodes is 3.55 V at ff_hot, under 3.6 V (the sg13_hv rating plus 10 percent); the peak reaches 3.6 V at 8.46 dBm (stress bench, row stress_rated) |
 | Temperature | -40 to 85 C | Simulated range |
 
-Up to P1dB the rms drain-gate voltage stays under 3.3 V at every corner, which is the
-criterion of the reference article (Section 2), but above the rated output power the peak goes
-more than 10 percent over the device rating. We take the lower, peak-based figure as the
-rating. A user who needs the full P1dB at ff_hot must accept that peak stress.
+The rating is a peak envelope power because the cascode stress follows the peak drain swing,
+whatever the number of carriers. Two aggregated carriers of equal power therefore may carry
+at most 2 dBm each, and an OFDM signal with 9 dB of peak-to-average ratio may average at most
+-1 dBm. Up to P1dB the rms drain-gate voltage of a single carrier stays under 3.3 V at every
+corner, which is the criterion of the reference article (Section 2), but above the rated power
+the peak goes more than 10 percent over the device rating. We take the lower, peak-based figure
+as the rating.
+
+## Package
+
+The figures of this datasheet are taken behind the package that the bench fixture states: a
+bond wire of 1 nH and 0.1 Ohm on every pin of the chip, vss on two such wires in parallel
+(0.5 nH), and 100 fF from each RF pad to the die's vss. The sequencer's outputs stay on the
+die. Both paths return their current through the same vss wires. The
+macro is shown stable behind this package at every corner, in the differential and the common
+mode, with one path and with both running, and with vss on one wire as a margin case. The
+common-mode damping (the centre-tapped input termination and terda_damp) is sized for these
+wires. Much shorter output wires move the common-mode resonance up. With ideal output pins the
+damped macro still had all its poles in the left half-plane (Q up to 11.6 near 5.2 GHz, codes 4
+and 4, ss_cold and ff_hot), but that comes from the AC pole fit of the design review, not from a
+bench row.
 
 ## Electrical characteristics
 
