@@ -53,7 +53,7 @@ def main():
     corner = bench.Corner()
     transistors = corner.transistors()
     block = bench.ac_block(corner, transistors, [corner.vdd])
-    parameters, powers, compression_rms = bench.nominal_fit(corner, transistors, block)
+    parameters, records, compression_rms = bench.nominal_fit(corner, transistors, block)
     transistor_minutes = bench.cpu_minutes()
     bench.write_card(corner, parameters)
     model = corner.model(parameters)
@@ -81,7 +81,7 @@ def main():
         ("channel_dbm", output_dbm),
         ("papr_db", aclr.peak_to_average_db(offsets, phases)),
         ("floor_dbc", min(floor_lower, floor_upper)),
-        ("transistor_levels", len(powers)),
+        ("transistor_levels", len(records)),
         ("transistor_cpu_min", transistor_minutes),
         ("cpu_min", bench.cpu_minutes()),
     ]

@@ -26,26 +26,22 @@ def main():
     block = bench.ac_block(corner, transistors, [corner.vdd, low_supply])
     transistor_gains = bench.ac_fixture(transistors, "ac_fixture")
 
-    # compression at maximum gain and the fit carrier, then two levels at the low supply
-    parameters, powers, compression_rms = bench.nominal_fit(corner, transistors, block)
+    # compression of the drain current, drains held at the supply, then two levels at the low supply
+    parameters, records, compression_rms = bench.nominal_fit(corner, transistors, block)
     gm_nominal = abs(block[corner.vdd][0])
     gm_low = abs(block[low_supply][0])
     step = low_supply - corner.vdd
     parameters["gm_vdd"] = (gm_low / gm_nominal - 1) / step
 
-    upper = bench.first_compressed(powers)
-    low_powers = bench.run_sweep(
-        transistors, "sweep_low", [bench.REFERENCE_LEVEL, upper], low_supply, bench.FIT_CARRIER
-    )
-    low_drop = bench.drops_db(low_powers)[upper]
-    low_share = block[low_supply][4]
+    upper = bench.first_compressed(bench.transconductance_drops(records))
+    low_records = bench.run_held(transistors, "held_low", [bench.REFERENCE_LEVEL, upper], low_supply)
     low_limit = fit.fit_limit(
-        [bench.input_amplitude(upper, low_share)],
-        [low_drop],
+        [low_records[upper][0]],
+        [bench.transconductance_drops(low_records)[upper]],
         gm_low,
         parameters["order"],
         parameters["cubic"],
-        bench.input_amplitude(bench.REFERENCE_LEVEL, low_share),
+        low_records[bench.REFERENCE_LEVEL][0],
     )
     parameters["isat_vdd"] = (low_limit / parameters["isat"] - 1) / step
 
@@ -70,6 +66,7 @@ def main():
     # the model through the same source, package, fixture and transformer
     model = corner.model(parameters)
     model_gains = bench.ac_fixture(model, "model_ac_fixture")
+    model_held = bench.run_held(model, "model_held", sorted(records))
     model_p1db = bench.p1db_of(bench.model_sweep(model))
     model_oip3 = bench.bench_run(model, "oip3", post.oip3, analyses=1, outputs=[post.OIP3_WAVE])
     model_wave = bench.wake_run(model, "model_wake")
@@ -81,6 +78,7 @@ def main():
         ("fit_carrier_mhz", bench.FIT_CARRIER / 1e6),
         ("fit_compression_rms_db", compression_rms),
         ("fit_wakeup_rms", wake_rms),
+        ("held_model_error_db", bench.held_error_db(records, model_held)),
         ("p1db_dbm", model_p1db.output_dbm),
         ("transistor_p1db_dbm", transistor_p1db["p1db_dbm"]),
         ("p1db_error_db", abs(model_p1db.output_dbm - transistor_p1db["p1db_dbm"])),
@@ -95,7 +93,7 @@ def main():
     figures += [
         ("wake_us", model_wake * 1e6),
         ("transistor_wake_us", transistor_wake * 1e6),
-        ("fit_levels", len(powers) + len(low_powers)),
+        ("fit_levels", len(records) + len(low_records)),
         ("fit_cpu_min", fit_minutes),
         ("cpu_min", bench.cpu_minutes()),
     ]

@@ -283,6 +283,41 @@ transistors at the same corner in the model bench.
   the output with more drain capacitance than a running one (693 against 641 fF a side), which
   the model now carries as cout_off. The gain agrees within 0.02 dB.
 
+The compression (isat, order and cubic) used to be fitted to the same 900 MHz sweep through the
+fixture whose P1dB the model_agreement row then compared, so that row could not fail. It is now
+fitted to a block run of one path at code 4 with its drains held at vdd through the bench's
+zero-volt sources, driven at 900 MHz from -30 dBm until two neighbouring levels bracket 1 dB of
+transconductance drop. The fit reads the fundamental of the differential drain current against
+that of the pin voltage, because the model's law acts on the current that gm times the pin
+voltage would give. The limit at 0.95 vdd (isat_vdd) comes from two levels of the same run at
+that supply. The model bench then runs the fitted model through the static fixture, with the
+same source, package and transformer, and compares its P1dB with the p1db bench run on the
+transistors in a folder of its own.
+
+The table gives the figures of the model bench (``signoff sim signoff/terda.toml model --corner
+CORNER --samples 0 -j 1``, one folder a corner under /work/runs/fit). The model's figures come
+from the fitted model, the transistors' from the schematic with terda_core extracted.
+
+======== ========== =============== ========== ========== ======= ================
+Corner   Model P1dB Transistors P1dB P1dB error OIP3 error CPU min Folder
+======== ========== =============== ========== ========== ======= ================
+tt       15.38 dBm  13.52 dBm        1.86 dB    +2.06 dB   16.4    model_tt
+ss_cold  12.30 dBm  11.04 dBm        1.26 dB    +1.46 dB   19.3    model_ss_cold
+ff_hot   17.46 dBm  15.15 dBm        2.31 dB    +2.70 dB   16.4    model_ff_hot
+======== ========== =============== ========== ========== ======= ================
+
+The fit itself converges at all three corners (0.002 to 0.003 dB rms), and the model's own
+held-drain run follows the transistors' within 0.007 dB. Through the fixture, however, the model
+is optimistic by 1.3 to 2.3 dB, so model_agreement is missed at every corner. We take that miss
+as real. With its drains held, the transconductor loses 1 dB of current at about 5.6 dBm of
+drive at tt, while behind the transformer the transistors' gain is 1 dB down at about 3.7 dBm.
+In the p1db bench of the same run the lv drain of cell 15 falls from 0.65 V at -30 dBm to
+0.39 V at P1dB, so the drain swing reaches back through the cascodes into the transconductor,
+which the held drains never see. The model's law acts on the current alone and cannot carry that
+part of the compression. A knee in the drain voltage, fitted from a second held-drain run at a
+lower drain voltage, would be the next step. Most of the CPU time is the transistors' p1db deck
+(about 9 minutes a corner), and the fit takes 2.4 to 3.3 minutes.
+
 Planted fault for the model
 ---------------------------
 

@@ -66,3 +66,24 @@ def test_compression_deck_drives_its_carrier(tmp_path):
     assert "sin(0 0.01 500000000)" in text
     assert text.count("alter vdrive sin = [ 0") == 2
     assert "900meg" not in text and "900000000" not in text
+
+
+def test_held_drain_deck_holds_the_drains_and_writes_pins_and_current(tmp_path):
+    text = writer(tmp_path).held_drain("held", [-30, 4], supply=2.375).read_text()
+    assert text.startswith("* TERDA block run, drain current at 900 MHz")
+    assert re.search(r"^vsp outp vdd dc 0", text, re.M) and re.search(r"^vsn outn vdd dc 0", text, re.M)
+    assert ".param supply=2.375 " in text
+    assert "terda_fixture" not in subcircuit_free(text)
+    assert text.count("alter vdrive sin = [ 0") == 2
+    assert text.count("wrdata held_") == 2 and "vin idiff" in text
+
+
+def subcircuit_free(text):
+    """The deck's own lines, without the bench elements' subcircuits."""
+    return re.sub(r"^\.subckt .*?^\.ends.*?$", "", text, flags=re.M | re.S)
+
+
+def test_held_drain_deck_of_the_model_uses_the_model(tmp_path):
+    text = writer(tmp_path, PARAMETERS).held_drain("model_held", [-30]).read_text()
+    assert re.search(r"^ndut vdd vdd_logic 0 inp inn outp outn .* terda_va$", text, re.M)
+    assert "xdut vdd vdd_logic 0 inp inn" not in text

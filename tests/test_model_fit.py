@@ -89,7 +89,7 @@ def test_sweep_search_closes_on_neighbours():
     truth = dict(zip(SWEEP_LEVELS, output_dbm(SWEEP_LEVELS, law)))
     powers = {level: truth[level] for level in bench.FIRST_LEVELS}
     runs = 0
-    while (level := bench.next_level(powers)) is not None:
+    while (level := bench.next_level(bench.drops_db(powers))) is not None:
         powers[level] = truth[level]
         runs += 1
     assert runs <= 3
@@ -103,7 +103,7 @@ def test_sweep_search_goes_down_for_an_early_compression():
     law = rapp_law(0.004, 1.0)
     truth = dict(zip(SWEEP_LEVELS, output_dbm(SWEEP_LEVELS, law)))
     powers = {level: truth[level] for level in bench.FIRST_LEVELS}
-    while (level := bench.next_level(powers)) is not None:
+    while (level := bench.next_level(bench.drops_db(powers))) is not None:
         powers[level] = truth[level]
     assert min(level for level in powers if level != -30) < -8
 
@@ -111,7 +111,7 @@ def test_sweep_search_goes_down_for_an_early_compression():
 def test_sweep_search_fails_without_compression():
     powers = dict(zip(SWEEP_LEVELS, output_dbm(SWEEP_LEVELS, rapp_law(10.0, 1.0))))
     with pytest.raises(fit.FitError, match="no 1 dB compression"):
-        bench.next_level(powers)
+        bench.next_level(bench.drops_db(powers))
 
 
 def write_wave(path, time, values, tail=""):
@@ -207,10 +207,82 @@ def test_input_amplitude_takes_its_share_of_the_drive():
     assert bench.input_amplitude(0) == pytest.approx(0.5 * np.sqrt(0.8))
 
 
-def test_half_the_share_doubles_the_fitted_limit():
-    levels = [-30, -8, -4, 0, 2, 4, 5, 6]
-    powers = dict(zip(levels, output_dbm(levels, rapp_law(0.067, 1.4, 0.5))))
-    full = bench.fit_sweep(powers, GM, 0.5)
-    half = bench.fit_sweep(powers, GM, 0.25)
-    assert half[0] / full[0] == pytest.approx(0.5, rel=0.02)
-    assert half[1:3] == pytest.approx(full[1:3], rel=0.02)
+def held_records(levels, limit, order, cubic, share=0.4):
+    """Pin voltage and drain current of a held-drain run whose current follows the law exactly."""
+    voltages = np.array([share * drive_amplitude(level) for level in levels])
+    currents = GM * voltages * fit.fundamental_ratio(voltages * GM / limit, order, cubic)
+    return dict(zip(levels, zip(voltages, currents)))
+
+
+def test_held_drain_curve_gives_back_its_law():
+    records = held_records([-30, -8, -4, 0, 2, 4, 6], 0.06, 2.0, 1.0)
+    limit, order, cubic, rms = bench.fit_held(records, GM)
+    assert limit == pytest.approx(0.06, rel=0.05)
+    law = fit.compression_drop_db([0.3, 0.6, 0.9], GM, limit, order, 0.01, cubic)
+    truth = fit.compression_drop_db([0.3, 0.6, 0.9], GM, 0.06, 2.0, 0.01, 1.0)
+    assert np.allclose(law, truth, atol=0.05)
+    assert rms < 0.02
+
+
+def test_held_drain_fit_reads_the_pin_voltage_not_the_drive():
+    levels = [-30, -8, -4, 0, 2, 4, 6, 8, 10]
+    # the same current law on pins that take a quarter less of the drive
+    full = bench.fit_held(held_records(levels, 0.06, 2.0, 1.0, 0.4), GM)
+    less = bench.fit_held(held_records(levels, 0.06, 2.0, 1.0, 0.3), GM)
+    assert less[0] == pytest.approx(full[0], rel=0.05)
+
+
+def test_held_drain_without_reference_or_compression_fails():
+    records = held_records([-30, -8, -4, 0], 0.06, 2.0, 1.0)
+    with pytest.raises(fit.FitError, match="no 1 dB compression"):
+        bench.fit_held(records, GM)
+    del records[-30]
+    with pytest.raises(MeasurementError, match="reference level"):
+        bench.fit_held(records, GM)
+
+
+def write_held(path, time, voltage, current, tail=""):
+    lines = [" time vin idiff"] + [f" {t:.10e} {v:.10e} {i:.10e}" for t, v, i in zip(time, voltage, current)]
+    path.write_text("\n".join(lines) + "\n" + tail)
+
+
+def test_held_records_read_pins_and_drains(tmp_path):
+    time = np.arange(0, 30e-9 + 1e-15, 10e-12)
+    carrier = np.sin(2 * np.pi * 900e6 * time)
+    (tmp_path / "held_levels.txt").write_text("\nheld_m30 -30\nheld_p2 2\n")
+    write_held(tmp_path / "held_m30.txt", time, 0.01 * carrier, 0.75e-3 * carrier)
+    write_held(tmp_path / "held_p2.txt", time, 0.4 * carrier, 15e-3 * carrier + 3e-3 * carrier**3)
+    records = bench.held_records(tmp_path, "held")
+    assert records[-30] == pytest.approx((0.01, 0.75e-3), rel=1e-3)
+    # the third-order term adds three quarters of its peak to the fundamental
+    assert records[2][1] == pytest.approx(15e-3 + 0.75 * 3e-3, rel=1e-3)
+    assert bench.transconductance_drops(records)[2] == pytest.approx(
+        20 * np.log10(0.075 / (17.25e-3 / 0.4)), abs=1e-3
+    )
+
+
+def test_garbled_short_or_silent_held_run_fails(tmp_path):
+    time = np.arange(0, 30e-9 + 1e-15, 10e-12)
+    carrier = np.sin(2 * np.pi * 900e6 * time)
+    (tmp_path / "held_levels.txt").write_text("held_m30 -30\n")
+    write_held(tmp_path / "held_m30.txt", time, 0.01 * carrier, 0 * carrier)
+    with pytest.raises(MeasurementError, match="no 900 MHz tone"):
+        bench.held_records(tmp_path, "held")
+    write_held(tmp_path / "held_m30.txt", time[:1500], carrier[:1500], carrier[:1500])
+    with pytest.raises(MeasurementError, match="ends at"):
+        bench.held_records(tmp_path, "held")
+    write_held(tmp_path / "held_m30.txt", time, carrier, carrier, tail=" 3.1e-08 2.0e-0x 1\n")
+    with pytest.raises(MeasurementError, match="cannot parse"):
+        bench.held_records(tmp_path, "held")
+    (tmp_path / "held_m30.txt").write_text(" time vin\n 0 0\n")
+    with pytest.raises(MeasurementError):
+        bench.held_records(tmp_path, "held")
+
+
+def test_held_error_needs_every_level_of_the_model():
+    records = held_records([-30, -8, 0, 4], 0.06, 2.0, 1.0)
+    assert bench.held_error_db(records, records) == 0
+    shifted = held_records([-30, -8, 0, 4], 0.05, 2.0, 1.0)
+    assert bench.held_error_db(records, shifted) > 0.3
+    with pytest.raises(MeasurementError, match="lacks levels"):
+        bench.held_error_db(records, {level: records[level] for level in (-30, -8)})

@@ -30,8 +30,8 @@ SUPPLY_FRACTION = 0.95
 # first transistor levels; the sweep then closes in on the two levels about 1 dB of compression
 FIRST_LEVELS = [-30, -8, -4, 0, 2, 4]
 
-# Carrier of the compression sweep. A fit of the law to a 500 MHz sweep left 1.585 dB rms at tt,
-# so the sweep stays at 900 MHz until the law covers the load at the band's lower edge.
+# Carrier of the held-drain run. The compression is fitted to the drain current of one path with
+# its drains held at the supply, never to the fixture's sweep that the P1dB comparison reads.
 FIT_CARRIER = P1DB_CARRIER
 
 # Wake-up block run: a 200 MHz carrier at 10 mV on the gates, 100 ps steps, one path with its
@@ -106,10 +106,9 @@ def drops_db(powers):
     return {level: reference_gain - (power - level) for level, power in powers.items()}
 
 
-def next_level(powers):
+def next_level(drops):
     """The next sweep level to run, or None once two neighbours of the sweep bracket 1 dB of compression."""
-    drops = drops_db(powers)
-    known = sorted(powers)
+    known = sorted(drops)
     compressed = [level for level in known if level != REFERENCE_LEVEL and drops[level] >= 1.0]
     if not compressed:
         # 2 dB strides until the gain has dropped by 1 dB, then halving between neighbours
@@ -129,13 +128,58 @@ def next_level(powers):
     return between[len(between) // 2]
 
 
-def transistor_sweep(writer, name, carrier=P1DB_CARRIER):
-    powers = run_sweep(writer, name, FIRST_LEVELS, carrier=carrier)
+def held_records(run_dir, name, carrier=FIT_CARRIER):
+    """Pin voltage and drain current amplitudes of every level of a held-drain run."""
+    levels = read_key_values(Path(run_dir) / f"{name}_levels.txt")
+    records = {}
+    for key, level in levels.items():
+        if not re.fullmatch(r"\w+", key):
+            raise MeasurementError(f"{name}_levels.txt: level name {key!r} is not a plain word")
+        wave = read_wrdata(Path(run_dir) / f"{key}.txt", ["vin", "idiff"])
+        time = wave["time"]
+        if time[-1] < P1DB_STOP * (1 - 1e-6):
+            raise MeasurementError(f"{key}.txt ends at {time[-1]:.6g} s, before {P1DB_STOP:g} s")
+        start = time[-1] - P1DB_RECORD
+        voltage, current = (
+            abs(tone_amplitude(time, wave[column], carrier, start, P1DB_RECORD)) for column in ("vin", "idiff")
+        )
+        if not (voltage > 0 and current > 0):
+            raise MeasurementError(f"{key}.txt: no {carrier / 1e6:g} MHz tone on the pins or the drains")
+        records[int(round(level))] = (voltage, current)
+    return records
+
+
+def run_held(writer, name, levels, supply=None, carrier=FIT_CARRIER):
+    deck = writer.held_drain(name, levels, supply, carrier)
+    ngspice.run(deck, analyses=len(levels), outputs=[f"{name}_levels.txt"])
+    return held_records(writer.run_dir, name, carrier)
+
+
+def transconductance_drops(records):
+    """Drop of the large-signal transconductance (drain current over pin voltage) against the reference level."""
+    if REFERENCE_LEVEL not in records:
+        raise MeasurementError(f"the run lacks its reference level {REFERENCE_LEVEL} dBm")
+    voltage, current = records[REFERENCE_LEVEL]
+    reference = current / voltage
+    return {level: 20 * math.log10(reference * voltage / current) for level, (voltage, current) in records.items()}
+
+
+def held_sweep(writer, name, supply=None):
+    records = run_held(writer, name, FIRST_LEVELS, supply)
     count = 0
-    while (level := next_level(powers)) is not None:
+    while (level := next_level(transconductance_drops(records))) is not None:
         count += 1
-        powers.update(run_sweep(writer, f"{name}{count}", [level], carrier=carrier))
-    return powers
+        records.update(run_held(writer, f"{name}{count}", [level], supply))
+    return records
+
+
+def held_error_db(transistors, model):
+    """Worst difference of the transconductance drop between the model's held-drain run and the transistors'."""
+    missing = sorted(set(transistors) - set(model))
+    if missing:
+        raise MeasurementError(f"the model's held-drain run lacks levels {missing}")
+    measured, fitted = transconductance_drops(transistors), transconductance_drops(model)
+    return max(abs(fitted[level] - measured[level]) for level in transistors)
 
 
 def p1db_of(powers):
@@ -143,9 +187,8 @@ def p1db_of(powers):
     return compression_point(levels, [powers[level] for level in levels])
 
 
-def first_compressed(powers):
-    drops = drops_db(powers)
-    return min(level for level in powers if level != REFERENCE_LEVEL and drops[level] >= 1.0)
+def first_compressed(drops):
+    return min(level for level in drops if level != REFERENCE_LEVEL and drops[level] >= 1.0)
 
 
 def input_amplitude(level, share=0.5):
@@ -153,19 +196,20 @@ def input_amplitude(level, share=0.5):
     return decks.drive_amplitude(level) * share
 
 
-def fit_sweep(powers, gm, share=0.5):
-    drops = drops_db(powers)
-    levels = [level for level in sorted(powers) if level != REFERENCE_LEVEL]
+def fit_held(records, gm):
+    """The law's limit, order and cubic term from a held-drain run, on the pin voltages measured there."""
+    drops = transconductance_drops(records)
+    levels = [level for level in sorted(records) if level != REFERENCE_LEVEL]
     return fit.fit_compression(
-        [input_amplitude(level, share) for level in levels],
+        [records[level][0] for level in levels],
         [drops[level] for level in levels],
         gm,
-        input_amplitude(REFERENCE_LEVEL, share),
+        records[REFERENCE_LEVEL][0],
     )
 
 
 def ac_block(corner, writer, supplies):
-    deck = writer.ac_block([4], supplies, FIT_CARRIER)
+    deck = writer.ac_block([4], supplies)
     ngspice.run(deck, outputs=["ac_block.txt"])
     values = read_key_values(corner.run_dir / "ac_block.txt")
     results = {}
@@ -176,13 +220,11 @@ def ac_block(corner, writer, supplies):
             admittance = complex(values[f"y_re_{key}"], values[f"y_im_{key}"])
             idc = values[f"idc_{key}"]
             share = values[f"share_{key}"]
-            share_fit = values[f"share_fit_{key}"]
         except KeyError as error:
             raise MeasurementError(f"ac_block.txt: no value {error.args[0]}") from None
-        for value in (share, share_fit):
-            if not 0 < value < 1:
-                raise MeasurementError(f"ac_block.txt: the input takes {value:.4g} of the drive")
-        results[supply] = (gm, admittance, idc, share, share_fit)
+        if not 0 < share < 1:
+            raise MeasurementError(f"ac_block.txt: the input takes {share:.4g} of the drive")
+        results[supply] = (gm, admittance, idc, share)
     try:
         results["down"] = complex(values["y_re_down"], values["y_im_down"])
     except KeyError as error:
@@ -201,7 +243,7 @@ def ac_fixture(writer, name):
 
 
 def small_signal_parameters(corner, block):
-    gm, admittance, idc, share, _ = block[corner.vdd]
+    gm, admittance, idc, share = block[corner.vdd]
     omega = 2 * math.pi * P1DB_CARRIER
     # The termination is set so that the model's input takes the same share of the drive as
     # the transistors' at 900 MHz, gate capacitance included.
@@ -283,13 +325,13 @@ def report_parameters(parameters):
 
 
 def nominal_fit(corner, writer, block):
-    """gm and output admittance at 900 MHz, compression at the fit carrier, at the corner's own supply."""
+    """gm and output admittance at 900 MHz, compression from the held-drain run, at the corner's own supply."""
     parameters = small_signal_parameters(corner, block)
-    powers = transistor_sweep(writer, "sweep", FIT_CARRIER)
+    records = held_sweep(writer, "held")
     gm = parameters["gm_cell"] * CELLS
-    limit, order, cubic, rms = fit_sweep(powers, gm, block[corner.vdd][4])
+    limit, order, cubic, rms = fit_held(records, gm)
     parameters.update(isat=limit, order=order, cubic=cubic)
-    return parameters, powers, rms
+    return parameters, records, rms
 
 
 def bench_run(writer, bench, measure, analyses=0, outputs=()):

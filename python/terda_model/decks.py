@@ -158,9 +158,9 @@ vb4 b4 0 {vdd_logic*(code>=4)}
 vquiet quiet 0 0
 """
 
-    def ac_block(self, codes, supplies, fit_carrier):
-        """Short-circuit transconductance and output admittance at 900 MHz, one path, and the
-        input's share of the drive at the carrier of the compression fit."""
+    def ac_block(self, codes, supplies):
+        """Short-circuit transconductance, output admittance and the input's share of the drive
+        at 900 MHz, one path."""
         cases = []
         for supply in supplies:
             for code in codes:
@@ -181,9 +181,6 @@ echo "gm_re_{key} $&gre" >> ac_block.txt
 echo "gm_im_{key} $&gim" >> ac_block.txt
 let share = abs(v(inp, inn) / v(drive))
 echo "share_{key} $&share" >> ac_block.txt
-ac lin 1 {fit_carrier:.9g} {fit_carrier:.9g}
-let share_fit = abs(v(inp, inn) / v(drive))
-echo "share_fit_{key} $&share_fit" >> ac_block.txt
 alterparam in_ac=0
 alterparam out_ac=1
 reset
@@ -255,6 +252,34 @@ echo "{key} {level}" >> {name}_levels.txt
         text += f"vdrive drive1 0 sin(0 0.01 {carrier:.9g})\nvpd1 pd1 0 0\n"
         text += self.fixture("drive1", static=self.parameters is not None)
         text += ".options method=gear reltol=1e-4\n.save v(load)\n"
+        if self.parameters is not None:
+            # The model's sweep stopped with 'timestep too small' at its first step from 11 to
+            # 14 dBm of drive at tt. A looser abstol clears it and leaves P1dB within 1e-6 dB.
+            text += ".options abstol=1e-10\n"
+        text += self.control_start() + f'echo "" > {name}_levels.txt\n' + "".join(loops) + ".endc\n.end\n"
+        return self.write(f"{name}.sp", text)
+
+    def held_drain(self, name, levels, supply=None, carrier=P1DB_CARRIER):
+        """Drive levels on one path at code 4 with its drains held at the supply; writes the pin
+        voltage and the differential drain current of each level."""
+        loops = []
+        for level in levels:
+            key = f"{name}_{level:+d}".replace("+", "p").replace("-", "m")
+            loops.append(f"""reset
+alter vdrive sin = [ 0 {drive_amplitude(level):.9g} {carrier:.9g} ]
+tran {P1DB_STEP:g} {P1DB_STOP:g}
+let vin = v(inp) - v(inn)
+let idiff = i(vsn) - i(vsp)
+wrdata {key}.txt vin idiff
+echo "{key} {level}" >> {name}_levels.txt
+""")
+        text = self.preamble(
+            f"TERDA block run, drain current at {carrier / 1e6:g} MHz, path at code 4, drains held at the supply"
+        )
+        text += self.supplies_and_code(supply)
+        text += f"vdrive drive 0 sin(0 0.01 {carrier:.9g})\nvpd pd 0 0\n"
+        text += self.block("drive")
+        text += ".options method=gear reltol=1e-4\n.save v(inp) v(inn) i(vsp) i(vsn)\n"
         text += self.control_start() + f'echo "" > {name}_levels.txt\n' + "".join(loops) + ".endc\n.end\n"
         return self.write(f"{name}.sp", text)
 
