@@ -53,17 +53,22 @@ iref 0 out 100u
 rpar out 0 1meg
 .ends terda_iref
 
-* Package: a bond wire of 1 nH and 0.1 Ohm on every pin of the chip, vss on two such wires in
-* parallel, and 100 fF from each RF pad to the die's vss. The board-side pins come first, the die's
-* pads second. The mutual inductance of the two vss wires is left out.
-.param vss_wires = 2
+* Package: a bond wire of 1 nH and 0.1 Ohm on every pin of the chip and 100 fF from each RF
+* pad to the die's vss. The die sits on the package's exposed pad, and its vss pads are down-bonded
+* to it. The board-side pins come first, the die's pads second.
+* vss_bonds down bonds in parallel, each vss_bond_l with coupling vss_bond_k between every pair,
+* carry equal currents, so they act as one inductor of vss_bond_l (1 + (n - 1) k) / n. The exposed
+* pad reaches the board's ground through its via array (vss_via_l). vss_one_wire = 1 puts vss on
+* a single 1 nH wire instead, the stability bench's margin case.
+.param vss_bonds = 6 vss_bond_l = 0.45n vss_bond_r = 0.05 vss_bond_k = 0.3 vss_via_l = 0.05n
+.param vss_one_wire = 0
 .subckt terda_package vdd vdd_logic vss in1p in1n in2p in2n outp outn iref1 iref2
 + pd1 g1_1 g1_2 g1_3 g1_4 pd2 g2_1 g2_2 g2_3 g2_4
 + die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_outn die_iref1 die_iref2
 + die_pd1 die_g1_1 die_g1_2 die_g1_3 die_g1_4 die_pd2 die_g2_1 die_g2_2 die_g2_3 die_g2_4
-* ground, vss_wires in parallel
-lvss vss wvss {1n / vss_wires}
-rvss wvss die_vss {0.1 / vss_wires}
+* ground, down bonds to the exposed pad and its vias
+lvss vss wvss {vss_one_wire ? 1n : vss_via_l + vss_bond_l * (1 + (vss_bonds - 1) * vss_bond_k) / vss_bonds}
+rvss wvss die_vss {vss_one_wire ? 0.1 : vss_bond_r / vss_bonds}
 
 * supplies
 lvdd vdd wvdd 1n

@@ -53,7 +53,7 @@ xdut die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_
 + terda_analog
 xbalun outp outn tap load terda_balun
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-10
 .control
 set num_threads=1
 

@@ -32,28 +32,28 @@ ikickn 0 in1n pwl(0 0 20n 0 20.05n {8m*kick_sign} 20.15n {8m*kick_sign} 20.2n 0)
 .control
 set num_threads=1
 
-* cases: path 1 code, path 2 code, path 2 down, vss wires, common-mode kick
+* cases: path 1 code, path 2 code, path 2 down, one vss wire, common-mode kick
 let case_code1 = vector(10)
 let case_code2 = vector(10)
 let case_down2 = vector(10)
-let case_wires = vector(10)
+let case_margin = vector(10)
 let case_cm = vector(10)
 compose case_code1 values 0 0 4 4 4 4 4 4 4 4
 compose case_code2 values 0 0 0 0 4 4 0 0 4 4
 compose case_down2 values 1 1 1 1 0 0 0 0 0 0
-compose case_wires values 2 2 2 2 2 2 2 2 1 1
+compose case_margin values 0 0 0 0 0 0 0 0 1 1
 compose case_cm values 0 1 0 1 0 1 0 1 0 1
 let index = 0
 while index < 10
   let c1 = case_code1[index]
   let c2 = case_code2[index]
   let down = case_down2[index]
-  let wires = case_wires[index]
+  let margin = case_margin[index]
   let sign = 2 * case_cm[index] - 1
   alterparam code1 = $&c1
   alterparam code2 = $&c2
   alterparam down2 = $&down
-  alterparam vss_wires = $&wires
+  alterparam vss_one_wire = $&margin
   alterparam kick_sign = $&sign
   reset
   tran 20p 270n
@@ -78,7 +78,7 @@ while index < 10
   let ring = (ring_top - ring_bottom) * 1000
   let ring_cm = (ring_cm_top - ring_cm_bottom) * 1000
   let ring_gate = (ring_gate_top - ring_gate_bottom) * 1000
-  echo "case: path 1 code $&c1, path 2 code $&c2 down $&down, $&wires vss wires, kick sign $&sign, drain common mode $&kick mV in the kick"
+  echo "case: path 1 code $&c1, path 2 code $&c2 down $&down, vss on one wire $&margin, kick sign $&sign, drain common mode $&kick mV in the kick"
   echo "ring_mv = $&ring"
   echo "ring_cm_mv = $&ring_cm"
   echo "ring_gate_mv = $&ring_gate"

@@ -4,7 +4,6 @@ xinput inp inn gp gn vss terda_input
 xbias iref gp gn pdh vss terda_bias
 xvc vdd vdd_logic vss pd vc pdh terda_vc
 xcore outp outn gp gn vc pdh g1 g2 g3 g4 vdd_logic vss terda_core
-xdamp outp outn vdd vss terda_damp
 
 * output route to the shared pads
 xwire_outp outp vss cparasitic c=50f
