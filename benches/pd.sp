@@ -53,7 +53,10 @@ xdut die_vdd die_logic die_vss die_in1p die_in1n die_in2p die_in2n die_outp die_
 + terda_analog
 xbalun outp outn tap load terda_balun
 
-.options method=gear reltol=1e-4 abstol=1e-10
+* At -40 C the nodes of the powered-down blocks float on leakage, and the solver crept through
+* the supply ramp in steps of picoseconds. 1 TOhm from every node to ground gives them a DC path;
+* it adds at most a few nA to the supply currents, against microamperes read.
+.options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
 .control
 set num_threads=1
 

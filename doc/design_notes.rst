@@ -401,3 +401,59 @@ the sequencer to the analog macro on the same die. Each wire rang near 70 GHz ag
 fF of a level-shifter input with a Q in the thousands, so the whole bench at tt still ran after
 28 CPU minutes against 9.4 before the package (signoff sim, stopped by hand). Those nets now
 pass through 1 Ohm without a wire, and the package keeps its wires on the chip's pins.
+
+The package's cost
+------------------
+
+With ``terda_damp`` in each path the two paths' drains, which are joined, carried 0.5 pF each
+to the snubber's centre node, and the cells' even-order current returned through the two vss
+wires (0.5 nH). Against 697a321, the design before the package, the CI run of eba051b read P1dB
+13.52 against 14.96 dBm, OIP3 25.07 against 27.1 dBm and code-4 gain at 900 MHz 14.28 against
+15.1 dB at tt. The cells are pseudo-differential with no tail, so at 4 dBm of drive the vss wires
+carried 9.8 mA at 1.8 GHz, which lands on the sources of the common-source devices.
+
+The aims were code-4 gain at 900 MHz of at least 15.0 dB, P1dB of at least 14.5 dBm and OIP3 of
+at least 26.5 dBm at tt, and function_gain of at least 13 dB at ss_lowv_hot. The attempts, each a
+``signoff sim`` run at tt of the bench named (schematic blocks, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain (dB)
+     - P1dB (dBm)
+     - OIP3 (dBm)
+   * - eba051b, a snubber in each path, vss on two 1 nH wires
+     - 14.28
+     - 13.52
+     - 25.07
+   * - One snubber for the macro (0.25 pF, 40 Ohm), vss on four 0.5 nH down bonds to an
+       exposed pad with k = 0.3 between every pair
+     - 14.90
+     - 14.42
+     - 25.90
+   * - Snubber cut to 0.2 pF with 60 Ohm
+     - 15.02
+     - 14.52
+     - 25.99
+   * - Six 0.45 nH down bonds, supply decap with 3 Ohm instead of 10 Ohm
+     - 15.02
+     - 14.67
+     - 26.31
+
+The stated package is now an exposed pad: the die's vss pads are down-bonded to it with six
+0.45 nH wires, counted with a coupling of 0.3 between every pair (adjacent wires couple about
+that much, distant ones less), and the pad reaches the board through 0.05 nH of vias, 0.24 nH in
+all. The single 1 nH vss wire stays as the stability bench's margin case, and it sets the
+snubber. With 0.15 pF and 40 to 100 Ohm that case still rang at 2.6 mV 20 ns after a
+common-mode kick at tt, with 0.12 pF it oscillated, and 0.2 pF with 60 Ohm reads at most 0.002
+mV there at tt, ss_cold and ff_hot.
+
+OIP3 misses its aim by 0.2 dB, and the ground is what is left. The same oip3 deck with the vss
+inductance set to 1 fH read 27.04 dBm (hand run at the snubber of the third attempt). The
+supply decap gives the even-order current a second return through the vdd wire, so its series
+resistor matters: 10, 3 and 1 Ohm read 26.15, 26.31 and 26.40 dBm. We kept 3 Ohm, which
+leaves the 1 nH vdd wire and the 25 pF at a Q of about 2, because 1 Ohm leaves a supply
+resonance near 1 GHz with a Q of 6. A 13 pF decap tuned with the vdd wire to 1.4 GHz read 26.21
+dBm. The remaining ways to the aim are a ground with less inductance than a QFN exposed pad
+gives, or a tail for the cells, which the architecture does not have.
