@@ -53,7 +53,7 @@ def main():
     corner = bench.Corner()
     transistors = corner.transistors()
     block = bench.ac_block(corner, transistors, [corner.vdd])
-    parameters, records, compression_rms = bench.nominal_fit(corner, transistors, block)
+    parameters, _, _, (compression_rms, _, _) = bench.nominal_fit(corner, transistors, block)
     transistor_minutes = bench.cpu_minutes()
     bench.write_card(corner, parameters)
     model = corner.model(parameters)
@@ -69,7 +69,7 @@ def main():
         output_dbm, lower, upper = run_multitone(model, "multitone2", tone_dbm, offsets, phases)
 
     # numerical floor: the same run with the compression pushed far out
-    linear = dict(parameters, isat=1e3 * parameters["isat"])
+    linear = dict(parameters, isat=1e3 * parameters["isat"], even_cell=0.0)
     _, floor_lower, floor_upper = run_multitone(corner.model(linear), "multitone_linear", tone_dbm, offsets, phases)
 
     figures = bench.report_parameters(parameters)

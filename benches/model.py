@@ -6,15 +6,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-import post  # noqa: E402
 from terda_meas import MeasurementError  # noqa: E402
 from terda_model import bench, fit  # noqa: E402
-
-P1DB_LEVELS = 13
 
 
 def main():
@@ -26,18 +22,26 @@ def main():
     block = bench.ac_block(corner, transistors, [corner.vdd, low_supply])
     transistor_gains = bench.ac_fixture(transistors, "ac_fixture")
 
-    # compression of the drain current, drains held at the supply, then two levels at the low supply
-    parameters, records, compression_rms = bench.nominal_fit(corner, transistors, block)
+    # knee, common-mode input, then compression and even order behind the package
+    parameters, records, model_records, (compression_rms, even_rms, knee_rms) = bench.nominal_fit(
+        corner, transistors, block
+    )
     gm_nominal = abs(block[corner.vdd][0])
     gm_low = abs(block[low_supply][0])
     step = low_supply - corner.vdd
     parameters["gm_vdd"] = (gm_low / gm_nominal - 1) / step
 
+    # Limit at the low supply from two levels. The closed form leaves out the package, so its
+    # target is moved by what the package did to the model at the corner's own supply.
     upper = bench.first_compressed(bench.transconductance_drops(records))
-    low_records = bench.run_held(transistors, "held_low", [bench.REFERENCE_LEVEL, upper], low_supply)
+    package_effect = bench.transconductance_drops(model_records)[upper] - fit.compression_drop_db(
+        [records[upper][0]], gm_nominal, parameters["isat"], parameters["order"],
+        records[bench.REFERENCE_LEVEL][0], parameters["cubic"],
+    )[0]
+    low_records = bench.run_package(transistors, "package_low", [bench.REFERENCE_LEVEL, upper], low_supply)
     low_limit = fit.fit_limit(
         [low_records[upper][0]],
-        [bench.transconductance_drops(low_records)[upper]],
+        [bench.transconductance_drops(low_records)[upper] - package_effect],
         gm_low,
         parameters["order"],
         parameters["cubic"],
@@ -57,34 +61,39 @@ def main():
     fit_minutes = bench.cpu_minutes()
     card = bench.write_card(corner, parameters)
 
-    # the transistors' own p1db and oip3 benches, each in a folder of its own
-    transistor_p1db = bench.bench_run(
-        transistors, "p1db", post.p1db, analyses=P1DB_LEVELS, outputs=[post.P1DB_LEVELS]
-    )
-    transistor_oip3 = bench.bench_run(transistors, "oip3", post.oip3, analyses=1, outputs=[post.OIP3_WAVE])
-
     # the model through the same source, package, fixture and transformer
     model = corner.model(parameters)
     model_gains = bench.ac_fixture(model, "model_ac_fixture")
-    model_held = bench.run_held(model, "model_held", sorted(records))
-    model_p1db = bench.p1db_of(bench.model_sweep(model))
-    model_oip3 = bench.bench_run(model, "oip3", post.oip3, analyses=1, outputs=[post.OIP3_WAVE])
+    model_point = bench.p1db_of(bench.run_sweep(model, "model_sweep", bench.MODEL_LEVELS))
+    model_oip3, model_tone = bench.two_tone(model, "model_two_tone")
     model_wave = bench.wake_run(model, "model_wake")
     model_wake = bench.wake_time(model_wave, bench.wake_release(model_wave, corner.vdd_logic))
+
+    # The transistors' sweep starts at the model's compression point and ends on two levels
+    # 1 dB apart about 1 dB of compression, where a full 1 dB sweep would interpolate too.
+    transistor_point, transistor_powers = bench.p1db_search(transistors, "p1db", model_point.input_dbm)
+    transistor_oip3, transistor_tone = bench.two_tone(transistors, "two_tone")
 
     print(f"fitted parameters in {card}")
     figures = bench.report_parameters(parameters)
     figures += [
         ("fit_carrier_mhz", bench.FIT_CARRIER / 1e6),
         ("fit_compression_rms_db", compression_rms),
+        ("fit_even_rms_db", even_rms),
+        ("fit_knee_rms", knee_rms),
         ("fit_wakeup_rms", wake_rms),
-        ("held_model_error_db", bench.held_error_db(records, model_held)),
-        ("p1db_dbm", model_p1db.output_dbm),
-        ("transistor_p1db_dbm", transistor_p1db["p1db_dbm"]),
-        ("p1db_error_db", abs(model_p1db.output_dbm - transistor_p1db["p1db_dbm"])),
-        ("oip3_dbm", model_oip3["oip3_dbm"]),
-        ("transistor_oip3_dbm", transistor_oip3["oip3_dbm"]),
-        ("oip3_error_db", model_oip3["oip3_dbm"] - transistor_oip3["oip3_dbm"]),
+        ("held_model_error_db", bench.held_error_db(records, model_records)),
+        ("held_second_harmonic_error_db", bench.second_harmonic_error_db(records, model_records)),
+        ("p1db_dbm", model_point.output_dbm),
+        ("transistor_p1db_dbm", transistor_point.output_dbm),
+        ("p1db_error_db", abs(model_point.output_dbm - transistor_point.output_dbm)),
+        ("p1db_model_minus_transistors_db", model_point.output_dbm - transistor_point.output_dbm),
+        ("oip3_dbm", model_oip3),
+        ("transistor_oip3_dbm", transistor_oip3),
+        ("oip3_error_db", abs(model_oip3 - transistor_oip3)),
+        ("oip3_model_minus_transistors_db", model_oip3 - transistor_oip3),
+        ("tone_dbm", model_tone),
+        ("transistor_tone_dbm", transistor_tone),
         ("gain_code4_db", model_gains[-1]),
         ("transistor_gain_code4_db", transistor_gains[-1]),
     ]
@@ -94,6 +103,7 @@ def main():
         ("wake_us", model_wake * 1e6),
         ("transistor_wake_us", transistor_wake * 1e6),
         ("fit_levels", len(records) + len(low_records)),
+        ("transistor_p1db_levels", len(transistor_powers)),
         ("fit_cpu_min", fit_minutes),
         ("cpu_min", bench.cpu_minutes()),
     ]

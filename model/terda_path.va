@@ -6,11 +6,13 @@
 module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4);
     inout vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4;
     electrical vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4;
-    electrical wake;
+    electrical wake, centre, centre_cap;
 
     // Every default is the value fitted at tt, so the model also runs without a fit.
-    // input termination
+    // input termination, split at a centre tap that reaches vss through rin_cm and cin_cm
     parameter real rin = 96.9 from (0:inf);
+    parameter real rin_cm = 1.0 from (0:inf);
+    parameter real cin_cm = 20e-12 from (0:inf);
 
     // transconductance, differential output current over differential input voltage, per cell
     parameter real gm_cell = 4.70e-3 from (0:inf);
@@ -18,13 +20,22 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
     parameter real vdd_nom = 2.5 from (0:inf);
     parameter real idc_cell = 0.749e-3 from [0:inf);
 
-    // compression, Rapp law on the differential current with a cubic term for small signals
-    // The transistors' gain drop grows as the square of the drive at low levels and steepens
-    // near 1 dB. A plain Rapp law matched the P1dB but gave far too little third order at back-off.
+    // Compression, the odd part of each side's law: a Rapp law with a cubic term for small
+    // signals, written on the differential current that gm times twice the side's input gives.
+    // A plain Rapp law matched the P1dB but gave far too little third order at back-off.
     parameter real isat = 54.0e-3 from (0:inf);
     parameter real isat_vdd = 0.77;
     parameter real order = 3.16 from [1:20];
     parameter real cubic = 0.875 from [0:inf);
+
+    // even part of each side's law, per conducting cell
+    // It turns into a rectifier above even_limit, as one side of a cell without a tail cuts off.
+    parameter real even_cell = 0.0 from [0:inf);
+    parameter real even_limit = 0.3 from (0:inf);
+
+    // drain knee, V / (knee_v + knee_r * I) through a tanh
+    parameter real knee_v = 0.1 from (0:inf);
+    parameter real knee_r = 0.0 from [0:inf);
 
     // output
     parameter real cout = 641e-15 from [0:inf);
@@ -49,7 +60,8 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
 
     real half, bit1, bit2, bit3, bit4, cells, logic_ok, on;
     real ramp, weight, weight_full;
-    real gm, isat_now, ilin, ratio, idiff, idc, vov, cdrain;
+    real gm, isat_now, idc, vov, cdrain;
+    real vside_p, vside_n, ilin_p, ilin_n, ratio_p, ratio_n, iside_p, iside_n, knee_p, knee_n;
 
     analog begin
         // thermometer bits and power-down, read as voltages
@@ -76,19 +88,35 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
         // transconductance and compression
         gm = gm_cell * cells * (1 + gm_vdd * (V(vdd, vss) - vdd_nom));
         isat_now = max(isat * cells / 16 * (1 + isat_vdd * (V(vdd, vss) - vdd_nom)), 1e-9);
-        ilin = gm * V(inp, inn);
-        ratio = ilin * ilin / (isat_now * isat_now) + 1e-18;
-        idiff = weight * ilin / pow(1 + cubic * ratio + pow(ratio, order), 0.5 / order);
-        idc = weight * idc_cell * cells;
+        idc = idc_cell * cells;
 
-        // input termination, with a weak common-mode leak so the inputs never float
-        I(inp, inn) <+ V(inp, inn) / rin;
-        I(inp, vss) <+ 1e-12 * V(inp, vss);
-        I(inn, vss) <+ 1e-12 * V(inn, vss);
+        // Each side follows its own input against the model's vss, so the even-order current
+        // leaves through vss and the package's ground wires push back on both sides, as on the die.
+        vside_p = V(inp, vss);
+        vside_n = V(inn, vss);
+        ilin_p = 2 * gm * vside_p;
+        ilin_n = 2 * gm * vside_n;
+        ratio_p = ilin_p * ilin_p / (isat_now * isat_now) + 1e-18;
+        ratio_n = ilin_n * ilin_n / (isat_now * isat_now) + 1e-18;
+        iside_p = idc + 0.5 * ilin_p / pow(1 + cubic * ratio_p + pow(ratio_p, order), 0.5 / order)
+            + even_cell * cells * vside_p * vside_p / sqrt(1 + vside_p * vside_p / (even_limit * even_limit));
+        iside_n = idc + 0.5 * ilin_n / pow(1 + cubic * ratio_n + pow(ratio_n, order), 0.5 / order)
+            + even_cell * cells * vside_n * vside_n / sqrt(1 + vside_n * vside_n / (even_limit * even_limit));
+
+        // drain knee, harder at higher current
+        knee_p = tanh(V(outp, vss) / (knee_v + knee_r * max(iside_p, 0)));
+        knee_n = tanh(V(outn, vss) / (knee_v + knee_r * max(iside_n, 0)));
+
+        // input termination, centre-tapped
+        I(inp, centre) <+ 2 * V(inp, centre) / rin;
+        I(inn, centre) <+ 2 * V(inn, centre) / rin;
+        I(centre, centre_cap) <+ V(centre, centre_cap) / rin_cm;
+        I(centre_cap, vss) <+ ddt(cin_cm * V(centre_cap, vss));
+        I(centre_cap, vss) <+ 1e-12 * V(centre_cap, vss);
 
         // open drains
-        I(outp, vss) <+ idc + 0.5 * idiff;
-        I(outn, vss) <+ idc - 0.5 * idiff;
+        I(outp, vss) <+ weight * iside_p * knee_p;
+        I(outn, vss) <+ weight * iside_n * knee_n;
         I(outp, outn) <+ gout * V(outp, outn);
         // With the cascodes off the drains carry about 8 percent more capacitance at tt, and
         // the other path of the fixture loads the output as a powered-down one.

@@ -10,11 +10,14 @@ from terda_meas import (
     MeasurementError,
     compression_point,
     crossing_time,
+    oip3_dbm,
     power_dbm,
     read_key_values,
     read_wrdata,
     settling_time,
     tone_amplitude,
+    tone_amplitudes,
+    window_mean,
 )
 
 from . import decks, fit, ngspice
@@ -29,6 +32,27 @@ SUPPLY_FRACTION = 0.95
 
 # first transistor levels; the sweep then closes in on the two levels about 1 dB of compression
 FIRST_LEVELS = [-30, -8, -4, 0, 2, 4]
+
+# Rounds of the packaged fit. Each round runs the model in the same packaged block and moves
+# the closed-form targets by what the package did to it.
+PACKAGE_ROUNDS = 4
+MOVED_LEAST_DROP_DB = 0.2
+
+# Knee block run: the current added to path 1's reference for the high-current characteristic
+# (about 35 mA a side at tt against 12 mA), the sweep, and where the output conductance is read.
+KNEE_EXTRA_IREF = [0.0, 233e-6]
+KNEE_LOWEST = 0.1
+KNEE_STEP = 0.05
+KNEE_LINE_FROM = 1.5
+
+# two tones of the oip3 bench, one record on 6 MHz bins after a shorter settling
+TWO_TONES = (696e6, 702e6)
+TWO_TONE_AMPLITUDE = 0.1
+TWO_TONE_SETTLE = 40e-9
+TWO_TONE_RECORD = 1e-6 / 6
+
+# levels of the model's own compression sweep, 1 dB apart like the transistors' search
+MODEL_LEVELS = [REFERENCE_LEVEL] + list(range(-8, 17))
 
 # Carrier of the held-drain run. The compression is fitted to the drain current of one path with
 # its drains held at the supply, never to the fixture's sweep that the P1dB comparison reads.
@@ -159,9 +183,9 @@ def transconductance_drops(records):
     """Drop of the large-signal transconductance (drain current over pin voltage) against the reference level."""
     if REFERENCE_LEVEL not in records:
         raise MeasurementError(f"the run lacks its reference level {REFERENCE_LEVEL} dBm")
-    voltage, current = records[REFERENCE_LEVEL]
+    voltage, current = records[REFERENCE_LEVEL][:2]
     reference = current / voltage
-    return {level: 20 * math.log10(reference * voltage / current) for level, (voltage, current) in records.items()}
+    return {level: 20 * math.log10(reference * record[0] / record[1]) for level, record in records.items()}
 
 
 def held_sweep(writer, name, supply=None):
@@ -171,6 +195,140 @@ def held_sweep(writer, name, supply=None):
         count += 1
         records.update(run_held(writer, f"{name}{count}", [level], supply))
     return records
+
+
+def package_records(run_dir, name, carrier=FIT_CARRIER):
+    """Pin voltage, differential drain current, second harmonic and mean of the common drain
+    current of every level of a packaged held-drain run, all as amplitudes in V and A."""
+    levels = read_key_values(Path(run_dir) / f"{name}_levels.txt")
+    records = {}
+    for key, level in levels.items():
+        if not re.fullmatch(r"\w+", key):
+            raise MeasurementError(f"{name}_levels.txt: level name {key!r} is not a plain word")
+        wave = read_wrdata(Path(run_dir) / f"{key}.txt", ["vin", "idiff", "icommon"])
+        time = wave["time"]
+        if time[-1] < P1DB_STOP * (1 - 1e-6):
+            raise MeasurementError(f"{key}.txt ends at {time[-1]:.6g} s, before {P1DB_STOP:g} s")
+        start = time[-1] - P1DB_RECORD
+        voltage, current = (
+            abs(tone_amplitude(time, wave[column], carrier, start, P1DB_RECORD)) for column in ("vin", "idiff")
+        )
+        second = abs(tone_amplitude(time, wave["icommon"], 2 * carrier, start, P1DB_RECORD))
+        mean = window_mean(time, wave["icommon"], start, time[-1])
+        if not (voltage > 0 and current > 0):
+            raise MeasurementError(f"{key}.txt: no {carrier / 1e6:g} MHz tone on the pins or the drains")
+        records[int(round(level))] = (voltage, current, second, mean)
+    return records
+
+
+def run_package(writer, name, levels, supply=None, carrier=FIT_CARRIER):
+    deck = writer.held_package(name, levels, supply, carrier)
+    ngspice.run(deck, analyses=len(levels), outputs=[f"{name}_levels.txt"])
+    return package_records(writer.run_dir, name, carrier)
+
+
+def package_sweep(writer, name, supply=None):
+    records = run_package(writer, name, FIRST_LEVELS, supply)
+    count = 0
+    while (level := next_level(transconductance_drops(records))) is not None:
+        count += 1
+        records.update(run_package(writer, f"{name}{count}", [level], supply))
+    return records
+
+
+def second_harmonic_error_db(transistors, model):
+    """Worst ratio in dB of the model's common-current second harmonic to the transistors',
+    over the levels above the reference."""
+    levels = [level for level in transistors if level != REFERENCE_LEVEL]
+    missing = sorted(set(levels) - set(model))
+    if missing:
+        raise MeasurementError(f"the model's packaged run lacks levels {missing}")
+    return max(abs(20 * math.log10(model[level][2] / transistors[level][2])) for level in levels)
+
+
+def knee_characteristics(run_dir, name):
+    levels = read_key_values(Path(run_dir) / f"{name}_levels.txt")
+    curves = []
+    for key in levels:
+        if not re.fullmatch(r"\w+", key):
+            raise MeasurementError(f"{name}_levels.txt: name {key!r} is not a plain word")
+        wave = read_wrdata(Path(run_dir) / f"{key}.txt", ["drain", "current"], scale="v-sweep")
+        curves.append((wave["drain"], wave["current"]))
+    if len(curves) != len(KNEE_EXTRA_IREF):
+        raise MeasurementError(f"{name}_levels.txt: {len(curves)} characteristics, expected {len(KNEE_EXTRA_IREF)}")
+    return curves
+
+
+def knee_fit(corner, writer):
+    """Knee of the drains from the DC output characteristic behind the package at two currents."""
+    deck = writer.knee("knee", KNEE_EXTRA_IREF, KNEE_LOWEST, corner.vdd, KNEE_STEP)
+    ngspice.run(deck, outputs=["knee_levels.txt"])
+    curves = knee_characteristics(writer.run_dir, "knee")
+    knee_v, knee_r, rms = fit.fit_knee(curves, KNEE_LINE_FROM)
+    top_current = max(current[-1] for _, current in curves)
+    return {"knee_v": knee_v, "knee_r": knee_r}, rms, top_current
+
+
+def common_mode_input(corner, writer, rin):
+    """Centre-tap resistance and capacitance of the model's input from the common-mode
+    admittance of the path at twice the carrier, where the ground wires carry the even order."""
+    frequency = 2 * P1DB_CARRIER
+    deck = writer.ac_common("ac_common", frequency)
+    ngspice.run(deck, outputs=["ac_common.txt"])
+    values = read_key_values(corner.run_dir / "ac_common.txt")
+    try:
+        admittance = complex(values["y_re"], values["y_im"])
+    except KeyError as error:
+        raise MeasurementError(f"ac_common.txt: no value {error.args[0]}") from None
+    if not (admittance.real > 0 and admittance.imag > 0):
+        raise MeasurementError(f"ac_common.txt: common-mode input admittance {admittance:.4g} S is not an RC")
+    impedance = 1 / admittance
+    # The split termination alone already gives rin / 4, which can exceed the real part found.
+    return {
+        "rin_cm": max(impedance.real - rin / 4, 0.1),
+        "cin_cm": -1 / (2 * math.pi * frequency * impedance.imag),
+    }
+
+
+def p1db_search(writer, name, guess):
+    """Transistors' P1dB from as few fixture levels as the search needs, 1 dB apart at the end.
+
+    The first pair straddles the guess; the interpolation is then the one a full 1 dB sweep gives.
+    """
+    first = int(math.floor(guess))
+    powers = run_sweep(writer, name, [REFERENCE_LEVEL, first, first + 1])
+    count = 0
+    while True:
+        drops = drops_db(powers)
+        above = sorted(level for level in drops if level != REFERENCE_LEVEL)
+        compressed = [level for level in above if drops[level] >= 1.0]
+        if not compressed:
+            level = above[-1] + 1
+        else:
+            upper = compressed[0]
+            lower = [level for level in above if level < upper]
+            if lower and upper - lower[-1] == 1:
+                return p1db_of(powers), powers
+            level = upper - 1 if not lower else (lower[-1] + upper) // 2
+        if level > SWEEP_LEVELS[-1] or level <= REFERENCE_LEVEL:
+            raise fit.FitError(f"no 1 dB compression found between {REFERENCE_LEVEL} and {SWEEP_LEVELS[-1]} dBm")
+        count += 1
+        powers.update(run_sweep(writer, f"{name}{count}", [level]))
+
+
+def two_tone(writer, name):
+    """OIP3 from the two tones of the oip3 bench, as its post script reads them."""
+    deck = writer.two_tone(name, TWO_TONES, TWO_TONE_AMPLITUDE, TWO_TONE_SETTLE, TWO_TONE_RECORD)
+    ngspice.run(deck, analyses=1, outputs=[f"{name}.txt"])
+    wave = read_wrdata(writer.run_dir / f"{name}.txt", ["v(load)"])
+    time = wave["time"]
+    lower, upper = TWO_TONES
+    amplitudes = tone_amplitudes(
+        time, wave["v(load)"], [lower, upper, 2 * lower - upper, 2 * upper - lower],
+        time[-1] - TWO_TONE_RECORD, TWO_TONE_RECORD,
+    )
+    tones = [power_dbm(amplitude, LOAD_OHMS) for amplitude in amplitudes]
+    return oip3_dbm(*tones), min(tones[:2])
 
 
 def held_error_db(transistors, model):
@@ -211,7 +369,7 @@ def fit_held(records, gm):
 def ac_block(corner, writer, supplies):
     deck = writer.ac_block([4], supplies)
     ngspice.run(deck, outputs=["ac_block.txt"])
-    values = read_key_values(corner.run_dir / "ac_block.txt")
+    values = read_key_values(writer.run_dir / "ac_block.txt")
     results = {}
     for supply in supplies:
         key = f"4_{supply:.4f}".replace(".", "p")
@@ -247,15 +405,25 @@ def small_signal_parameters(corner, block):
     omega = 2 * math.pi * P1DB_CARRIER
     # The termination is set so that the model's input takes the same share of the drive as
     # the transistors' at 900 MHz, gate capacitance included.
-    return {
+    parameters = {
         "rin": 100.0 * share / (1 - share),
         "gm_cell": abs(gm) / CELLS,
         "vdd_nom": corner.vdd,
         "idc_cell": idc / CELLS,
-        "cout": max(admittance.imag / omega, 0.0),
-        "cout_off": max(block["down"].imag / omega, 0.0),
-        "gout": max(admittance.real / 2, 0.0),
     }
+
+    # The model's path keeps the passives of terda_path, so the model itself carries only what
+    # the transistor blocks add to the output admittance.
+    bare = dict(parameters, cout=0.0, cout_off=0.0, gout=0.0)
+    passive = ac_block(corner, corner.model(bare).folder("model_passive"), [corner.vdd])
+    running = admittance - passive[corner.vdd][1]
+    down = block["down"] - passive["down"]
+    parameters.update(
+        cout=max(running.imag / omega, 0.0),
+        cout_off=max(down.imag / omega, 0.0),
+        gout=max(running.real / 2, 0.0),
+    )
+    return parameters
 
 
 def wake_run(writer, name):
@@ -314,6 +482,12 @@ def report_parameters(parameters):
         ("fit_isat_vdd_per_v", "isat_vdd", 1.0),
         ("fit_order", "order", 1.0),
         ("fit_cubic", "cubic", 1.0),
+        ("fit_even_cell_ma_per_v2", "even_cell", 1e3),
+        ("fit_even_limit_v", "even_limit", 1.0),
+        ("fit_knee_v", "knee_v", 1.0),
+        ("fit_knee_r_ohm", "knee_r", 1.0),
+        ("fit_rin_cm_ohm", "rin_cm", 1.0),
+        ("fit_cin_cm_pf", "cin_cm", 1e12),
         ("fit_cout_ff", "cout", 1e15),
         ("fit_cout_off_ff", "cout_off", 1e15),
         ("fit_gout_us", "gout", 1e6),
@@ -325,13 +499,49 @@ def report_parameters(parameters):
 
 
 def nominal_fit(corner, writer, block):
-    """gm and output admittance at 900 MHz, compression from the held-drain run, at the corner's own supply."""
+    """Small signal from the AC block runs, knee and common-mode input, then the compression
+    and even order from the packaged held-drain run at the corner's own supply.
+
+    Returns the parameters, the transistors' and the model's packaged records, and the rms of
+    the compression, even-order and knee fits.
+    """
     parameters = small_signal_parameters(corner, block)
-    records = held_sweep(writer, "held")
+    parameters.update(common_mode_input(corner, writer, parameters["rin"]))
+    knee, knee_rms, _ = knee_fit(corner, writer)
+    parameters.update(knee)
+
+    records = package_sweep(writer, "package")
+    levels = [level for level in sorted(records) if level != REFERENCE_LEVEL]
+    amplitudes = [records[level][0] for level in levels]
+    measured_drops = transconductance_drops(records)
+    drops = {level: measured_drops[level] for level in levels}
+    seconds = {level: records[level][2] for level in levels}
     gm = parameters["gm_cell"] * CELLS
-    limit, order, cubic, rms = fit_held(records, gm)
-    parameters.update(isat=limit, order=order, cubic=cubic)
-    return parameters, records, rms
+
+    best = None
+    for round_index in range(PACKAGE_ROUNDS):
+        limit, order, cubic, rms = fit.fit_compression(
+            amplitudes, [drops[level] for level in levels], gm, records[REFERENCE_LEVEL][0],
+            1.0 if round_index == 0 else MOVED_LEAST_DROP_DB,
+        )
+        scale, even_limit, even_rms = fit.fit_even(
+            [amplitude / 2 for amplitude in amplitudes], [seconds[level] for level in levels]
+        )
+        trial = dict(parameters, isat=limit, order=order, cubic=cubic, even_cell=scale / CELLS, even_limit=even_limit)
+        model = run_package(corner.model(trial), f"model_package{round_index}", sorted(records))
+        model_drops = transconductance_drops(model)
+        error = held_error_db(records, model)
+        score = error + second_harmonic_error_db(records, model) / 10
+        if best is None or score < best[0]:
+            best = (score, trial, model, (rms, even_rms, knee_rms))
+
+        # targets moved by what the package did to the model
+        for level in levels:
+            drops[level] += measured_drops[level] - model_drops[level]
+            seconds[level] *= records[level][2] / model[level][2]
+
+    _, parameters, model, fit_rms = best
+    return parameters, records, model, fit_rms
 
 
 def bench_run(writer, bench, measure, analyses=0, outputs=()):

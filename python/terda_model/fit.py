@@ -11,8 +11,12 @@ ANGLES = 2 * np.pi * (np.arange(128) + 0.5) / 128
 ORDERS = np.geomspace(1.0, 10.0, 25)
 CUBICS = np.linspace(0.0, 3.0, 25)
 
+EVEN_LIMITS = np.geomspace(0.02, 5.0, 121)
+
 # a fit worse than this in rms is taken as not converged
 COMPRESSION_RMS_DB = 0.25
+EVEN_RMS_DB = 1.0
+KNEE_RMS = 0.04
 WAKEUP_RMS = 0.06
 
 
@@ -50,11 +54,12 @@ def drop_errors(amplitudes, drops_db, gm, limits, order, reference, cubic=0.0):
     return np.sqrt(np.mean((model - drops_db[None, :]) ** 2, axis=1))
 
 
-def fit_compression(amplitudes, drops_db, gm, reference):
+def fit_compression(amplitudes, drops_db, gm, reference, least_drop_db=1.0):
     """isat, order and cubic term of the law that best give the measured gain drops.
 
     amplitudes are the differential input peaks of the levels above the reference, drops_db the
-    measured gain drops there. At least one drop must reach 1 dB, so the limit is pinned by data.
+    measured gain drops there. At least one drop must reach least_drop_db, 1 dB unless the drops
+    are targets moved from measured ones, so the limit is pinned by data.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     drops_db = np.asarray(drops_db, dtype=float)
@@ -64,10 +69,10 @@ def fit_compression(amplitudes, drops_db, gm, reference):
         raise FitError("non-finite level or gain drop in the compression data")
     if not (gm > 0 and reference > 0 and np.all(amplitudes > reference)):
         raise FitError("compression fit needs a positive gm and levels above the reference")
-    if drops_db.max() < 1.0:
+    if drops_db.max() < least_drop_db:
         raise FitError(
             f"the gain falls by at most {drops_db.max():.3f} dB over the levels,"
-            " no 1 dB compression to fit"
+            f" no {least_drop_db:g} dB compression to fit"
         )
 
     # For each order and cubic term the limit comes from a log grid, then finer ones about the best point.
@@ -104,6 +109,116 @@ def fit_limit(amplitudes, drops_db, gm, order, cubic, reference):
     if not best[0] <= COMPRESSION_RMS_DB:
         raise FitError(f"limit fit did not converge, {best[0]:.3f} dB rms left")
     return float(best[1])
+
+
+def even_current(voltage, scale, limit):
+    """Even part of one side's law, as the model writes it."""
+    voltage = np.asarray(voltage, dtype=float)
+    return scale * voltage * voltage / np.sqrt(1 + (voltage / limit) ** 2)
+
+
+def even_second_harmonic(half_amplitudes, limit):
+    """Second harmonic of the common current of both sides at unit scale, for each side's peak."""
+    half_amplitudes = np.atleast_1d(np.asarray(half_amplitudes, dtype=float))
+    waves = half_amplitudes[:, None] * np.sin(ANGLES)[None, :]
+    common = 2 * even_current(waves, 1.0, limit)
+    return np.abs(2 * np.mean(common * np.cos(2 * ANGLES)[None, :], axis=1))
+
+
+def fit_even(half_amplitudes, second_harmonics):
+    """Scale (A/V2) and limit (V) of the even law from the common current's second harmonic.
+
+    half_amplitudes are each side's input peaks, second_harmonics the amplitudes of the
+    second harmonic of the sum of both drain currents there.
+    """
+    half_amplitudes = np.asarray(half_amplitudes, dtype=float)
+    second_harmonics = np.asarray(second_harmonics, dtype=float)
+    if half_amplitudes.shape != second_harmonics.shape or half_amplitudes.size < 2:
+        raise FitError("even-order fit needs at least two levels with their second harmonics")
+    if not (np.all(np.isfinite(half_amplitudes)) and np.all(np.isfinite(second_harmonics))):
+        raise FitError("non-finite level or second harmonic in the even-order data")
+    if not (np.all(half_amplitudes > 0) and np.all(second_harmonics > 0)):
+        raise FitError("even-order fit needs positive input peaks and second harmonics")
+
+    # The scale is the mean log ratio at each limit; the limit comes from the grid, then a finer one.
+    measured = np.log(second_harmonics)
+    best = None
+    limits = EVEN_LIMITS
+    for _ in range(3):
+        for limit in limits:
+            unit = np.log(even_second_harmonic(half_amplitudes, limit))
+            scale = float(np.mean(measured - unit))
+            rms = float(np.sqrt(np.mean((measured - unit - scale) ** 2)) * 20 / math.log(10))
+            if best is None or rms < best[0]:
+                best = (rms, math.exp(scale), float(limit))
+        limits = best[2] * np.geomspace(0.9, 1.1, 21)
+    rms, scale, limit = best
+    if not rms <= EVEN_RMS_DB:
+        raise FitError(f"even-order fit did not converge, {rms:.3f} dB rms left")
+    return scale, limit, rms
+
+
+def knee_factor(voltage, current, knee_v, knee_r):
+    """Drain knee of one side, as the model writes it."""
+    return np.tanh(np.asarray(voltage, dtype=float) / (knee_v + knee_r * np.maximum(current, 0.0)))
+
+
+def knee_ratio(voltage, current, top):
+    """Current over its straight-line extension from the top of the sweep, so the output
+    conductance, which the model carries as gout, is left out of the knee.
+
+    The line is fitted above `top` volts. Returns the ratio and the line's current at the last point.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.shape != current.shape or voltage.size < 4:
+        raise FitError("the output characteristic needs at least four points")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise FitError("non-finite point in the output characteristic")
+    if np.any(np.diff(voltage) <= 0):
+        raise FitError("the drain voltage of the output characteristic does not rise")
+    upper = voltage >= top
+    if np.count_nonzero(upper) < 2:
+        raise FitError(f"fewer than two points of the output characteristic above {top:g} V")
+    slope, offset = np.polyfit(voltage[upper], current[upper], 1)
+    line = slope * voltage + offset
+    if not (np.all(line > 0) and current[-1] > 0):
+        raise FitError("the output characteristic carries no current")
+    return current / line, float(line[-1])
+
+
+def fit_knee(characteristics, top):
+    """knee_v and knee_r from output characteristics at two or more currents.
+
+    characteristics is a list of (drain voltages, currents) of one side, each swept to the supply.
+    """
+    if len(characteristics) < 2:
+        raise FitError("the knee fit needs output characteristics at two currents at least")
+    points = []
+    for voltage, current in characteristics:
+        ratio, full = knee_ratio(voltage, current, top)
+        points += [(v, full, r) for v, r in zip(voltage, ratio)]
+    voltage, full, ratio = (np.array(column) for column in zip(*points))
+    fulls = sorted({round(value, 12) for value in full})
+    if fulls[-1] < 1.5 * fulls[0]:
+        raise FitError("the output characteristics must differ in current by half at least")
+
+    best = None
+    knees = np.geomspace(0.01, 2.0, 81)
+    resistances = np.concatenate([[0.0], np.geomspace(0.05, 200.0, 80)])
+    for _ in range(3):
+        for knee_v in knees:
+            model = knee_factor(voltage[None, :], full[None, :], knee_v, resistances[:, None])
+            errors = np.sqrt(np.mean((model - ratio[None, :]) ** 2, axis=1))
+            index = int(np.argmin(errors))
+            if best is None or errors[index] < best[0]:
+                best = (float(errors[index]), float(knee_v), float(resistances[index]))
+        knees = best[1] * np.geomspace(0.9, 1.1, 21)
+        resistances = np.concatenate([[0.0], max(best[2], 0.05) * np.geomspace(0.8, 1.25, 21)])
+    rms, knee_v, knee_r = best
+    if not rms <= KNEE_RMS:
+        raise FitError(f"knee fit did not converge, {rms:.4f} rms left on the current ratio")
+    return knee_v, knee_r, rms
 
 
 def wake_weight(state, threshold, softness):
