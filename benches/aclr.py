@@ -53,7 +53,7 @@ def main():
     corner = bench.Corner()
     transistors = corner.transistors()
     block = bench.ac_block(corner, transistors, [corner.vdd])
-    parameters, _, _, (compression_rms, _, _) = bench.nominal_fit(corner, transistors, block)
+    parameters, records, _, (compression_rms, _, _) = bench.nominal_fit(corner, transistors, block)
     transistor_minutes = bench.cpu_minutes()
     bench.write_card(corner, parameters)
     model = corner.model(parameters)

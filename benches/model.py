@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: fit the path model to block runs at this corner, then hold it to the transistors' own benches."""
+"""Model bench: fit the path model to block runs at this corner, then hold it to the transistors through the fixture."""
 
 import os
 import sys

@@ -1,4 +1,6 @@
 // terda_path_model: behavioural model of one TERDA path, pin for pin with terda_path
+// It stands in for the transistor blocks only. The passives of terda_path (snubber, decap and
+// wire loads) go beside it, as terda_path_model in the model decks has them.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -11,11 +13,11 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
     // Every default is the value fitted at tt, so the model also runs without a fit.
     // input termination, split at a centre tap that reaches vss through rin_cm and cin_cm
     parameter real rin = 96.9 from (0:inf);
-    parameter real rin_cm = 1.0 from (0:inf);
-    parameter real cin_cm = 20e-12 from (0:inf);
+    parameter real rin_cm = 0.1 from (0:inf);
+    parameter real cin_cm = 6.73e-12 from (0:inf);
 
     // transconductance, differential output current over differential input voltage, per cell
-    parameter real gm_cell = 4.70e-3 from (0:inf);
+    parameter real gm_cell = 4.68e-3 from (0:inf);
     parameter real gm_vdd = 0.16;
     parameter real vdd_nom = 2.5 from (0:inf);
     parameter real idc_cell = 0.749e-3 from [0:inf);
@@ -23,31 +25,31 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
     // Compression, the odd part of each side's law: a Rapp law with a cubic term for small
     // signals, written on the differential current that gm times twice the side's input gives.
     // A plain Rapp law matched the P1dB but gave far too little third order at back-off.
-    parameter real isat = 54.0e-3 from (0:inf);
-    parameter real isat_vdd = 0.77;
-    parameter real order = 3.16 from [1:20];
-    parameter real cubic = 0.875 from [0:inf);
+    parameter real isat = 0.148 from (0:inf);
+    parameter real isat_vdd = 1.15;
+    parameter real order = 1.21 from [1:20];
+    parameter real cubic = 1.5 from [0:inf);
 
     // even part of each side's law, per conducting cell
     // It turns into a rectifier above even_limit, as one side of a cell without a tail cuts off.
-    parameter real even_cell = 0.0 from [0:inf);
-    parameter real even_limit = 0.3 from (0:inf);
+    parameter real even_cell = 8.14e-3 from [0:inf);
+    parameter real even_limit = 0.388 from (0:inf);
 
     // drain knee, V / (knee_v + knee_r * I) through a tanh
-    parameter real knee_v = 0.1 from (0:inf);
-    parameter real knee_r = 0.0 from [0:inf);
+    parameter real knee_v = 0.181 from (0:inf);
+    parameter real knee_r = 3.48 from [0:inf);
 
     // output
-    parameter real cout = 641e-15 from [0:inf);
-    parameter real cout_off = 693e-15 from [0:inf);
-    parameter real gout = 24.7e-6 from [0:inf);
+    parameter real cout = 529e-15 from [0:inf);
+    parameter real cout_off = 583e-15 from [0:inf);
+    parameter real gout = 20.3e-6 from [0:inf);
 
     // logic inputs
     parameter real logic_width = 0.02 from (0:inf);
     parameter real vlogic_min = 0.6 from (0:inf);
 
     // wake-up
-    parameter real tau_wake = 60e-9 from (0:inf);
+    parameter real tau_wake = 60.1e-9 from (0:inf);
     parameter real wake_on = 0.85 from [0:0.99];
     parameter real wake_soft = 0.05 from (0:inf);
 
@@ -118,7 +120,7 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
         I(outp, vss) <+ weight * iside_p * knee_p;
         I(outn, vss) <+ weight * iside_n * knee_n;
         I(outp, outn) <+ gout * V(outp, outn);
-        // With the cascodes off the drains carry about 8 percent more capacitance at tt, and
+        // With the cascodes off the drains carry about 10 percent more capacitance at tt, and
         // the other path of the fixture loads the output as a powered-down one.
         cdrain = cout_off + (cout - cout_off) * weight;
         I(outp, vss) <+ ddt(cdrain * V(outp, vss));

@@ -207,16 +207,22 @@ def test_input_amplitude_takes_its_share_of_the_drive():
     assert bench.input_amplitude(0) == pytest.approx(0.5 * np.sqrt(0.8))
 
 
-def held_records(levels, limit, order, cubic, share=0.4):
-    """Pin voltage and drain current of a held-drain run whose current follows the law exactly."""
+def package_records(levels, limit, order, cubic, share=0.4):
+    """Packaged-run records whose drain current follows the law exactly, with no even order."""
     voltages = np.array([share * drive_amplitude(level) for level in levels])
     currents = GM * voltages * fit.fundamental_ratio(voltages * GM / limit, order, cubic)
-    return dict(zip(levels, zip(voltages, currents)))
+    return {level: (voltage, current, 0.0, 0.0) for level, voltage, current in zip(levels, voltages, currents)}
+
+
+def fit_records(records):
+    drops = bench.transconductance_drops(records)
+    levels = [level for level in sorted(records) if level != -30]
+    return fit.fit_compression([records[level][0] for level in levels], [drops[level] for level in levels],
+                               GM, records[-30][0])
 
 
 def test_held_drain_curve_gives_back_its_law():
-    records = held_records([-30, -8, -4, 0, 2, 4, 6], 0.06, 2.0, 1.0)
-    limit, order, cubic, rms = bench.fit_held(records, GM)
+    limit, order, cubic, rms = fit_records(package_records([-30, -8, -4, 0, 2, 4, 6], 0.06, 2.0, 1.0))
     assert limit == pytest.approx(0.06, rel=0.05)
     law = fit.compression_drop_db([0.3, 0.6, 0.9], GM, limit, order, 0.01, cubic)
     truth = fit.compression_drop_db([0.3, 0.6, 0.9], GM, 0.06, 2.0, 0.01, 1.0)
@@ -224,65 +230,184 @@ def test_held_drain_curve_gives_back_its_law():
     assert rms < 0.02
 
 
-def test_held_drain_fit_reads_the_pin_voltage_not_the_drive():
-    levels = [-30, -8, -4, 0, 2, 4, 6, 8, 10]
-    # the same current law on pins that take a quarter less of the drive
-    full = bench.fit_held(held_records(levels, 0.06, 2.0, 1.0, 0.4), GM)
-    less = bench.fit_held(held_records(levels, 0.06, 2.0, 1.0, 0.3), GM)
-    assert less[0] == pytest.approx(full[0], rel=0.05)
-
-
-def test_held_drain_without_reference_or_compression_fails():
-    records = held_records([-30, -8, -4, 0], 0.06, 2.0, 1.0)
+def test_moved_targets_may_compress_less_than_1_db():
+    records = package_records([-30, -8, -4, 0, 2], 0.08, 2.0, 1.0)
     with pytest.raises(fit.FitError, match="no 1 dB compression"):
-        bench.fit_held(records, GM)
-    del records[-30]
-    with pytest.raises(MeasurementError, match="reference level"):
-        bench.fit_held(records, GM)
+        fit_records(records)
+    drops = bench.transconductance_drops(records)
+    levels = [-8, -4, 0, 2]
+    assert 0.2 < drops[2] < 1.0
+    limit, _, _, _ = fit.fit_compression([records[level][0] for level in levels], [drops[level] for level in levels],
+                                         GM, records[-30][0], least_drop_db=0.2)
+    assert limit == pytest.approx(0.08, rel=0.1)
 
 
-def write_held(path, time, voltage, current, tail=""):
-    lines = [" time vin idiff"] + [f" {t:.10e} {v:.10e} {i:.10e}" for t, v, i in zip(time, voltage, current)]
+def write_package(path, time, voltage, current, common, tail=""):
+    lines = [" time vin idiff icommon"] + [
+        f" {t:.10e} {v:.10e} {i:.10e} {c:.10e}" for t, v, i, c in zip(time, voltage, current, common)
+    ]
     path.write_text("\n".join(lines) + "\n" + tail)
 
 
-def test_held_records_read_pins_and_drains(tmp_path):
+def test_package_records_read_pins_drains_and_the_common_current(tmp_path):
     time = np.arange(0, 30e-9 + 1e-15, 10e-12)
     carrier = np.sin(2 * np.pi * 900e6 * time)
-    (tmp_path / "held_levels.txt").write_text("\nheld_m30 -30\nheld_p2 2\n")
-    write_held(tmp_path / "held_m30.txt", time, 0.01 * carrier, 0.75e-3 * carrier)
-    write_held(tmp_path / "held_p2.txt", time, 0.4 * carrier, 15e-3 * carrier + 3e-3 * carrier**3)
-    records = bench.held_records(tmp_path, "held")
-    assert records[-30] == pytest.approx((0.01, 0.75e-3), rel=1e-3)
-    # the third-order term adds three quarters of its peak to the fundamental
+    (tmp_path / "package_levels.txt").write_text("\npackage_m30 -30\npackage_p2 2\n")
+    write_package(tmp_path / "package_m30.txt", time, 0.01 * carrier, 0.75e-3 * carrier, 24e-3 + 0 * carrier)
+    # a squared carrier: half its peak at DC and half at the second harmonic
+    write_package(tmp_path / "package_p2.txt", time, 0.4 * carrier, 15e-3 * carrier + 3e-3 * carrier**3,
+                  24e-3 + 10e-3 * carrier**2)
+    records = bench.package_records(tmp_path, "package")
+    assert records[-30][:2] == pytest.approx((0.01, 0.75e-3), rel=1e-3)
     assert records[2][1] == pytest.approx(15e-3 + 0.75 * 3e-3, rel=1e-3)
+    assert records[2][2] == pytest.approx(5e-3, rel=3e-3)
+    assert records[2][3] == pytest.approx(29e-3, rel=1e-3)
     assert bench.transconductance_drops(records)[2] == pytest.approx(
         20 * np.log10(0.075 / (17.25e-3 / 0.4)), abs=1e-3
     )
 
 
-def test_garbled_short_or_silent_held_run_fails(tmp_path):
+def test_garbled_short_or_silent_packaged_run_fails(tmp_path):
     time = np.arange(0, 30e-9 + 1e-15, 10e-12)
     carrier = np.sin(2 * np.pi * 900e6 * time)
-    (tmp_path / "held_levels.txt").write_text("held_m30 -30\n")
-    write_held(tmp_path / "held_m30.txt", time, 0.01 * carrier, 0 * carrier)
+    (tmp_path / "package_levels.txt").write_text("package_m30 -30\n")
+    write_package(tmp_path / "package_m30.txt", time, 0.01 * carrier, 0 * carrier, carrier)
     with pytest.raises(MeasurementError, match="no 900 MHz tone"):
-        bench.held_records(tmp_path, "held")
-    write_held(tmp_path / "held_m30.txt", time[:1500], carrier[:1500], carrier[:1500])
+        bench.package_records(tmp_path, "package")
+    write_package(tmp_path / "package_m30.txt", time[:1500], carrier[:1500], carrier[:1500], carrier[:1500])
     with pytest.raises(MeasurementError, match="ends at"):
-        bench.held_records(tmp_path, "held")
-    write_held(tmp_path / "held_m30.txt", time, carrier, carrier, tail=" 3.1e-08 2.0e-0x 1\n")
+        bench.package_records(tmp_path, "package")
+    write_package(tmp_path / "package_m30.txt", time, carrier, carrier, carrier, tail=" 3.1e-08 2.0e-0x 1 1\n")
     with pytest.raises(MeasurementError, match="cannot parse"):
-        bench.held_records(tmp_path, "held")
-    (tmp_path / "held_m30.txt").write_text(" time vin\n 0 0\n")
-    with pytest.raises(MeasurementError):
-        bench.held_records(tmp_path, "held")
+        bench.package_records(tmp_path, "package")
+    (tmp_path / "package_m30.txt").write_text(" time vin idiff\n 0 0 0\n 1 1 1\n")
+    with pytest.raises(MeasurementError, match="missing column icommon"):
+        bench.package_records(tmp_path, "package")
 
 
 def test_held_error_needs_every_level_of_the_model():
-    records = held_records([-30, -8, 0, 4], 0.06, 2.0, 1.0)
+    records = package_records([-30, -8, 0, 4], 0.06, 2.0, 1.0)
     assert bench.held_error_db(records, records) == 0
-    shifted = held_records([-30, -8, 0, 4], 0.05, 2.0, 1.0)
+    shifted = package_records([-30, -8, 0, 4], 0.05, 2.0, 1.0)
     assert bench.held_error_db(records, shifted) > 0.3
+    assert bench.held_error_db(shifted, records) > 0.3
     with pytest.raises(MeasurementError, match="lacks levels"):
         bench.held_error_db(records, {level: records[level] for level in (-30, -8)})
+
+
+def test_second_harmonic_error_takes_the_worst_level_either_way():
+    transistors = {-30: (1, 1, 1e-6, 0), 0: (1, 1, 2e-3, 0), 4: (1, 1, 8e-3, 0)}
+    model = {-30: (1, 1, 9e-6, 0), 0: (1, 1, 4e-3, 0), 4: (1, 1, 8e-3, 0)}
+    # the reference level, with its harmonic in the noise, is left out
+    assert bench.second_harmonic_error_db(transistors, model) == pytest.approx(20 * np.log10(2))
+    assert bench.second_harmonic_error_db(model, transistors) == pytest.approx(20 * np.log10(2))
+
+
+def even_harmonics(half_amplitudes, scale, limit):
+    """Second harmonic of the common current, from a finely sampled even law."""
+    angles = 2 * np.pi * (np.arange(4096) + 0.5) / 4096
+    waves = np.asarray(half_amplitudes)[:, None] * np.sin(angles)[None, :]
+    common = 2 * scale * waves**2 / np.sqrt(1 + (waves / limit) ** 2)
+    return np.abs(2 * np.mean(common * np.cos(2 * angles)[None, :], axis=1))
+
+
+@pytest.mark.parametrize("scale, limit", [(0.13, 0.4), (0.05, 0.1)])
+def test_even_fit_gives_back_its_law(scale, limit):
+    half = 0.5 * np.array([0.17, 0.28, 0.44, 0.55, 0.7, 0.88])
+    found_scale, found_limit, rms = fit.fit_even(half, even_harmonics(half, scale, limit))
+    assert found_scale == pytest.approx(scale, rel=0.02)
+    assert found_limit == pytest.approx(limit, rel=0.02)
+    assert rms < 0.01
+
+
+def test_even_fit_small_signal_is_a_square_law():
+    # far under the limit, the second harmonic of 2 k v2 sin2 is k v2
+    half = np.array([0.01, 0.02])
+    scale, _, _ = fit.fit_even(half, 0.1 * half**2)
+    assert scale == pytest.approx(0.1, rel=0.02)
+
+
+def test_even_fit_fails_on_missing_or_garbled_data():
+    half = np.array([0.1, 0.2, 0.3])
+    with pytest.raises(fit.FitError, match="at least two levels"):
+        fit.fit_even(half[:1], [1e-3])
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.fit_even(half, [1e-3, np.nan, 2e-3])
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.fit_even(half, [1e-3, 0.0, 2e-3])
+    # a harmonic that falls with the drive is no even law
+    with pytest.raises(fit.FitError, match="did not converge"):
+        fit.fit_even(half, [1e-2, 1e-4, 1e-6])
+
+
+def knee_curve(current, knee_v, knee_r, slope=0.01):
+    voltage = np.arange(0.1, 2.5 + 1e-9, 0.05)
+    line = current * (1 + slope * (voltage - 2.5))
+    return voltage, line * fit.knee_factor(voltage, line[-1], knee_v, knee_r)
+
+
+def test_knee_fit_gives_back_its_knee_without_the_output_slope():
+    curves = [knee_curve(12e-3, 0.18, 3.5), knee_curve(35e-3, 0.18, 3.5, slope=0.02)]
+    knee_v, knee_r, rms = fit.fit_knee(curves, 1.5)
+    assert knee_v == pytest.approx(0.18, rel=0.03)
+    assert knee_r == pytest.approx(3.5, rel=0.05)
+    assert rms < 2e-3
+
+
+def test_knee_fit_tells_the_current_dependence_apart():
+    # twice the resistance puts the high-current knee 0.12 V further out
+    soft = fit.fit_knee([knee_curve(12e-3, 0.18, 7.0), knee_curve(35e-3, 0.18, 7.0)], 1.5)
+    assert soft[1] == pytest.approx(7.0, rel=0.05)
+    fixed = fit.fit_knee([knee_curve(12e-3, 0.25, 0.0), knee_curve(35e-3, 0.25, 0.0)], 1.5)
+    assert fixed[0] == pytest.approx(0.25, rel=0.03) and fixed[1] < 0.1
+
+
+def test_knee_ratio_removes_a_straight_line():
+    voltage = np.linspace(0.1, 2.5, 49)
+    ratio, full = fit.knee_ratio(voltage, 0.02 * (1 + 0.05 * voltage), 1.5)
+    assert np.allclose(ratio, 1.0) and full == pytest.approx(0.02 * 1.125)
+
+
+def test_knee_fit_fails_on_missing_or_garbled_curves():
+    low, high = knee_curve(12e-3, 0.18, 3.5), knee_curve(35e-3, 0.18, 3.5)
+    with pytest.raises(fit.FitError, match="two currents"):
+        fit.fit_knee([low], 1.5)
+    with pytest.raises(fit.FitError, match="differ in current"):
+        fit.fit_knee([low, knee_curve(13e-3, 0.18, 3.5)], 1.5)
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.fit_knee([low, (high[0][::-1], high[1])], 1.5)
+    with pytest.raises(fit.FitError, match="non-finite"):
+        fit.fit_knee([low, (high[0], np.where(high[0] > 1, np.nan, high[1]))], 1.5)
+    with pytest.raises(fit.FitError, match="above 3"):
+        fit.fit_knee([low, high], 3.0)
+    # a current that falls with the drain voltage is no knee
+    with pytest.raises(fit.FitError, match="did not converge"):
+        fit.fit_knee([low, (high[0], high[1][::-1])], 1.5)
+
+
+def test_p1db_search_gives_the_full_sweep_answer(monkeypatch):
+    law = rapp_law(0.067, 1.4)
+    levels = list(range(-30, 17))
+    truth = dict(zip(levels, output_dbm(levels, law)))
+    runs = []
+
+    def sweep(writer, name, wanted, supply=None, carrier=None):
+        runs.append(list(wanted))
+        return {level: truth[level] for level in wanted}
+
+    monkeypatch.setattr(bench, "run_sweep", sweep)
+    full = compression_point(levels, [truth[level] for level in levels])
+    for guess in (full.input_dbm, full.input_dbm - 3.2, full.input_dbm + 2.7):
+        runs.clear()
+        point, powers = bench.p1db_search(None, "p1db", guess)
+        assert point == full
+        assert sum(len(run) for run in runs) <= 6
+
+
+def test_p1db_search_fails_without_compression(monkeypatch):
+    levels = list(range(-30, 17))
+    truth = dict(zip(levels, output_dbm(levels, rapp_law(10.0, 1.0))))
+    monkeypatch.setattr(bench, "run_sweep", lambda writer, name, wanted, supply=None, carrier=None:
+                        {level: truth[level] for level in wanted})
+    with pytest.raises(fit.FitError, match="no 1 dB compression"):
+        bench.p1db_search(None, "p1db", 4.0)

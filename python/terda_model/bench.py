@@ -54,8 +54,9 @@ TWO_TONE_RECORD = 1e-6 / 6
 # levels of the model's own compression sweep, 1 dB apart like the transistors' search
 MODEL_LEVELS = [REFERENCE_LEVEL] + list(range(-8, 17))
 
-# Carrier of the held-drain run. The compression is fitted to the drain current of one path with
-# its drains held at the supply, never to the fixture's sweep that the P1dB comparison reads.
+# Carrier of the held-drain run. The compression is fitted to the drain current of one path
+# behind the package with its drain wires held at the supply, never to the fixture's sweep that
+# the P1dB comparison reads.
 FIT_CARRIER = P1DB_CARRIER
 
 # Wake-up block run: a 200 MHz carrier at 10 mV on the gates, 100 ps steps, one path with its
@@ -152,33 +153,6 @@ def next_level(drops):
     return between[len(between) // 2]
 
 
-def held_records(run_dir, name, carrier=FIT_CARRIER):
-    """Pin voltage and drain current amplitudes of every level of a held-drain run."""
-    levels = read_key_values(Path(run_dir) / f"{name}_levels.txt")
-    records = {}
-    for key, level in levels.items():
-        if not re.fullmatch(r"\w+", key):
-            raise MeasurementError(f"{name}_levels.txt: level name {key!r} is not a plain word")
-        wave = read_wrdata(Path(run_dir) / f"{key}.txt", ["vin", "idiff"])
-        time = wave["time"]
-        if time[-1] < P1DB_STOP * (1 - 1e-6):
-            raise MeasurementError(f"{key}.txt ends at {time[-1]:.6g} s, before {P1DB_STOP:g} s")
-        start = time[-1] - P1DB_RECORD
-        voltage, current = (
-            abs(tone_amplitude(time, wave[column], carrier, start, P1DB_RECORD)) for column in ("vin", "idiff")
-        )
-        if not (voltage > 0 and current > 0):
-            raise MeasurementError(f"{key}.txt: no {carrier / 1e6:g} MHz tone on the pins or the drains")
-        records[int(round(level))] = (voltage, current)
-    return records
-
-
-def run_held(writer, name, levels, supply=None, carrier=FIT_CARRIER):
-    deck = writer.held_drain(name, levels, supply, carrier)
-    ngspice.run(deck, analyses=len(levels), outputs=[f"{name}_levels.txt"])
-    return held_records(writer.run_dir, name, carrier)
-
-
 def transconductance_drops(records):
     """Drop of the large-signal transconductance (drain current over pin voltage) against the reference level."""
     if REFERENCE_LEVEL not in records:
@@ -186,15 +160,6 @@ def transconductance_drops(records):
     voltage, current = records[REFERENCE_LEVEL][:2]
     reference = current / voltage
     return {level: 20 * math.log10(reference * record[0] / record[1]) for level, record in records.items()}
-
-
-def held_sweep(writer, name, supply=None):
-    records = run_held(writer, name, FIRST_LEVELS, supply)
-    count = 0
-    while (level := next_level(transconductance_drops(records))) is not None:
-        count += 1
-        records.update(run_held(writer, f"{name}{count}", [level], supply))
-    return records
 
 
 def package_records(run_dir, name, carrier=FIT_CARRIER):
@@ -265,17 +230,16 @@ def knee_fit(corner, writer):
     ngspice.run(deck, outputs=["knee_levels.txt"])
     curves = knee_characteristics(writer.run_dir, "knee")
     knee_v, knee_r, rms = fit.fit_knee(curves, KNEE_LINE_FROM)
-    top_current = max(current[-1] for _, current in curves)
-    return {"knee_v": knee_v, "knee_r": knee_r}, rms, top_current
+    return {"knee_v": knee_v, "knee_r": knee_r}, rms
 
 
-def common_mode_input(corner, writer, rin):
+def common_mode_input(writer, rin):
     """Centre-tap resistance and capacitance of the model's input from the common-mode
     admittance of the path at twice the carrier, where the ground wires carry the even order."""
     frequency = 2 * P1DB_CARRIER
     deck = writer.ac_common("ac_common", frequency)
     ngspice.run(deck, outputs=["ac_common.txt"])
-    values = read_key_values(corner.run_dir / "ac_common.txt")
+    values = read_key_values(writer.run_dir / "ac_common.txt")
     try:
         admittance = complex(values["y_re"], values["y_im"])
     except KeyError as error:
@@ -352,18 +316,6 @@ def first_compressed(drops):
 def input_amplitude(level, share=0.5):
     """Differential input peak at the path's pins, for the share of the open-circuit drive they take."""
     return decks.drive_amplitude(level) * share
-
-
-def fit_held(records, gm):
-    """The law's limit, order and cubic term from a held-drain run, on the pin voltages measured there."""
-    drops = transconductance_drops(records)
-    levels = [level for level in sorted(records) if level != REFERENCE_LEVEL]
-    return fit.fit_compression(
-        [records[level][0] for level in levels],
-        [drops[level] for level in levels],
-        gm,
-        records[REFERENCE_LEVEL][0],
-    )
 
 
 def ac_block(corner, writer, supplies):
@@ -444,11 +396,6 @@ def wake_time(wave, release):
     return settling_time(centres, amplitudes, release, 1.0, WAKE_TOLERANCE_DB)
 
 
-def model_sweep(writer):
-    """The model over every sweep level; cheap, so no search."""
-    return run_sweep(writer, "model_sweep", SWEEP_LEVELS)
-
-
 def cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
@@ -506,8 +453,8 @@ def nominal_fit(corner, writer, block):
     the compression, even-order and knee fits.
     """
     parameters = small_signal_parameters(corner, block)
-    parameters.update(common_mode_input(corner, writer, parameters["rin"]))
-    knee, knee_rms, _ = knee_fit(corner, writer)
+    parameters.update(common_mode_input(writer, parameters["rin"]))
+    knee, knee_rms = knee_fit(corner, writer)
     parameters.update(knee)
 
     records = package_sweep(writer, "package")
@@ -530,8 +477,8 @@ def nominal_fit(corner, writer, block):
         trial = dict(parameters, isat=limit, order=order, cubic=cubic, even_cell=scale / CELLS, even_limit=even_limit)
         model = run_package(corner.model(trial), f"model_package{round_index}", sorted(records))
         model_drops = transconductance_drops(model)
-        error = held_error_db(records, model)
-        score = error + second_harmonic_error_db(records, model) / 10
+        # The drops decide, and a tenth of the second harmonic's error keeps that fit in view.
+        score = held_error_db(records, model) + second_harmonic_error_db(records, model) / 10
         if best is None or score < best[0]:
             best = (score, trial, model, (rms, even_rms, knee_rms))
 
@@ -542,14 +489,3 @@ def nominal_fit(corner, writer, block):
 
     _, parameters, model, fit_rms = best
     return parameters, records, model, fit_rms
-
-
-def bench_run(writer, bench, measure, analyses=0, outputs=()):
-    """A bench deck of benches/ run in its own folder, and its figures as the bench's post script reads them."""
-    folder = writer.folder(bench if writer.parameters is None else f"model_{bench}")
-    try:
-        deck = folder.bench_deck(bench)
-    except ValueError as error:
-        raise MeasurementError(str(error)) from None
-    ngspice.run(deck, analyses=analyses, outputs=outputs)
-    return dict(measure(folder.run_dir))

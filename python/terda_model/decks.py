@@ -309,30 +309,6 @@ echo "{key} {level}" >> {name}_levels.txt
         text += self.control_start() + f'echo "" > {name}_levels.txt\n' + "".join(loops) + ".endc\n.end\n"
         return self.write(f"{name}.sp", text)
 
-    def held_drain(self, name, levels, supply=None, carrier=P1DB_CARRIER):
-        """Drive levels on one path at code 4 with its drains held at the supply; writes the pin
-        voltage and the differential drain current of each level."""
-        loops = []
-        for level in levels:
-            key = f"{name}_{level:+d}".replace("+", "p").replace("-", "m")
-            loops.append(f"""reset
-alter vdrive sin = [ 0 {drive_amplitude(level):.9g} {carrier:.9g} ]
-tran {P1DB_STEP:g} {P1DB_STOP:g}
-let vin = v(inp) - v(inn)
-let idiff = i(vsn) - i(vsp)
-wrdata {key}.txt vin idiff
-echo "{key} {level}" >> {name}_levels.txt
-""")
-        text = self.preamble(
-            f"TERDA block run, drain current at {carrier / 1e6:g} MHz, path at code 4, drains held at the supply"
-        )
-        text += self.supplies_and_code(supply)
-        text += f"vdrive drive 0 sin(0 0.01 {carrier:.9g})\nvpd pd 0 0\n"
-        text += self.block("drive")
-        text += ".options method=gear reltol=1e-4\n.save v(inp) v(inn) i(vsp) i(vsn)\n"
-        text += self.control_start() + f'echo "" > {name}_levels.txt\n' + "".join(loops) + ".endc\n.end\n"
-        return self.write(f"{name}.sp", text)
-
     def packaged_block(self, drive_node, drains):
         """Path 1 of the macro behind the package, path 2 powered down, the board side of each
         drain wire on `drains` through an ammeter. The die's pins keep the package's names."""
@@ -485,23 +461,6 @@ wrdata {name}.txt v(load)
         path = self.run_dir / name
         path.mkdir(parents=True, exist_ok=True)
         return DeckWriter(path, self.header, self.netlist, self.parameters)
-
-    def bench_deck(self, bench):
-        """A bench deck of benches/ on this corner's header and netlist; the model takes the static fixture.
-
-        The deck must instantiate terda_fixture, which is the only cell the model replaces.
-        """
-        source = ROOT / "benches" / f"{bench}.sp"
-        lines = source.read_text().splitlines()
-        include = f".include $ROOT/benches/bench.inc"
-        if not lines or not lines[0].startswith("*") or include not in lines:
-            raise ValueError(f"{source}: no title line or no {include}")
-        body = "\n".join(line for line in lines[1:] if line != include).replace("$ROOT", str(ROOT))
-        if self.parameters is not None:
-            body, count = re.subn(r"^\+ terda_fixture$", "+ terda_fixture_static", body, flags=re.M)
-            if count != 1:
-                raise ValueError(f"{source}: {count} terda_fixture instances, the model replaces one")
-        return self.write(f"{bench}.sp", self.preamble(lines[0][1:].strip()) + body + "\n")
 
     def wakeup(self, name, carrier, amplitude, release, stop, step):
         """pd released at `release` with a small carrier; writes the differential output current."""
