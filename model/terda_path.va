@@ -8,7 +8,7 @@
 module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4);
     inout vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4;
     electrical vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4;
-    electrical wake, centre, centre_cap;
+    electrical wake, supply, centre, centre_cap;
 
     // Every default is the value fitted at tt, so the model also runs without a fit.
     // input termination, split at a centre tap that reaches vss through rin_cm and cin_cm
@@ -20,6 +20,8 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
     parameter real gm_cell = 4.68e-3 from (0:inf);
     parameter real gm_vdd = 0.16;
     parameter real vdd_nom = 2.5 from (0:inf);
+    // The supply reaches gm and isat through the vc filter, 2.77 kOhm and 40 pF at tt (calculated).
+    parameter real tau_supply = 111e-9 from (0:inf);
     parameter real idc_cell = 0.749e-3 from [0:inf);
 
     // Compression, the odd part of each side's law: a Rapp law with a cubic term for small
@@ -87,9 +89,13 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
         weight_full = wake_soft * ln(1 + exp(1 / wake_soft));
         weight = wake_soft * ln(1 + limexp(ramp / wake_soft)) / weight_full;
 
+        // supply as the cascodes see it, through the vc filter
+        I(supply, vss) <+ V(supply, vss) - V(vdd, vss);
+        I(supply, vss) <+ ddt(tau_supply * V(supply, vss));
+
         // transconductance and compression
-        gm = gm_cell * cells * (1 + gm_vdd * (V(vdd, vss) - vdd_nom));
-        isat_now = max(isat * cells / 16 * (1 + isat_vdd * (V(vdd, vss) - vdd_nom)), 1e-9);
+        gm = gm_cell * cells * (1 + gm_vdd * (V(supply, vss) - vdd_nom));
+        isat_now = max(isat * cells / 16 * (1 + isat_vdd * (V(supply, vss) - vdd_nom)), 1e-9);
         idc = idc_cell * cells;
 
         // Each side follows its own input against the model's vss, so the even-order current
