@@ -61,6 +61,9 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
     parameter real iref_soft = 0.03 from (0:inf);
     parameter real iref_gleak = 1e-6 from [0:inf);
     parameter real rsteer = 170.0 from (0:inf);
+    // The iref route of terda_bias is 50 fF. Without it the bond wire on iref held the model's
+    // 15 dBm sweep level at ff_hot to 'timestep too small' on its first step.
+    parameter real ciref = 50e-15 from [0:inf);
 
     real half, bit1, bit2, bit3, bit4, cells, logic_ok, on;
     real ramp, weight, weight_full;
@@ -136,5 +139,6 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
         vov = iref_soft * ln(1 + limexp((V(iref, vss) - iref_vth) / iref_soft));
         I(iref, vss) <+ iref_beta * vov * vov + iref_gleak * V(iref, vss);
         I(iref, vss) <+ (1 - on) * V(iref, vss) / rsteer;
+        I(iref, vss) <+ ddt(ciref * V(iref, vss));
     end
 endmodule
