@@ -401,3 +401,97 @@ the sequencer to the analog macro on the same die. Each wire rang near 70 GHz ag
 fF of a level-shifter input with a Q in the thousands, so the whole bench at tt still ran after
 28 CPU minutes against 9.4 before the package (signoff sim, stopped by hand). Those nets now
 pass through 1 Ohm without a wire, and the package keeps its wires on the chip's pins.
+
+Path model per side, behind the package
+---------------------------------------
+
+The held-drain run that the compression used to be fitted to had an ideal vss. The cells are
+pseudo-differential without a tail, so the even-order current of each side returns through
+the die's vss and the package's two vss wires, and the ground that bounces at twice the carrier
+takes gain from both sides. The model's law acted on the differential current alone and could
+not carry that, which is most of the 1.3 to 2.3 dB miss in the table above.
+
+The model now gives each drain its own current, driven by its own input against the model's
+vss pin:
+
+.. code-block:: text
+
+   i_side = knee(v_drain, i) * (idc + odd(v_in) + even(v_in))
+   odd    = Rapp law with the cubic term, on 2 gm v_in, as before
+   even   = cells * even_cell * v_in^2 / sqrt(1 + (v_in / even_limit)^2)
+   knee   = tanh(v_drain / (knee_v + knee_r * i_side))
+
+With the sides driven in antiphase and an ideal ground, the odd part gives exactly the old
+differential law, and the even part leaves through vss. Four more things were needed to get
+the package's effect right.
+
+- The input termination is split at a centre tap that goes to vss through rin_cm and cin_cm,
+  fitted to the path's common-mode input admittance at 1.8 GHz (about 18 - j13 Ohm at tt).
+- The model's path keeps the passives of terda_path (snubber, supply decap and wire loads) and
+  replaces only the four transistor blocks. The decap makes the vdd wire a second return for the
+  even-order current. Without it the model lost 1.55 dB of held-drain transconductance at 4 dBm
+  against the transistors' 0.91 dB, and with it 1.31 dB (hand runs at tt). cout, cout_off and
+  gout are now what the transistor blocks add to the passives' own admittance.
+- gm and isat follow the supply through a 111 ns pole (the vc filter, calculated). Applied at
+  RF, the supply sensitivity turned the ground bounce into gain modulation, and the fit came out
+  different with different defaults of gm_vdd and isat_vdd.
+- The iref pin carries the 50 fF route of terda_bias. Without it the model's 15 dBm level at
+  ff_hot stopped on its first step with 'timestep too small' at the iref bond wire.
+
+All the block runs of the fit go through terda_package as bench.inc defines it, so a change of
+the package or of where the snubber sits is picked up by the next run. The compression comes
+from path 1 of the macro at code 4, path 2 down, with the board side of both drain wires held at
+vdd. The closed-form fit of the odd and even parts leaves the package out, so the model is run in
+the same packaged block and the targets (gain drop and second harmonic of the common drain
+current) are moved by the difference, four rounds in all. The best round follows the
+transistors' drops within 0.01 dB and their second harmonic within 0.3 dB at every corner.
+
+The knee comes from a DC output characteristic of the same packaged block, both drain wires
+swept together from 0.1 V to vdd, once at the bench's reference current (12 mA a side at tt)
+and once with 233 uA added (35 mA a side). Above 1.5 V the current rises by about 1 percent a
+volt, which is output conductance that gout already carries, so a straight line through that
+part is divided out first. What is left is small where the drains swing at P1dB. At 35 mA the
+current at 1.0 V is only 0.2 percent under the line, against 1.6 percent under its value at
+vdd. The knee is fitted at tt as knee_v = 0.18 V and knee_r = 3.5 Ohm.
+
+The comparison stays a prediction. Nothing is fitted to the 900 MHz fixture sweep. The model
+is swept first at every integer level from -8 to 16 dBm. The transistors' sweep then starts on
+the two levels about the model's compression point and steps until two levels 1 dB apart bracket
+1 dB of compression, where the p1db bench's 1 dB steps bracket it too. It took 4 levels at each
+corner and gave the p1db bench's own figures (13.521 dBm at tt as in run base_tt, 11.04 and
+15.15 dBm at ss_cold and ff_hot as in the table above). OIP3 comes from the
+oip3 bench's tones and record after 40 ns of settling instead of 200 ns. On the transistors at tt
+it read 25.098 dBm against 25.069 dBm from the oip3 bench (run base_tt).
+
+The attempts are listed below. Each ran ``signoff sim signoff/terda.toml model --corner CORNER
+--samples 0 -j 1`` into its own folder under /work/runs/model_law, named by attempt and corner.
+The model's figures come from the fitted model, the transistors' from the schematic with
+terda_core extracted. The errors are model minus transistors, and model_agreement judges the
+size of the P1dB error.
+
+======= ======== ======= ========== ========== =========== ============ =======
+Attempt Commit   Corner  Model P1dB Trans. P1dB P1dB error OIP3 error   CPU min
+======= ======== ======= ========== ========== =========== ============ =======
+1       26ae919  tt      13.91 dBm  13.52 dBm  +0.39 dB    +0.13 dB     6.25
+1       26ae919  ff_hot  15.74 dBm  15.15 dBm  +0.59 dB    +0.11 dB     6.63
+2       d6ef6f0  tt      13.96 dBm  13.52 dBm  +0.44 dB    +0.05 dB     6.47
+2       d6ef6f0  ss_cold 11.31 dBm  11.04 dBm  +0.26 dB    +0.23 dB     6.24
+3       c3ecf42  tt      13.95 dBm  13.52 dBm  +0.43 dB    +0.15 dB     6.77
+3       c3ecf42  ff_hot  stopped, 'timestep too small' in the model's sweep
+4       1b5708e  tt      13.95 dBm  13.52 dBm  +0.43 dB    +0.15 dB     6.77
+4       1b5708e  ss_cold 11.36 dBm  11.04 dBm  +0.32 dB    +0.43 dB     6.03
+4       1b5708e  ff_hot  15.76 dBm  15.15 dBm  +0.61 dB    +0.06 dB     6.89
+======= ======== ======= ========== ========== =========== ============ =======
+
+Attempts 1 and 2 fitted with the supply sensitivity applied at RF. An ss_cold run of attempt 1
+used the defaults of attempt 2 for its model runs, so it is left out. The previous bench took
+9.3 CPU minutes at tt on the same machine (run base_tt of eba051b, whose model figures do not
+count because the model was rebuilt while it ran), about 5 of them in the p1db deck and 2.8 in
+the oip3 deck. Now the fit takes 3.1 to 3.6 CPU minutes a corner, the transistors' four P1dB
+levels about 1.5 and their two-tone run about 1.6.
+
+Attempt 4 meets model_agreement at tt, ss_cold and ff_hot. The model still reads P1dB 0.3 to
+0.6 dB high, and its gain at code 4 is 0.22 to 0.24 dB under the transistors' at every corner
+(14.05 against 14.28 dB at tt), as it was before this change (0.19 dB in run base_tt). With the
+new law the aclr bench reads 62.8 dBc at tt against 68.1 dBc before (run aclr_tt), because the
+ground bounce adds third order at back-off.
