@@ -115,3 +115,13 @@ def test_common_mode_deck_drives_both_pins_together(tmp_path):
 def subcircuit_free(text):
     """The deck's own lines, without the bench elements' subcircuits."""
     return re.sub(r"^\.subckt .*?^\.ends.*?$", "", text, flags=re.M | re.S)
+
+
+def test_package_pins_follow_the_package_of_the_bench_elements():
+    text = decks.BENCH_ELEMENTS.read_text()
+    match = re.search(r"^\.subckt terda_package (.*?)\n(?!\+)", text, re.M | re.S)
+    pins = match.group(1).replace("\n+", " ").split()
+    ours = decks.PACKAGE_PINS.replace("\n+", " ").split()
+    die = decks.DIE_PINS.replace("\n+", " ").split()
+    assert len(ours) == len(pins)
+    assert pins[-len(die):] == die
