@@ -493,5 +493,7 @@ levels about 1.5 and their two-tone run about 1.6.
 Attempt 4 meets model_agreement at tt, ss_cold and ff_hot. The model still reads P1dB 0.3 to
 0.6 dB high, and its gain at code 4 is 0.22 to 0.24 dB under the transistors' at every corner
 (14.05 against 14.28 dB at tt), as it was before this change (0.19 dB in run base_tt). With the
-new law the aclr bench reads 62.8 dBc at tt against 68.1 dBc before (run aclr_tt), because the
-ground bounce adds third order at back-off.
+new law the aclr bench reads 62.8, 59.2 and 65.5 dBc at tt, ss_cold and ff_hot against 68.1,
+63.3 and 71.5 dBc before (runs aclr_tt, aclr_ss_cold and aclr_ff_hot of 1b5708e), because the
+ground bounce adds third order at back-off. The aclr bench runs the same fit, which takes it to
+5.1 to 6.1 CPU minutes a corner.
