@@ -421,3 +421,48 @@ a side costs 2.4 dB of gain at 900 MHz and 0.5 pF costs 1.2 dB.
 
 A second family of poles near 12 to 13 GHz has Q of 8 to 18 in every case, with and without the
 damping. The packaged kick bench then confirmed the fix on the transistors at every corner.
+
+Review of the packaged macro and its CI
+---------------------------------------
+
+The macro was stable behind its package in every kick case at the three corners, and the
+redrawn core held its steps with wire resistance extracted. A review of eba051b then found
+headroom given away by the fix of the common-mode loop, a start-up fault at a crossing, a model
+that could not see what the transistors see, and a CI run over its 30 minutes (36.8 minutes,
+244 CPU minutes). Each case below was worked through with numbers and is fixed at its cause.
+Figures come from ``signoff sim`` runs of the bench named, schematic blocks and extracted core,
+unless the row says otherwise. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The snubber was placed once a path and the two paths' drains are joined, so each drain
+       carried 0.5 pF of cap_cmim to the snubber's centre node, a virtual ground for the
+       differential signal. Code-4 gain at 900 MHz read 14.28 dB at tt against 15.51 dB
+       without the snubber, and P1dB 13.52 dBm.
+     - high
+     - One ``terda_damp`` for the macro, sized by the worst kick case (the one-wire margin
+       case with both paths at code 4): 0.2 pF from each drain with 60 Ohm to vss. 0.15 pF
+       rang at 2.6 mV 20 ns after the kick at tt. Gain 15.02 dB at tt, steps 6.02 to 6.11 dB.
+     - stability bench, every kick case at tt, ss_cold and ff_hot (early_dm_mv at most 0.091,
+       early_cm_mv at most 0.002); gain bench
+   * - R2
+     - The cells have no tail, so their even-order current returns through the die's vss:
+       9.8 mA at 1.8 GHz in the vss wires at 4 dBm of drive at tt, about 55 mV on the
+       sources of the common-source devices. With the vss inductance at 1 pH, P1dB rose from
+       13.52 to 14.38 dBm with the small-signal gain unchanged.
+     - high
+     - The stated package is an exposed pad with six 0.45 nH down bonds, counted with a
+       coupling of 0.3 between every pair, and 0.05 nH of vias (0.24 nH in all), in
+       benches/bench.inc and the datasheet. The supply decap's series resistor went from 10 to
+       3 Ohm, so the vdd wire is a second return. One 1 nH vss wire stays as the stability
+       margin case. P1dB 14.67 dBm and OIP3 26.31 dBm at tt. The OIP3 aim of 26.5 dBm is
+       not met; design notes, the package's cost.
+     - p1db and oip3 benches; stability bench (cases 9 and 10 on one wire)

@@ -492,7 +492,9 @@ wrdata {name}.txt idiff v(pd_buf)
         text = self.preamble("TERDA model, multitone at 900 MHz, path 1 at code 4")
         text += self.supplies_and_code()
         text += "\n".join(chain) + "\nvpd1 pd1 0 0\n" + self.fixture("drive1", static=True)
-        text += ".options method=gear reltol=1e-4\n.save v(load)\n"
+        # Behind the exposed pad's down bonds the linear run stopped with 'timestep too small' at
+        # the package's vss node at tt, as the model's sweep did before its abstol.
+        text += ".options method=gear reltol=1e-4\n.options abstol=1e-10\n.save v(load)\n"
         text += self.control_start()
         text += f"""tran {step:g} {stop:g}
 wrdata {name}.txt v(load)

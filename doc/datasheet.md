@@ -94,17 +94,29 @@ as the rating.
 
 ## Package
 
-The figures of this datasheet are taken behind the package that the bench fixture states: a
-bond wire of 1 nH and 0.1 Ohm on every pin of the chip, vss on two such wires in parallel
-(0.5 nH), and 100 fF from each RF pad to the die's vss. The sequencer's outputs stay on the
-die. Both paths return their current through the same vss wires. The
-macro is shown stable behind this package at every corner, in the differential and the common
-mode, with one path and with both running, and with vss on one wire as a margin case. The
-common-mode damping (the centre-tapped input termination and terda_damp) is sized for these
-wires. Much shorter output wires move the common-mode resonance up. With ideal output pins the
-damped macro still had all its poles in the left half-plane (Q up to 11.6 near 5.2 GHz, codes 4
-and 4, ss_cold and ff_hot), but that comes from the AC pole fit of the design review, not from a
-bench row.
+The figures of this datasheet are taken behind the package that the bench fixture states
+(`terda_package` in benches/bench.inc). Every pin of the chip has a bond wire of 1 nH and
+0.1 Ohm, and each RF pad has 100 fF to the die's vss. The die sits on the package's exposed
+pad, and its vss pads are down-bonded to it with six 0.45 nH wires. We count them with a
+coupling of 0.3 between every pair, which adjacent wires reach and distant ones do not, so six
+wires act as 0.19 nH, and the pad's vias to the board add 0.05 nH. The sequencer's outputs stay
+on the die. Both paths return their current through the same down bonds.
+
+| Connection | Package | Inductance | Resistance |
+|---|---|---|---|
+| vdd, vdd_logic, iref1, iref2 | one bond wire each | 1 nH | 0.1 Ohm |
+| in1p, in1n, in2p, in2n, outp, outn | one bond wire each, 100 fF pad | 1 nH | 0.1 Ohm |
+| vss | six down bonds to the exposed pad (k = 0.3), pad vias | 0.24 nH | 0.008 Ohm |
+| vss, margin case of the stability bench | one bond wire | 1 nH | 0.1 Ohm |
+
+A board must give the exposed pad a ground at least this good. The cells are
+pseudo-differential without a tail, so their even-order current returns through vss, and the
+ground's inductance costs linearity: OIP3 read 27.0 dBm at tt with an ideal ground against
+26.3 dBm behind this package (a hand run of the oip3 deck with the supply decap still on 10 Ohm,
+and signoff sim of the oip3 bench). The macro is shown stable behind this package at every corner, in the differential and the common mode, with one path and with
+both running, and with vss on a single 1 nH wire as a margin case. The common-mode damping (the
+centre-tapped input termination and the drain snubber of terda_damp) is sized for that margin
+case.
 
 ## Electrical characteristics
 
