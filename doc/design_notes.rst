@@ -401,3 +401,104 @@ the sequencer to the analog macro on the same die. Each wire rang near 70 GHz ag
 fF of a level-shifter input with a Q in the thousands, so the whole bench at tt still ran after
 28 CPU minutes against 9.4 before the package (signoff sim, stopped by hand). Those nets now
 pass through 1 Ohm without a wire, and the package keeps its wires on the chip's pins.
+
+cg1 lifted by vc at ss_bcs_cold
+-------------------------------
+
+At the ss_bcs_cold crossing the startup bench counted 4 wrong states on commit eba051b: cg1 of
+both paths reached 0.1028 V in the two cases that wake a path while the logic supply ramps
+after the RF supply (``signoff sim signoff/crossings/terda.toml startup --corner ss_bcs_cold``).
+Two things added up. While vc rises, the power-down clamps are already off and the line
+driver's pull-down xdrn turns on only once latch_b has followed vc up through the 1 um load, so
+a line whose bit is low sits on its hold capacitor alone. In the drawn core the vc row lines
+and spine (cg0) also ran 0.4 um from those of cg1, which took 67 fF from vc against 5 to 8 fF
+for the other lines. On the 0.55 pF of cg1, less at bcs, that is 0.1 V.
+
+We fixed both. A vss line now runs between the vc and cg1 lines in every row, and a vss spine
+between their spines up to the driver row's vss track. The vc row lines run only in the two
+rows that hold a cg0 side and only as far as its slot. Beside a shield along every row they put
+67 fF more on vc and slowed the wake-up at tt from 0.3029 to 0.3036 us. The shield keeps its
+full length, because without it cg1 lost 27 fF and rose to 92.5 mV on a 100 ns RF ramp with the
+logic supply at 0 (ss_bcs_cold). Each ``terda_ls`` has a 1 um hv NMOS
+(xkeep) from its line to vss, gated by inb. It holds the line low whenever the bit is low and
+the logic supply is up, and the fail-safe translator needs that supply before vc can rise, so
+the line no longer waits for the latch. Coupling from vc to each line (``make extract``,
+capacitance only):
+
+======  ==================  ===========
+Line    eba051b, fF         Now, fF
+======  ==================  ===========
+cg1     67.2                4.4
+cg2     5.2                 4.5
+cg3     6.0                 4.7
+cg4     7.8                 5.1
+======  ==================  ===========
+
+The startup bench now counts 0 wrong states at ss_bcs_cold and at tt, and cg1 peaks at 1.7 mV
+in the case that failed. xkeep also holds the low lines while the RF supply ramps after the
+logic supply, where they now peak at 5 to 27 mV against 80 to 86 mV before (ss_bcs_cold). The
+peaks of about 80 mV with the logic supply still at 0 are unchanged, because inb is then low
+and the hold capacitors carry the lines as before.
+
+Output row buses fed from one side
+----------------------------------
+
+The layout script sized its straps on the premise that the level above may meet the core on
+one side only, but it checked each output row bus for half of its row's current, as if fed
+from both ends. One row holds half the slots of one side, so fed from one end a row bus
+carries 25.24 / 2 = 12.62 mA rms at ff_hot (p1db bench at P1dB), which needs 6.31 um of
+metal at 2 mA/um against the 3.8 um of Metal4 drawn. The vss row bus returns the same
+current, not a quarter of the die's 42.6 mA, and its 8 um already covers it. Every row bus,
+its cuts into the straps and the slot straps are now checked on that premise, and the script
+writes each line of the arithmetic to magic.log:
+
+=========================  =======  ========  ================================
+Wire                       mA rms   Needed    Drawn
+=========================  =======  ========  ================================
+Output row bus             12.62    6.31 um   3.8 um Metal4 and 2.6 um Metal5
+vss row bus                12.62    6.31 um   8.0 um Metal4
+Output row to strap        12.62    32 Via4   56 Via4, 12 TopVia1 (10 needed)
+vss row to strap           12.62    32 Via4   192 Via4, 54 TopVia1
+Output strap               25.24    1.68 um   4.0 um TopMetal1
+vss strap                  42.6     2.84 um   6.0 um TopMetal1
+=========================  =======  ========  ================================
+
+The Metal4 and Metal5 bars have the same sheet resistance and are tied by Via4 at every slot,
+so they share the current by width. One 6.6 um Metal4 bus added 31 fF to each output and two
+3.8 um bars 17 fF, while the drawn pair adds 5.5 fF (outp 313.0 against 307.5 fF). The gain at
+tt reads 14.257 against 14.284 dB at 900 MHz and code 4, and 16.601 against 16.614 dB at
+500 MHz, with the steps at 6.021 to 6.115 dB as before (gain bench, ``signoff sim
+signoff/terda.toml gain --corner tt``). Wake-up at tt reads 0.3036 against 0.3029 us (wakeup
+bench, same command). The row pitch went from 19 to 21 um for the shield and the Metal5 bar,
+and the driver row from 46 to 51 um a block for xkeep, so the cell is now 237.6 by 156.8 um,
+37260 um2.
+
+Gain lost in the source contacts
+--------------------------------
+
+The view with wire resistance read 0.40 dB less gain than the capacitance-only view at code 0
+(-7.907 against -7.506 dB at 500 MHz, tt, commit eba051b), where the vss drop at code 4 cannot
+be the cause. We ran the gain deck at code 0 and 500 MHz by hand on the netlist that ``signoff
+sim signoff/terda_core_rc.toml gain`` wrote, with one class of wire resistors shorted at a time:
+
+=======================================  ==========
+Change to the netlist                     Gain, dB
+=======================================  ==========
+None                                      -7.907
+Every resistor shorted                    -7.555
+vss resistors shorted                     -7.580
+NMOS sources on vss tied to the port      -7.580
+MOS bodies tied to the port               -7.907
+=======================================  ==========
+
+The 0.05 dB left with every resistor shorted is the per-finger devices of that view. The rest
+is degeneration of the common-source devices. A current driven into the vss resistor network
+found 7.3 Ohm from each source column to the port, 6.7 Ohm of it between the device terminal
+and the Metal3 strap, and the script gave the sources only the two inner columns with three
+Via2 each, so 3.7 Ohm a side. The sources now take the three other columns with five Via2
+each, and the drains the two inner columns with two each (4 cuts for 1.58 mA). The view with
+wire resistance reads -7.814 dB at code 0 against -7.518 dB with capacitance only (``signoff
+sim`` of both configurations, gain at tt), a gap of 0.30 dB. Most of what is left is the
+generator's own contacts, Via1 and Metal1 and Metal2 columns, about 6.7 Ohm a column as Magic
+extracts it, which the script does not draw. At code 4 and 500 MHz the view reads 16.068
+against 15.989 dB before.

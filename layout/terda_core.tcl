@@ -68,6 +68,7 @@ set ls_inp  [device sg13_lv_pmos w 2 l 0.13 nf 1 guard 1 topc 1 botc 1 doports 0
 set ls_pull [device sg13_hv_nmos w 4 l 0.45 nf 1 guard 1 topc 1 botc 1 doports 0]
 set ls_load [device sg13_hv_pmos w 1 l 0.45 nf 1 guard 1 topc 1 botc 1 doports 0]
 set ls_drp  [device sg13_hv_pmos w 4 l 0.45 nf 2 guard 1 topc 1 botc 1 conn_gates 0 doports 0]
+set ls_keep [device sg13_hv_nmos w 1 l 0.45 nf 1 guard 1 topc 1 botc 1 doports 0]
 foreach line {1 2 3 4} {
     set ls_clamp($line) [device sg13_hv_nmos w $clamp_width($line) l 0.45 nf 1 guard 1 topc 1 \
                              botc 1 doports 0]
@@ -91,7 +92,7 @@ load terda_core
 set vss_avg_ma 41.7
 set vss_rms_ma 42.6
 set out_avg_ma 20.7
-set out_rms_ma 25.2
+set out_rms_ma 25.24
 
 # Maximum current densities from the SG13G2 Process Specification, Rev. 1.2, section 2.15
 # (11 years at 105 C). They are DC figures for electromigration, and the kit gives none for rms
@@ -140,21 +141,27 @@ proc check_cuts {what current_ma cut_ma cuts} {
 # array geometry
 # Six rows of ten slots; each slot is one side of a cell (lv common source under its hv
 # cascode). The outer ring of slots is dummies. Rows repeat without mirroring, each with its
-# own input lines, cascode lines and buses on Metal4.
+# own input lines, cascode lines and buses.
 set pitch 12.0
-set row_pitch 19.0
+set row_pitch 21.0
 set columns 10
 set rows 6
 set y_lv 0.0
 set y_hv 5.8
 set x_end [expr {($columns - 1) * $pitch}]
-set y_cg {9.5 10.3 11.1 11.9 12.7}
+set y_cg {9.5 11.1 11.9 12.7 13.5}
+# A vss line between cg0 and cg1 keeps vc off cg1. Beside it, cg1 took 67 fF from vc against
+# 5 to 8 fF for the other lines, and a rising vc lifted it past 0.1 V at ss_bcs_cold.
+set y_shield 10.3
 set y_gp -3.7
 set y_gn -4.9
 set vss_bus {-5.6 2.4}
 # The output bus lies above the cascodes, over the cascode lines. Over the cascodes it added
-# 47 fF to each output, most of it to vss.
-set out_bus {9.0 12.8}
+# 47 fF to each output, most of it to vss. It is drawn twice, on Metal4 and a narrower Metal5
+# tied at every slot, because one Metal4 bus wide enough for its current added 31 fF to each
+# output and two of equal width 17 fF.
+set out_bus {9.4 13.2}
+set out_bus_metal5 {10.0 12.6}
 
 # slot order, bottom row first
 # A cell's p and n sides sit at points mirrored through the array centre, so every group's
@@ -202,9 +209,11 @@ set x_left -5.5
 set x_right [expr {$x_end + 5.5}]
 set spine_pitch 0.8
 set spine_width 0.4
-for {set line 0} {$line < 5} {incr line} {
-    lappend x_spine [expr {$x_ring0 - 1.4 - $spine_pitch * $line}]
+# vc innermost, then its vss shield, then cg1 to cg4
+foreach position {0 2 3 4 5} {
+    lappend x_spine [expr {$x_ring0 - 1.4 - $spine_pitch * $position}]
 }
+set x_shield [expr {$x_ring0 - 1.4 - $spine_pitch}]
 set x_gp [expr {$x_ring1 + 1.6}]
 set x_gn [expr {$x_ring1 + 3.2}]
 set gate_spine_width 1.0
@@ -229,34 +238,44 @@ foreach net {outn vss outp} {
 set x_right_edge [expr {$x_outer - $strap_gap}]
 
 # sizing checks
-# A row's vss bus takes a quarter of the vss current and is checked as if fed from one end. A
-# row's output bus takes half of its net's current, and because the level above joins the
-# straps of both sides, no part of it carries more than half of that.
+# The level above may meet the core on one side only, so every row bus is checked as fed from
+# its far end, where it carries the whole current of its row. A row holds half the slots of
+# one side, and its vss bus returns what its output bus brings: 25.24 mA rms a side over two
+# rows is 12.62 mA a row, which needs 6.31 um of metal at 2 mA/um for either bus, and 32 Via4
+# and 10 TopVia1 cuts into the strap on that side. The vss bus has it on Metal4 alone. The
+# output bus has it as 3.8 um of Metal4 and 2.6 um of Metal5, which have the same sheet
+# resistance, so each carries its share at 1.97 mA/um. The strap carries its whole net, 25.24 mA
+# for an output (1.68 um of TopMetal1) and the 42.6 mA of the die's vss wire (2.84 um).
 set active_rows [expr {$rows - 2}]
+set rows_per_side [expr {$active_rows / 2}]
 set slots_per_side [expr {($columns - 2) * $active_rows / 2}]
+set row_ma [expr {$out_ma / $rows_per_side}]
 set bus_height(vss) [expr {[lindex $vss_bus 1] - [lindex $vss_bus 0]}]
 set bus_height(out) [expr {[lindex $out_bus 1] - [lindex $out_bus 0]}]
-foreach {net current rows_of_net bus ends} [list vss $vss_ma $active_rows vss 1 \
-                                                outp $out_ma [expr {$active_rows / 2}] out 2 \
-                                                outn $out_ma [expr {$active_rows / 2}] out 2] {
-    set row_current [expr {$current / $rows_of_net}]
+set bus_metal(vss) [list Metal4 $bus_height(vss)]
+set bus_metal(out) [list "Metal4 and Metal5" [expr {$bus_height(out) + [lindex $out_bus_metal5 1] \
+                                                     - [lindex $out_bus_metal5 0]}]]
+foreach {net current bus} [list vss $vss_ma vss outp $out_ma out outn $out_ma out] {
     check_width "$net strap, TopMetal1" $current $topmetal1_ma_per_um $strap_width($net)
-    check_width "$net row bus, Metal4" [expr {$row_current / $ends}] $metal_ma_per_um \
-        $bus_height($bus)
+    lassign $bus_metal($bus) layers drawn
+    check_width "$net row bus, $layers" $row_ma $metal_ma_per_um $drawn
     set stack_height [expr {$bus_height($bus) - 0.4}]
-    check_cuts "$net row to strap, Via4" $row_current $via_ma \
+    check_cuts "$net row to strap, Via4" $row_ma $via_ma \
         [via_cuts via4 [expr {$strap_width($net) - 0.4}] $stack_height]
-    check_cuts "$net row to strap, TopVia1" $row_current $topvia1_ma \
+    check_cuts "$net row to strap, TopVia1" $row_ma $topvia1_ma \
         [via_cuts topvia1 [expr {$strap_width($net) - 0.9}] $stack_height]
 }
-set slot_vss [expr {$vss_ma / (2 * $slots_per_side)}]
-set slot_out [expr {$out_ma / $slots_per_side}]
-check_width "slot source strap, Metal3" $slot_vss $metal_ma_per_um 2.6
-check_cuts "slot source strap, Via3" $slot_vss $via_ma [via_cuts via3 2.2 1.2]
-check_cuts "slot source strap, Via2" $slot_vss $via_ma [expr {2 * [via_cuts via2 0.2 1.4]}]
-check_width "slot drain riser, Metal3" $slot_out $metal_ma_per_um 1.0
-check_cuts "slot drain riser, Via3" $slot_out $via_ma [via_cuts via3 0.8 3.2]
-check_cuts "slot drain strap, Via2" $slot_out $via_ma [expr {7 * [via_cuts via2 0.2 0.8]}]
+
+# A slot's source strap returns the same current as its drain riser brings.
+set slot_ma [expr {$out_ma / $slots_per_side}]
+set riser_height [expr {$bus_height(out) - 0.6}]
+check_width "slot source strap, Metal3" $slot_ma $metal_ma_per_um 2.6
+check_cuts "slot source strap, Via3" $slot_ma $via_ma [via_cuts via3 2.2 1.9]
+check_cuts "slot source strap, Via2" $slot_ma $via_ma [expr {3 * [via_cuts via2 0.2 2.1]}]
+check_cuts "slot lv drain, Via2" $slot_ma $via_ma [expr {2 * [via_cuts via2 0.2 0.9]}]
+check_width "slot drain riser, Metal3" $slot_ma $metal_ma_per_um 1.0
+check_cuts "slot drain riser, Via3" $slot_ma $via_ma [via_cuts via3 0.8 $riser_height]
+check_cuts "slot drain strap, Via2" $slot_ma $via_ma [expr {7 * [via_cuts via2 0.2 0.8]}]
 
 # slot wiring
 for {set row 0} {$row < $rows} {incr row} {
@@ -284,17 +303,20 @@ for {set row 0} {$row < $rows} {incr row} {
         }
 
         # lv straps: sources to vss, drains up to the cascode
-        rect metal3 [expr {$x - 1.3}] [expr {$y - 1.7}] [expr {$x + 1.3}] [expr {$y - 0.1}]
-        rect metal3 [expr {$x - 1.3}] [expr {$y + 0.2}] [expr {$x + 1.3}] [expr {$y + 4.3}]
-        foreach finger {-0.58 0.58} {
-            set cx [expr {$x + $finger}]
-            rect via2 [expr {$cx - 0.1}] [expr {$y - 1.6}] [expr {$cx + 0.1}] [expr {$y - 0.2}]
-        }
+        # The sources take three columns and most of the finger length, because their contacts
+        # and vias degenerate the stage. On two columns with three Via2 each they came to 3.7 Ohm
+        # a side in the view with wire resistance.
+        rect metal3 [expr {$x - 1.3}] [expr {$y - 1.7}] [expr {$x + 1.3}] [expr {$y + 0.6}]
+        rect metal3 [expr {$x - 1.3}] [expr {$y + 0.9}] [expr {$x + 1.3}] [expr {$y + 4.3}]
         foreach finger {-1.16 0 1.16} {
             set cx [expr {$x + $finger}]
-            rect via2 [expr {$cx - 0.1}] [expr {$y + 0.3}] [expr {$cx + 0.1}] [expr {$y + 1.8}]
+            rect via2 [expr {$cx - 0.1}] [expr {$y - 1.6}] [expr {$cx + 0.1}] [expr {$y + 0.5}]
         }
-        rect via3 [expr {$x - 1.1}] [expr {$y - 1.5}] [expr {$x + 1.1}] [expr {$y - 0.3}]
+        foreach finger {-0.58 0.58} {
+            set cx [expr {$x + $finger}]
+            rect via2 [expr {$cx - 0.1}] [expr {$y + 0.95}] [expr {$cx + 0.1}] [expr {$y + 1.85}]
+        }
+        rect via3 [expr {$x - 1.1}] [expr {$y - 1.5}] [expr {$x + 1.1}] [expr {$y + 0.4}]
 
         # hv straps: sources from the lv drains, drains to the riser
         # Narrow straps at the two ends of the fingers keep the drain to source coupling low.
@@ -355,6 +377,13 @@ for {set row 0} {$row < $rows} {incr row} {
     set y0 [expr {$y + [lindex $out_bus 0]}]
     set y1 [expr {$y + [lindex $out_bus 1]}]
     rect metal4 [lindex $strap(left,$net) 0] $y0 [lindex $strap(right,$net) 1] $y1
+    set m0 [expr {$y + [lindex $out_bus_metal5 0]}]
+    set m1 [expr {$y + [lindex $out_bus_metal5 1]}]
+    rect metal5 [lindex $strap(left,$net) 0] $m0 [lindex $strap(right,$net) 1] $m1
+    for {set column 0} {$column < $columns} {incr column} {
+        set vx [expr {$column * $pitch - 2.0}]
+        rect via4 [expr {$vx - 0.8}] [expr {$m0 + 0.2}] [expr {$vx + 0.8}] [expr {$m1 - 0.2}]
+    }
     foreach edge {left right} {
         lassign $strap($edge,$net) sx0 sx1
         strap_stack $sx0 $y0 $sx1 $y1
@@ -367,10 +396,32 @@ for {set row 0} {$row < $rows} {incr row} {
         rect via2 [expr {$xs - 0.3}] [expr {$y + $ys - 0.2}] [expr {$xs + 0.3}] [expr {$y + $ys + 0.2}]
     }
 
-    # cascode lines from their spines
-    foreach offset $y_cg xs $x_spine {
+    # cascode lines and the shield from their spines
+    # vc runs only in the rows of cg0 and only as far as its slot. Along the whole array beside
+    # the shield it put about 70 fF more on vc, which slowed the wake-up. The shield keeps its
+    # length, because cg1 needs the capacitance against a fast RF ramp.
+    set vc_end ""
+    for {set column [expr {$columns - 1}]} {$column >= 0} {incr column -1} {
+        if {$slot_line($row,$column) == "0"} {
+            set vc_end [expr {$column * $pitch - 4.565 + 0.5}]
+            break
+        }
+    }
+    foreach line {0 shield 1 2 3 4} {
+        if {$line == "shield"} {
+            set offset $y_shield
+            set xs $x_shield
+        } else {
+            set offset [lindex $y_cg $line]
+            set xs [lindex $x_spine $line]
+        }
+        set x_end_line $x_right
+        if {$line == 0} {
+            if {$vc_end == ""} { continue }
+            set x_end_line $vc_end
+        }
         set yl [expr {$y + $offset}]
-        rect metal2 [expr {$xs - 0.3}] [expr {$yl - 0.2}] $x_right [expr {$yl + 0.2}]
+        rect metal2 [expr {$xs - 0.3}] [expr {$yl - 0.2}] $x_end_line [expr {$yl + 0.2}]
         rect via2 [expr {$xs - 0.1}] [expr {$yl - 0.1}] [expr {$xs + 0.1}] [expr {$yl + 0.1}]
     }
 }
@@ -406,10 +457,10 @@ foreach xs [list $x_gp $x_gn] ys [list $y_gp $y_gn] {
         [expr {($rows - 2) * $row_pitch + $ys + 0.3}]
 }
 
-# driver row: four blocks of level shifter and clamp above the array
+# driver row: four blocks of level shifter, clamp and hold-down above the array
 # The row starts right of the cascode spines, so they pass it on the left, and sits high enough
 # that the hold capacitors' TopMetal1 plates clear the top of the side straps.
-set ls_pitch 46.0
+set ls_pitch 51.0
 set ls_x0 [expr {[lindex $x_spine 0] + 2.0}]
 set ls_dy [expr {($rows - 1) * $row_pitch + 19.0}]
 set ls_y [expr {$ls_dy + 4.0}]
@@ -442,8 +493,10 @@ set ls_devices {
     loadb 29.495 load -0.415 0.415
     drp   35.300 drp  -0.83  0
     drn   40.755 pull -0.415 0.415
+    keep  45.445 keep -0.415 0.415
 }
-array set ls_cell [list inn $ls_inn inp $ls_inp pull $ls_pull load $ls_load drp $ls_drp]
+array set ls_cell [list inn $ls_inn inp $ls_inp pull $ls_pull load $ls_load drp $ls_drp \
+                       keep $ls_keep]
 # drain, source, gate, ring nets
 array set ls_nets {
     clamp {out vss pdh vss}
@@ -455,6 +508,7 @@ array set ls_nets {
     loadb {latch vc latch_b vc}
     drp   {out vc latch_b vc}
     drn   {out vss latch_b vss}
+    keep  {out vss inb vss}
 }
 # ring half width, column bottom, top gate pad bottom, gate pad half width
 array set ls_shape {
@@ -463,6 +517,7 @@ array set ls_shape {
     pull {1.005 -1.97 2.075 0.115}
     load {1.005 -0.47 0.575 0.115}
     drp  {1.42 -1.97 2.075 0.115}
+    keep {1.005 -0.47 0.575 0.115}
 }
 
 set ls_left_end {}
@@ -533,7 +588,7 @@ foreach line {1 2 3 4} {
     }
 
     # line driver output up to its cascode line
-    set ox [expr {$bx + 43.3}]
+    set ox [expr {$bx + 48.0}]
     set y_line [expr {$ls_dy + [lindex $y_cg $line]}]
     rect via3 [expr {$ox - 0.1}] [expr {$y_bottom(out) - 0.1}] [expr {$ox + 0.1}] \
         [expr {$y_bottom(out) + 0.1}]
@@ -591,6 +646,12 @@ foreach line {0 1 2 3 4} xs $x_spine {
         [expr {$xs + $half}] $y_end
 }
 
+# shield spine beside the vc spine, up to the driver row's vss track
+rect metal3 [expr {$x_shield - $half}] [expr {$row_pitch + $y_shield - 0.2}] \
+    [expr {$x_shield + $half}] [expr {$y_bottom(vss) + 0.25}]
+rect via3 [expr {$x_shield - 0.1}] [expr {$y_bottom(vss) - 0.1}] [expr {$x_shield + 0.1}] \
+    [expr {$y_bottom(vss) + 0.1}]
+
 # TopMetal1 straps on both sides, the left vss one up to the driver row
 foreach edge {left right} {
     foreach net {vss outp outn} {
@@ -607,7 +668,7 @@ foreach edge {left right} {
 # vss track through a Metal5 tab on its left, and each top plate rises to a via stack above the
 # row, where a Metal4 jog meets its line driver's output riser.
 # line, MIM left edge from the row's start, orientation (xhold4 is turned to lie along the row)
-set hold_place {1 36.45 0 2 82.45 0 3 106.0 0 4 137.0 90}
+set hold_place {1 36.45 0 2 87.0 0 3 125.0 0 4 156.0 90}
 set hold_bottom [expr {$ls_dy - 7.4}]
 set y_stack [expr {$ls_dy + 23.0}]
 set y_vss $y_bottom(vss)

@@ -24,4 +24,11 @@ xwirei inb vss cparasitic c=2f
 * sized for about 1.1 pF of cg4 gates and wire within 10 ns at ss_cold
 xdrp out latch_b vc vc sg13_hv_pmos w=8u l=0.45u ng=2
 xdrn out latch_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+
+* line hold-down from the input side
+* xdrn turns on only once latch_b has followed vc up through the 1 um load, so a low line
+* floated while a path woke with the logic supply still ramping. inb is valid before the
+* translator can release vc. 1 um holds the line within a few mV of what vc couples in, and
+* keeps the overlap with xdrp short when the bit falls.
+xkeep out inb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends terda_ls
