@@ -446,7 +446,8 @@ Output row buses fed from one side
 The layout script sized its straps on the premise that the level above may meet the core on
 one side only, but it checked each output row bus for half of its row's current, as if fed
 from both ends. One row holds half the slots of one side, so fed from one end a row bus
-carries 25.24 / 2 = 12.62 mA rms at ff_hot (p1db bench at P1dB), which needs 6.31 um of
+carries 25.24 / 2 = 12.62 mA rms at ff_hot (p1db bench at P1dB, 25.23 mA on the new
+layout in ``signoff run signoff/terda_core.toml``), which needs 6.31 um of
 metal at 2 mA/um against the 3.8 um of Metal4 drawn. The vss row bus returns the same
 current, not a quarter of the die's 42.6 mA, and its 8 um already covers it. Every row bus,
 its cuts into the straps and the slot straps are now checked on that premise, and the script
@@ -465,13 +466,13 @@ vss strap                  42.6     2.84 um   6.0 um TopMetal1
 
 The Metal4 and Metal5 bars have the same sheet resistance and are tied by Via4 at every slot,
 so they share the current by width. One 6.6 um Metal4 bus added 31 fF to each output and two
-3.8 um bars 17 fF, while the drawn pair adds 5.5 fF (outp 313.0 against 307.5 fF). The gain at
-tt reads 14.257 against 14.284 dB at 900 MHz and code 4, and 16.601 against 16.614 dB at
-500 MHz, with the steps at 6.021 to 6.115 dB as before (gain bench, ``signoff sim
-signoff/terda.toml gain --corner tt``). Wake-up at tt reads 0.3036 against 0.3029 us (wakeup
-bench, same command). The row pitch went from 19 to 21 um for the shield and the Metal5 bar,
-and the driver row from 46 to 51 um a block for xkeep, so the cell is now 237.6 by 156.8 um,
-37260 um2.
+3.8 um bars 17 fF. With the narrower Metal5 bar and the shorter vc lines, outp comes to
+310.9 fF against 307.5 fF on eba051b. The gain at tt reads 14.267 against 14.284 dB at 900 MHz
+and code 4, and 16.605 against 16.614 dB at 500 MHz, with the steps at 6.021 to 6.115 dB as
+before (gain bench, ``signoff sim signoff/terda.toml gain --corner tt`` on both commits). The
+wake-up at tt reads 0.3033 against 0.3029 us (wakeup bench, same command). The row pitch went
+from 19 to 21 um for the shield and the Metal5 bar, and the driver row from 46 to 51 um a block
+for xkeep, so the cell is now 237.6 by 156.8 um, 37260 um2.
 
 Gain lost in the source contacts
 --------------------------------
@@ -493,12 +494,14 @@ MOS bodies tied to the port               -7.907
 
 The 0.05 dB left with every resistor shorted is the per-finger devices of that view. The rest
 is degeneration of the common-source devices. A current driven into the vss resistor network
-found 7.3 Ohm from each source column to the port, 6.7 Ohm of it between the device terminal
-and the Metal3 strap, and the script gave the sources only the two inner columns with three
+found 7.3 Ohm from each source column to the port, nearly all of it between the device
+terminal and the Metal3 strap, and the script gave the sources only the two inner columns with three
 Via2 each, so 3.7 Ohm a side. The sources now take the three other columns with five Via2
 each, and the drains the two inner columns with two each (4 cuts for 1.58 mA). The view with
-wire resistance reads -7.814 dB at code 0 against -7.518 dB with capacitance only (``signoff
-sim`` of both configurations, gain at tt), a gap of 0.30 dB. Most of what is left is the
-generator's own contacts, Via1 and Metal1 and Metal2 columns, about 6.7 Ohm a column as Magic
-extracts it, which the script does not draw. At code 4 and 500 MHz the view reads 16.068
-against 15.989 dB before.
+wire resistance reads -7.809 dB at code 0 against -7.513 dB with capacitance only (gain at tt,
+``signoff run signoff/terda_core_rc.toml`` and ``signoff sim signoff/terda.toml``), a gap of
+0.30 dB. Most of what is left is the generator's own contacts, Via1 and Metal1 and Metal2
+columns, which the script does not draw and which Magic now extracts as 6.7 Ohm a column. At code 4 the view reads 16.073 against
+15.989 dB at 500 MHz and 13.738 against 13.660 dB at 900 MHz, and its steps 5.929 to
+6.015 dB. Its vss rises by 6.3 to 7.3 mV at code 4 over the three corners (ir_drop bench, same
+run).
