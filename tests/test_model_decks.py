@@ -44,9 +44,15 @@ def test_model_path_keeps_the_passives_and_drops_the_transistor_blocks():
     path = decks.model_path()
     assert path.splitlines()[0] == ".subckt terda_path_model vdd vdd_logic vss inp inn outp outn iref pd g1 g2 g3 g4"
     assert re.search(r"^npath vdd vdd_logic vss inp inn outp outn iref pd g1 g2 g3 g4 terda_va$", path, re.M)
-    assert "terda_damp" in path and "cparasitic" in path
+    assert "cparasitic" in path
     for block in ("terda_input", "terda_bias", "terda_vc", "terda_core"):
         assert block not in path
+
+
+def test_model_macro_keeps_the_snubber():
+    macro = decks.model_analog()
+    assert len(re.findall(r"^xpath[12] .* terda_path_model$", macro, re.M)) == 2
+    assert re.search(r"^xdamp outp outn vdd vss terda_damp$", macro, re.M)
 
 
 def test_model_path_without_a_modelled_block_fails(tmp_path, monkeypatch):
