@@ -22,9 +22,10 @@ vlo lo 0 0
 xseq clk rst_n en en lo lo target2 lo lo target2
 + pd1 g1_1 g1_2 g1_3 g1_4 pd2 g2_1 g2_2 g2_3 g2_4 ready vdd_logic 0 terda_sequencer_cosim
 
-* carriers and reference currents
-vcarrier1 drive1 0 sin(0 0.05 500meg)
-vcarrier2 drive2 0 sin(0 0.05 900meg)
+* carriers from 450 ns, before en, and reference currents
+* Both paths are down until en, so the carriers would only hold the solver to small steps.
+vcarrier1 drive1 0 sin(0 0.05 500meg 450n)
+vcarrier2 drive2 0 sin(0 0.05 900meg 450n)
 xsrc1 in1p in1n drive1 terda_source
 xsrc2 in2p in2n drive2 terda_source
 xiref1 iref1 terda_iref
