@@ -657,3 +657,14 @@ columns, which the script does not draw and which Magic now extracts as 6.7 Ohm 
 15.989 dB at 500 MHz and 13.738 against 13.660 dB at 900 MHz, and its steps 5.929 to
 6.015 dB. Its vss rises by 6.3 to 7.3 mV at code 4 over the three corners (ir_drop bench, same
 run).
+
+Buses behind the exposed pad
+----------------------------
+
+The exposed-pad ground raised P1dB at ff_hot from 15.15 to 16.01 dBm, so the drains carry more
+current at the P1dB drive that sets every bus: 26.02 mA rms against 25.24 mA (p1db bench at
+ff_hot, signoff sim on commit 04b7da2). From one side a row's output bus then carries 13.01 mA,
+which needs 6.50 um of metal against the 6.4 um drawn, and each slot's lv drain carries 1.63 mA
+through 4 Via2 cuts rated at 1.6 mA. The layout script stopped on the second. The Metal5 bar of
+the output bus went from 2.6 to 3.0 um and the drain's two Via2 columns from 0.9 to 1.3 um, 6
+cuts in all. DRC and LVS of terda_core pass (signoff run signoff/terda_core.toml --only drc,lvs).

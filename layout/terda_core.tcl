@@ -86,13 +86,13 @@ load terda_core
 # Currents of one path at ff_hot and code 4 at the P1dB drive, in mA: the return current in the
 # die's vss bond wire, all of which leaves through the core's vss, and the larger drain. They
 # are the p1db bench's vss_avg_p1db_ma, vss_rms_p1db_ma, drain_avg_p1db_ma and drain_rms_p1db_ma
-# (signoff sim of signoff/terda_core.toml, extracted core, macro behind its package, P1dB
-# 15.15 dBm). At the rated output power (8.2 dBm, vdg_rated_pout_dbm) the same sweep reads far
+# (signoff sim of signoff/terda.toml on commit 04b7da2, extracted core, macro behind the
+# exposed-pad package, P1dB 16.01 dBm). At the rated output power (8.2 dBm, vdg_rated_pout_dbm) the same sweep reads far
 # less, so the P1dB record sets every width.
-set vss_avg_ma 41.7
-set vss_rms_ma 42.6
-set out_avg_ma 20.7
-set out_rms_ma 25.24
+set vss_avg_ma 41.96
+set vss_rms_ma 43.01
+set out_avg_ma 20.79
+set out_rms_ma 26.02
 
 # Maximum current densities from the SG13G2 Process Specification, Rev. 1.2, section 2.15
 # (11 years at 105 C). They are DC figures for electromigration, and the kit gives none for rms
@@ -161,7 +161,7 @@ set vss_bus {-5.6 2.4}
 # tied at every slot, because one Metal4 bus wide enough for its current added 31 fF to each
 # output and two of equal width 17 fF.
 set out_bus {9.4 13.2}
-set out_bus_metal5 {10.0 12.6}
+set out_bus_metal5 {9.8 12.8}
 
 # slot order, bottom row first
 # A cell's p and n sides sit at points mirrored through the array centre, so every group's
@@ -240,12 +240,12 @@ set x_right_edge [expr {$x_outer - $strap_gap}]
 # sizing checks
 # The level above may meet the core on one side only, so every row bus is checked as fed from
 # its far end, where it carries the whole current of its row. A row holds half the slots of
-# one side, and its vss bus returns what its output bus brings: 25.24 mA rms a side over two
-# rows is 12.62 mA a row, which needs 6.31 um of metal at 2 mA/um for either bus, and 32 Via4
+# one side, and its vss bus returns what its output bus brings: 26.02 mA rms a side over two
+# rows is 13.01 mA a row, which needs 6.51 um of metal at 2 mA/um for either bus, and 33 Via4
 # and 10 TopVia1 cuts into the strap on that side. The vss bus has it on Metal4 alone. The
-# output bus has it as 3.8 um of Metal4 and 2.6 um of Metal5, which have the same sheet
-# resistance, so each carries its share at 1.97 mA/um. The strap carries its whole net, 25.24 mA
-# for an output (1.68 um of TopMetal1) and the 42.6 mA of the die's vss wire (2.84 um).
+# output bus has it as 3.8 um of Metal4 and 3.0 um of Metal5, which have the same sheet
+# resistance, so each carries its share at 1.91 mA/um. The strap carries its whole net, 26.02 mA
+# for an output (1.73 um of TopMetal1) and the 43.0 mA of the die's vss (2.87 um).
 set active_rows [expr {$rows - 2}]
 set rows_per_side [expr {$active_rows / 2}]
 set slots_per_side [expr {($columns - 2) * $active_rows / 2}]
@@ -272,7 +272,7 @@ set riser_height [expr {$bus_height(out) - 0.6}]
 check_width "slot source strap, Metal3" $slot_ma $metal_ma_per_um 2.6
 check_cuts "slot source strap, Via3" $slot_ma $via_ma [via_cuts via3 2.2 1.9]
 check_cuts "slot source strap, Via2" $slot_ma $via_ma [expr {3 * [via_cuts via2 0.2 2.1]}]
-check_cuts "slot lv drain, Via2" $slot_ma $via_ma [expr {2 * [via_cuts via2 0.2 0.9]}]
+check_cuts "slot lv drain, Via2" $slot_ma $via_ma [expr {2 * [via_cuts via2 0.2 1.3]}]
 check_width "slot drain riser, Metal3" $slot_ma $metal_ma_per_um 1.0
 check_cuts "slot drain riser, Via3" $slot_ma $via_ma [via_cuts via3 0.8 $riser_height]
 check_cuts "slot drain strap, Via2" $slot_ma $via_ma [expr {7 * [via_cuts via2 0.2 0.8]}]
@@ -314,7 +314,7 @@ for {set row 0} {$row < $rows} {incr row} {
         }
         foreach finger {-0.58 0.58} {
             set cx [expr {$x + $finger}]
-            rect via2 [expr {$cx - 0.1}] [expr {$y + 0.95}] [expr {$cx + 0.1}] [expr {$y + 1.85}]
+            rect via2 [expr {$cx - 0.1}] [expr {$y + 0.95}] [expr {$cx + 0.1}] [expr {$y + 2.25}]
         }
         rect via3 [expr {$x - 1.1}] [expr {$y - 1.5}] [expr {$x + 1.1}] [expr {$y + 0.4}]
 

@@ -188,13 +188,15 @@ cg2, cg3 and cg4 each have as many p sides in row 1 as in row 3, centred in x, s
 share one centroid half a row below the centre and their n sides one half a row above it.
 
 Each row has its own ptap ring, tied to vss at both ends, gp and gn on Metal3 under the
-common-source devices, the five cascode lines on Metal2, an 8 um vss bus on Metal4 over the lv
-devices, and a 3.8 um output bus on Metal4 above the cascodes. Every bus ends in TopMetal1
-straps on both sides of the array, one each for outn, vss and outp, with vss between the two
-outputs. The cascode lines come down from the driver row on Metal3 spines left of the array,
-and gp and gn leave on Metal2 spines right of it. The driver row (four level shifters with
-their line clamps, and the hold capacitors on the MIM layers above them) sits above the array.
-The cell is 217.8 by 146.8 um (31977 um2, against 22695 um2 for the former strip of one row).
+common-source devices, the five cascode lines on Metal2 with a vss shield line between vc (cg0)
+and cg1, an 8 um vss bus on Metal4 over the lv devices, and an output bus above the cascodes of
+3.8 um Metal4 and 2.6 um Metal5, tied by Via4 at every slot. Every bus ends in TopMetal1 straps
+on both sides of the array, one each for outn, vss and outp, with vss between the two outputs.
+The cascode lines come down from the driver row on Metal3 spines left of the array, with a vss
+spine between the vc and cg1 spines, and gp and gn leave on Metal2 spines right of it. The
+driver row (four level shifters with their line clamps and hold-down devices, and the hold
+capacitors on the MIM layers above them) sits above the array. The cell is 237.6 by 156.8 um
+(37260 um2).
 
 | Port | Place | Layer |
 |---|---|---|
@@ -203,40 +205,41 @@ The cell is 217.8 by 146.8 um (31977 um2, against 22695 um2 for the former strip
 | vc, vdd_logic, pdh | left end of the driver row | Metal4 |
 | g1 to g4 | input track of each level shifter | Metal4 |
 
-The level above must join the straps of both sides.
+The level above may join the straps on one side only, and every bus is sized for that.
 
 ![terda_core layout](doc/terda_core_layout.png)
 
 ### Bus sizing
 
 Every bus and via array is sized in the script for one path at ff_hot and code 4 at the P1dB
-drive, which carries more current than the rated-stress output (8.9 dBm). The currents come
-from a hand run of the p1db bench's drive levels with ammeters in the drains, on the extracted
-array of commit 3b5035f (capacitance only, bench fixture before the package was added),
-interpolated at the P1dB drive: 40.5 mA average and 41.5 mA rms of
-supply current, all of which returns through the core's vss, and 20.2 mA average and 25.3 mA
-rms in a drain. Near the rated-stress output the same run read 28.3 mA and 14.0 mA. The kit's current
+drive, which carries more current than the rated output. The currents are the p1db bench's
+figures at ff_hot behind the exposed-pad package (`signoff sim signoff/terda.toml p1db
+--corner ff_hot` on commit 04b7da2, P1dB 16.01 dBm): 41.96 mA average and 43.01 mA rms in vss,
+all of which returns through the core's vss, and 20.79 mA average and 26.02 mA rms in a drain.
+The kit's current
 densities are from the SG13G2 Process Specification, Rev. 1.2, section 2.15 (11 years at
 105 C): 2 mA/um for Metal2 to Metal5, 15 mA/um for TopMetal1, 0.4 mA a cut for Via1 to Via4
 and 1.4 mA a cut for TopVia1. They are DC limits, and the kit gives none for rms current, so
 the larger of average and rms is held to them. Each strap carries the whole current of its
-net, and the vss row buses are checked as if fed from one end. The output row buses take half
-of their row's current, because the straps of both sides are joined. The script counts the
+net, and every row bus is checked as if fed from one end, where it carries its whole row: half
+the slots of one side, 25.24 / 2 = 12.62 mA rms at ff_hot. The vss row bus returns the same
+current as the output row bus of its row. The script counts the
 cuts that Magic draws in each via area (the counts agree with the GDS), writes every check to
 build/layout/magic.log and stops when one falls short:
 
 | Item | Current, mA | Needs | Drawn |
 |---|---|---|---|
-| vss strap, TopMetal1, each side | 41.5 | 2.77 um | 6.0 um |
-| outp and outn straps, TopMetal1, each side | 25.3 | 1.69 um | 4.0 um |
-| vss row bus, Metal4 | 10.4 | 5.19 um | 8.0 um |
-| output row bus, Metal4 (half of 12.7 mA) | 6.3 | 3.16 um | 3.8 um |
-| vss row to strap, Via4 and TopVia1 | 10.4 | 26 and 8 cuts | 192 and 54 cuts |
-| output row to strap, Via4 and TopVia1 | 12.7 | 32 and 10 cuts | 56 and 12 cuts |
-| slot source strap, Metal3 | 1.30 | 0.65 um | 2.6 um |
-| slot source strap, Via3 and Via2 | 1.30 | 4 and 4 cuts | 15 and 6 cuts |
-| slot drain riser, Metal3 | 1.58 | 0.79 um | 1.0 um |
-| slot drain riser Via3, drain strap Via2 | 1.58 | 4 and 4 cuts | 16 and 14 cuts |
+| vss strap, TopMetal1, each side | 43.01 | 2.87 um | 6.0 um |
+| outp and outn straps, TopMetal1, each side | 26.02 | 1.73 um | 4.0 um |
+| vss row bus, Metal4 | 13.01 | 6.50 um | 8.0 um |
+| output row bus, Metal4 and Metal5 | 13.01 | 6.50 um | 3.8 + 3.0 um |
+| vss row to strap, Via4 and TopVia1 | 13.01 | 33 and 10 cuts | 192 and 54 cuts |
+| output row to strap, Via4 and TopVia1 | 13.01 | 33 and 10 cuts | 56 and 12 cuts |
+| slot source strap, Metal3 | 1.63 | 0.81 um | 2.6 um |
+| slot source strap, Via3 and Via2 | 1.63 | 5 and 5 cuts | 20 and 15 cuts |
+| slot lv drain, Via2 | 1.63 | 5 cuts | 6 cuts |
+| slot drain riser, Metal3 | 1.63 | 0.81 um | 1.0 um |
+| slot drain riser Via3, drain strap Via2 | 1.63 | 5 and 5 cuts | 16 and 14 cuts |
 
 The cascode lines, gp, gn and the driver row's tracks carry only charge and leakage, and keep
 the widths of the strip.
