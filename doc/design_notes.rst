@@ -668,3 +668,15 @@ which needs 6.50 um of metal against the 6.4 um drawn, and each slot's lv drain 
 through 4 Via2 cuts rated at 1.6 mA. The layout script stopped on the second. The Metal5 bar of
 the output bus went from 2.6 to 3.0 um and the drain's two Via2 columns from 0.9 to 1.3 um, 6
 cuts in all. DRC and LVS of terda_core pass (signoff run signoff/terda_core.toml --only drc,lvs).
+
+pd bench at the crossings
+-------------------------
+
+The pd bench stopped with 'Timestep too small' at 85.3 ns at ff_wcs_hot, and at the cold
+crossings it had not finished after 30 minutes (ss_bcs_cold: 17 CPU minutes and still inside
+the first microsecond). With abstol 1e-10 the hot run finishes. At -40 C the nodes of the
+powered-down blocks float on leakage, and a copy of the cold deck with reltol 1e-3 had reached
+only 14 ns after 13 CPU minutes. 1 TOhm from every node to ground (rshunt) gives them a DC
+path: ss_bcs_cold then finished in 8.8 CPU minutes (0.22 uA), and ff_wcs_hot read 3.133 uA
+against 3.130 uA without the shunts, in 9.3 CPU minutes (signoff sim of the crossings
+configuration).

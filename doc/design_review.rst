@@ -276,6 +276,14 @@ row is judged behind it. No limit was eased.
        the other path at code 3 so that its cg4 cascodes see the full swing. An OFDM signal
        with 9 dB of peak-to-average ratio must then average -1 dBm or less.
      - stress bench, project row stress_rated (vdg_peak_rated_v at most 3.6 V, every corner)
+   * - K5
+     - The model's compression was fitted to the same 900 MHz sweep that model_agreement
+       compares it with, so the row measured the fit and not a prediction (0.009 to 0.033 dB).
+     - medium
+     - The compression is fitted to a block run of its own, and the fixture sweep at 900 MHz
+       is only compared. On that fit the model read 1.26 to 2.31 dB above the transistors,
+       which R4 below takes up.
+     - model bench (model_agreement, with the fit's own figures printed apart)
    * - K6
      - scripts/crossings.py merged configurations itself and judged each figure against its
        limits, ignoring the corners of a row, as_printed and the rule for a negative figure
@@ -292,8 +300,8 @@ row is judged behind it. No limit was eased.
      - low
      - The crossings gain sf and fs cold at the supply that stresses the level shifters and the
        vc header most, and slow and cold at the high RF supply. The pd bench ramps both supplies
-       from 0 in 20 ns, so the sequencer's latches settle on the ramp. Every bench was rerun at
-       every crossing from a clean clone at the final commit.
+       from 0 in 20 ns, so the sequencer's latches settle on the ramp. Every bench is rerun at
+       every crossing from a clean clone of the commit that doc/crossings.rst names.
      - make crossings, doc/crossings.rst (generated)
    * - K8
      - The pd bench carried the synthesized sequencer (280 cells), not the routed one with its
@@ -466,3 +474,63 @@ unless the row says otherwise. No limit was eased.
        margin case. P1dB 14.67 dBm and OIP3 26.31 dBm at tt. The OIP3 aim of 26.5 dBm is
        not met; design notes, the package's cost.
      - p1db and oip3 benches; stability bench (cases 9 and 10 on one wire)
+   * - R3
+     - The startup bench failed at the crossing ss_bcs_cold with 4 wrong states: cg1 of both
+       paths reached 0.1028 V when the logic supply ramped after the RF supply. The clamps
+       were already off and the line driver's pull-down not yet on while vc rose, and the
+       drawn core coupled 67 fF from vc onto cg1 against 5 to 8 fF for cg2 to cg4.
+     - high
+     - A vss shield line between vc and cg1 in every row and a vss spine between their
+       spines, so every line takes 4.4 to 5.1 fF from vc (make extract), and a 1 um hv NMOS
+       hold-down on each line in terda_ls, gated by the translator's inverted input, so the
+       line is held low whenever its bit is low and the logic supply is up.
+     - startup bench at ss_bcs_cold (0 wrong states, cg1 peak 1.7 mV) and at every corner
+       and crossing
+   * - R4
+     - The model's compression was fitted to a held-drain block run with an ideal vss, so it
+       could not see the second-harmonic ground bounce, and its law had no drain knee. The
+       model read P1dB 1.26 to 2.31 dB above the transistors.
+     - high
+     - A law for each side against the model's own vss pin, so the even-order current flows
+       through the fixture's package wires, a drain knee fitted from a packaged DC output
+       characteristic, and every fit from block runs with the package in place. The model
+       bench prints the OIP3 error beside the P1dB error. Design notes, path model per side.
+     - model bench at every corner (model_agreement); model_ac and aclr
+   * - R5
+     - The pd bench stopped with 'Timestep too small' at 85.3 ns at the crossing ff_wcs_hot,
+       inside the row's own corner, and did not finish within 30 minutes at the four cold
+       crossings.
+     - medium
+     - abstol 1e-10, and 1 TOhm from every node to ground, which gives the powered-down
+       blocks a DC path at -40 C (2.75 pA a node at 2.75 V). The deck then reads 3.133 uA at
+       ff_wcs_hot against 3.130 uA without the shunts, in 9.3 CPU minutes, and finishes at
+       ss_bcs_cold in 8.8 CPU minutes.
+     - pd bench at every crossing (doc/crossings.rst)
+   * - R6
+     - The core's output row buses were sized for current from both ends, while the layout
+       script's own rule lets the level above meet the core on one side only: 12.6 mA rms
+       from one side needs 6.3 um of Metal4 against 3.8 um drawn.
+     - medium
+     - Every row bus is checked as fed from one end. The output bus is 3.8 um of Metal4 and
+       3.0 um of Metal5 tied at every slot, sized from the P1dB record behind the exposed
+       pad (26.02 mA rms a drain at ff_hot).
+     - the sizing lines of magic.log, which stop make layout on a shortfall
+   * - R7
+     - The RC view read 0.40 dB less gain than the capacitance-only view already at code 0,
+       which the vss drop at code 4 does not explain.
+     - low
+     - The loss was source degeneration: each lv source column had 7.3 Ohm to the port, on
+       two columns with three Via2 each. The sources now take three columns with five Via2
+       each. The gap is 0.30 dB, most of it the device generator's own contacts and columns.
+       Design notes.
+     - terda_core_rc gain bench (gain_step_rc at every corner)
+   * - R8
+     - CI took 36.8 minutes on a clean clone (244 CPU minutes), over its 30-minute aim. The
+       whole bench ran 17 to 18 minutes a corner and the model bench reran the transistors'
+       full p1db and oip3 decks.
+     - medium
+     - The model bench searches the transistors' P1dB from the model's own compression point
+       (4 levels instead of 13) and settles its two tones for 40 ns. The whole deck runs at
+       reltol 2e-4 with the carriers from 450 ns. Each bench has a CPU budget, printed in the
+       README beside the times of the final CI run.
+     - .ci/run on a clean clone (README, CI time)

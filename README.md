@@ -119,7 +119,7 @@ bench. [signoff/pending](signoff/pending) lists what is not met or not built, an
 | terda_analog | spice/terda_analog.spice | Two paths with outp and outn joined |
 | terda_sequencer | rtl/terda_sequencer.sv | Enable synchronizer, REST_CYCLES power-down hold (8), WAKE_CYCLES wait (12), target taken when two samples agree, code walk, clock gating by sg13g2_lgcp_1 |
 | terda_sequencer_gates | flow/, built into build/flow/terda_sequencer_gates.spice | The sequencer synthesized by the stock ORFS flow (280 kit cells), converted to a SPICE netlist of kit cells by flow/gates_to_spice.py for the pd bench |
-| terda_path_model | model/terda_path.va | Verilog-A model of one path, pin for pin with terda_path: transconductance per conducting cell, Rapp compression with a cubic term, supply sensitivity of gm and of the compression current, output capacitance on and off, a continuous wake-up state, the iref pin. Compiled with OpenVAF by `make model`; its parameters are fitted at each corner by the model bench |
+| terda_path_model | model/terda_path.va | Verilog-A model of one path's transistor blocks, pin for pin with terda_path: per side, a transconductance per conducting cell on that side's half of the input against the model's own vss, Rapp compression with a cubic term, an even-order current that returns through vss, and a tanh drain knee; a centre-tapped input termination, supply sensitivity of gm and of the compression current through the vc filter's pole, output capacitance on and off, a continuous wake-up state, the iref pin. The path's passives (the output routes, and the macro's snubber and decap) stay beside it as in terda_path. Compiled with OpenVAF by `make model`; its parameters are fitted at each corner by the model bench |
 
 ## Ports of the analog macro
 
@@ -296,19 +296,19 @@ The whole macro (signoff/terda.toml) has not been run on the redrawn core.
 | mu | S-parameters from the differential input to the 50 Ohm side of the transformer, codes 0 and 4, 10 MHz to 10 GHz | mu_min |
 | startup | 100 ns and 10 us ramps of each supply in both orders, pd low and undefined while the logic supply ramps, peaks over the ramps | wrong_bits |
 | aggregation | AC gain of each path with the other down and running | shift_db |
-| model | Command bench. Block runs of one path at the corner (AC gain per code at two supplies, the p1db bench's levels at 900 MHz with a search around 1 dB of compression, a wake-up with the drains held at vdd), the fit, then the fitted model through the same source and transformer | p1db_dbm, p1db_error_db, gain_code4_db, step_db, wake_us, fitted parameters |
+| model | Command bench. Block runs of one path at the corner behind the package (AC gain per code at two supplies, a DC output characteristic for the knee, compression at 900 MHz with the drains' board side held at vdd, a wake-up), the fit with four rounds of the model in the same packaged block, then the fitted model through the same source and transformer against the transistors' P1dB (searched from the model's compression point, two levels 1 dB apart) and OIP3 (the oip3 bench's tones after 40 ns) | p1db_dbm, p1db_error_db, oip3_error_db, gain_code4_db, step_db, wake_us, fitted parameters |
 | model_ac | Command bench. The AC block runs of the model bench alone, the small-signal parameters fitted from them, and the model's gain per code through the fixture against the transistors' | gain_code4_db, gain_error_db, step_db |
-| aclr | Command bench. The model fitted as above from AC and compression runs, then 59 tones 100 kHz apart at 900 MHz with seeded phases at -5 dBm output, 10 us coherent record | aclr_dbc, lower and upper side |
+| aclr | Command bench. The model fitted behind the package as in the model bench, then 59 tones 100 kHz apart at 900 MHz with seeded phases at -5 dBm output, 10 us coherent record | aclr_dbc, lower and upper side |
 | logic | Command bench, no corner. Self-checking SystemVerilog testbench around a reference model in Icarus (36 directed and random cases at WAKE_CYCLES 12 and REST_CYCLES 8, 54 at 30 and 20), the reset test with the kit's clock-gate model, and the RTL in d_cosim driving the path model | failures, unknown_outputs, cosim_step_db |
 | flow | Command bench, no corner. flow/run.sh through the stock ORFS flow to a routed block, then OpenSTA on the routed netlist and parasitics, one corner at a time | setup_slack_ns, hold_slack_ns, route_violations |
 
 Every bench reaches the macro through the package that benches/bench.inc states as
 ``terda_package``: a bond wire of 1 nH and 0.1 Ohm on every pin of the chip (vdd, vdd_logic,
-the RF pins and iref), vss on two such wires in parallel (0.5 nH, 0.05 Ohm, their mutual
-inductance left out), and 100 fF from each RF pad (in1p to in2n, outp, outn) to the die's vss.
-pd and the gain bits come from the sequencer on the same die, so they reach the analog macro
-without a wire. The stability bench also runs the vss
-on one wire as a margin case. Gains are taken at the board side of the wires.
+the RF pins and iref), 100 fF from each RF pad (in1p to in2n, outp, outn) to the die's vss, and
+vss on the package's exposed pad through six 0.45 nH down bonds (coupling 0.3 between every
+pair) and 0.05 nH of vias, 0.24 nH in all. pd and the gain bits come from the sequencer on the
+same die, so they reach the analog macro without a wire. The stability bench also runs vss on
+one 1 nH wire as a margin case. Gains are taken at the board side of the wires.
 
 One-path benches instantiate terda_analog with the other path powered down. The transformer
 (two coupled 100 nH primary halves and a 100 nH secondary, k = 0.995, Q = 30 at 700 MHz as a
