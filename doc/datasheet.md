@@ -180,14 +180,20 @@ synthesis and 334 after routing (with clock and repair buffers) on a 164.5 by 16
 
 ## Behavioural model
 
-model/terda_path.va is a Verilog-A model of one path, with the pins of terda_path in the same
-order (vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4), so that a deck can
-swap one for the other. `make model` compiles it with OpenVAF for ngspice. Its differential
-output current is gm times the input voltage, with gm per conducting cell times 1 + g1 + 2 g2
-+ 4 g3 + 8 g4 cells, compressed by a Rapp law with a cubic term. gm and the compression current
-follow vdd linearly, and the gain follows a wake-up state that lags pd by tau_wake and counts
-only past wake_on. Every parameter defaults to its fit at tt, and the model bench fits them
-again at each corner from block runs of the transistors.
+model/terda_path.va is a Verilog-A model of one path's transistor blocks (terda_input,
+terda_bias, terda_vc and terda_core), with the pins of terda_path in the same order (vdd,
+vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4). A deck that swaps it in for
+terda_path must keep the path's passives beside it, as the model bench does: the output routes,
+and the macro's snubber and decap (terda_damp). `make model` compiles it with OpenVAF for
+ngspice. Each drain carries its own current, driven by its own half of the input against the
+model's vss pin, so the even-order current leaves through vss and the package's wires as it
+does on transistors. The current is gm per conducting cell times 1 + g1 + 2 g2 + 4 g3 + 8 g4
+cells, compressed by a Rapp law with a cubic term, plus an even-order term, and a tanh knee
+takes it down as the drain nears the common-source devices' saturation. The input termination
+is centre-tapped to vss. gm and the compression current follow vdd through the pole of the vc
+filter, and the gain follows a wake-up state that lags pd by tau_wake and counts only past
+wake_on. Every parameter defaults to its fit at tt, and the model bench fits them again at each
+corner from block runs of the transistors behind the package.
 
 | Parameter | Meaning | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
