@@ -680,3 +680,23 @@ only 14 ns after 13 CPU minutes. 1 TOhm from every node to ground (rshunt) gives
 path: ss_bcs_cold then finished in 8.8 CPU minutes (0.22 uA), and ff_wcs_hot read 3.133 uA
 against 3.130 uA without the shunts, in 9.3 CPU minutes (signoff sim of the crossings
 configuration).
+
+CI over 30 minutes, again
+-------------------------
+
+The CI run of eba051b took 36.8 minutes (244 CPU minutes). The model bench then took 16 to 19 CPU
+minutes a corner, because it reran the transistors' full p1db and oip3 decks. It now searches
+the transistors' P1dB from the model's own compression point (4 levels instead of 13) and
+settles its two tones for 40 ns, and takes 5.5 to 7.6 CPU minutes a corner. The stability bench
+went from about 20 to 7.7 CPU minutes at tt, because the better damped loop lets the solver take
+longer steps. The whole bench runs at reltol 2e-4 with its carriers from 450 ns (15.5 against
+20.8 CPU minutes at tt), and the RC view's gain bench solves two frequencies instead of three.
+
+The CI run of 00048ef with these changes still took 38.4 minutes on a clean clone (235 CPU
+minutes, user and system time of the whole script). The exposed-pad ground and the model's
+packaged fit cost time elsewhere: aclr now runs the packaged fit (4.0 to 4.8 CPU minutes a
+corner), and the whole bench still takes about 15 CPU minutes a corner. Bringing the run under
+30 minutes needs about 50 CPU minutes less. The largest single step left is the whole bench at
+reltol 1e-3 (7.7 against 20.8 CPU minutes at tt), which read the code-4 gain 0.06 dB under the
+reltol 1e-4 run. We did not take it, because function_gain at ss_lowv_hot sits within 0.01 dB
+of its 13 dB design aim. The README gives each bench's budget beside its measured time.

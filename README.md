@@ -21,87 +21,120 @@ sequencer wakes each path, waits, and walks its thermometer code one step per cl
 
 ## Results
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit 1bd6c97
-(`signoff run signoff/terda.toml` and `signoff run signoff/terda_core.toml`, both SIGNOFF PASS).
-The drawn core terda_core of both paths is simulated extracted (Magic, capacitance only,
-fingers merged by `make extract`), and the blocks outside it (terda_bias, terda_input,
-terda_vc) as schematics with estimated junction areas and wire loads. signoff prints such rows
-as met on the schematic, and the p1db_extracted row as met on the layout. The model rows come
-from the Verilog-A path model fitted at the same corner, the logic rows from the RTL, and the
-flow rows from the routed sequencer. Corners: tt (2.5 V, 1.2 V, 27 C), ss_cold (2.25 V,
-1.08 V, -40 C, slow passives), ff_hot (2.75 V, 1.32 V, 85 C, fast passives). The datasheet,
-[doc/datasheet.md](doc/datasheet.md), gives the same figures as a user reads them, with curves.
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 00048ef with an
+empty HOME (38.4 minutes, SIGNOFF PASS for signoff/terda.toml, signoff/terda_core.toml and
+signoff/terda_core_rc.toml). The drawn core terda_core of both paths is simulated extracted
+(Magic, capacitance only, fingers merged by `make extract`), and the blocks around it
+(terda_bias, terda_input, terda_vc, terda_damp) as schematics with estimated junction areas and
+wire loads, so signoff prints those rows as met on the schematic. The terda_core rows run the
+same core as layout, and the terda_core_rc rows run it with its wire resistance. The model rows
+come from the Verilog-A path model fitted at the same corner, the logic rows from the RTL, and
+the flow rows from the routed sequencer. Every bench reaches the macro through the package of
+benches/bench.inc (an exposed pad with six vss down bonds, see Benches). Corners: tt (2.5 V,
+1.2 V, 27 C), ss_cold (2.25 V, 1.08 V, -40 C, slow passives), ff_hot (2.75 V, 1.32 V, 85 C,
+fast passives). Where a row has several values at a corner (steps, cases, mismatch samples)
+the table gives their range. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the
+same figures as a user reads them, with curves.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| gain_step, each of 4 steps at 500 and 900 MHz | 5.4 to 6.6 dB | 6.02 to 6.11 | 6.02 to 6.11 | 6.02 to 6.11 | gain |
-| p1db, 900 MHz, code 4 (terda.toml) | at least 7 dBm | 14.96 | 12.58 | 16.10 | p1db |
-| p1db_extracted (terda_core.toml) | at least 7 dBm | 14.96 | 12.58 | 16.10 | p1db |
-| oip3, 696 and 702 MHz | at least 16 dBm | 27.1 | 24.5 | 28.6 | oip3 |
-| ripple_rf, worst sideband | at most -50 dBc | -66.0 | -66.2 | -65.0 | ripple |
-| ripple_logic, worst sideband | at most -50 dBc | -105.8 | -104.9 | -104.6 | ripple |
-| ripple_rf_settled, ripple_logic_settled (project rows) | at most 0.5 dB | 0.05, 0.08 | 0.04, 0.08 | 0.09, 0.11 | ripple |
-| wakeup | at most 1 us | 0.30 | 0.51 | 0.21 | wakeup |
-| pd_current, both supplies, sequencer as kit cells | at most 10 uA at ff_hot | | | 2.82 | pd |
-| quiescent, RF supply per path | at most 45 mA at tt | 24.2 | | | quiescent |
-| function_typical_gain, function_gain | at least 12 dB | 15.2 | 15.3 | 14.8 | whole |
-| function_typical_range, function_range | 21.6 to 26.4 dB | 24.10 to 24.40 | 24.03 to 24.34 | 24.12 to 24.41 | whole |
-| function_target, en to target gain (project row) | at most 1.0 us | 0.88 | 0.91 | 0.87 | whole |
-| stability, ring 200 ns after a kick | at most 1 mV | 0.0002 | 0.0005 | 0.00003 | stability |
-| stability_mu, smallest mu (project row) | at least 1 | 1.020 | 1.020 | 1.020 | mu |
-| startup, wrong states | 0 | 0 | 0 | 0 | startup |
-| model_p1db, model P1dB | at least 7 dBm | 14.95 | 12.55 | 16.12 | model |
-| model_agreement, model against transistors | at most 1 dB | 0.009 | 0.033 | 0.024 | model |
-| model_gain, model gain at code 4 (project row) | at least 12 dB | 15.11 | 15.30 | 14.74 | model_ac |
-| logic_bench, testbench failures | 0 | 0 | | | logic |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | logic |
-| flow_setup, worst of slow and fast | at least 0 ns | 9.92 | | | flow |
-| flow_hold, worst of slow and fast | at least 0 ns | 0.099 | | | flow |
-| flow_route, violations after routing | 0 | 0 | | | flow |
-| aclr on the model (stretch) | at least 45 dBc | 68.1 | 63.3 | 71.5 | aclr |
-| aggregation (stretch) | at most 0.3 dB | 0.01 to 0.11 | 0.02 to 0.12 | 0.01 to 0.11 | aggregation |
-| cascode_stress, peak drain-gate (recorded) | none | 4.29 V | 3.63 V | 4.77 V | p1db |
+The three tables are written by `scripts/results.py CONFIG build/signoff/NAME` from the
+values that signoff stored in that run.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| gain_step | 5.4 to 6.6 dB | 6.02 to 6.114 | 6.02 to 6.113 | 6.02 to 6.116 | schematic | gain |
+| gain_step_mismatch | 5.4 to 6.6 dB | 5.938 to 6.131 |  |  | schematic | gain |
+| p1db | at least 7 dBm | 14.66 | 12.17 | 16.01 | schematic | p1db |
+| oip3 | at least 16 dBm | 26.3 | 23.96 | 27.74 | schematic | oip3 |
+| cascode_stress (stretch) | none | 4.264 | 3.589 | 4.799 | schematic | p1db |
+| ripple_rf | at most -50 dBc | -66.09 | -64.18 | -65.06 | schematic | ripple |
+| ripple_logic | at most -50 dBc | -104.6 | -105 | -103.8 | schematic | ripple |
+| ripple_rf_mismatch | at most -50 dBc | -66.17 to -66.08 |  |  | schematic | ripple |
+| ripple_logic_mismatch | at most -50 dBc | -105.1 to -104.1 |  |  | schematic | ripple |
+| wakeup | at most 1 us | 0.303 | 0.5075 | 0.2137 | schematic | wakeup |
+| pd_current | at most 10 uA |  |  | 3.133 | schematic | pd |
+| quiescent | at most 45 mA | 24.16 |  |  | schematic | quiescent |
+| function_typical_gain | at least 12 dB | 15.05 |  |  | schematic | whole |
+| function_typical_range | 21.6 to 26.4 dB | 24.11 to 24.4 |  |  | schematic | whole |
+| function_gain | at least 12 dB | 15.05 | 15.15 | 14.72 | schematic | whole |
+| function_range | 21.6 to 26.4 dB | 24.11 to 24.4 | 24.04 to 24.34 | 24.13 to 24.41 | schematic | whole |
+| stability | at most 1 mV | 1.771e-07 to 0.0001687 | 1.771e-07 to 0.0005248 | 1.479e-07 to 3.405e-05 | schematic | stability |
+| startup | at most 0 | 0 | 0 | 0 | schematic | startup |
+| model_agreement | at most 1 dB | 0.6714 | 0.5216 | 0.7672 | schematic | model |
+| model_p1db | at least 7 dBm | 15.33 | 12.69 | 16.78 | schematic | model |
+| logic_bench | at most 0 | 0 |  |  | schematic | logic |
+| logic_reset | at most 0 | 0 |  |  | schematic | logic |
+| flow_setup | at least 0 ns | 9.921 |  |  | configured | flow |
+| flow_hold | at least 0 ns | 0.099 |  |  | configured | flow |
+| flow_route | at most 0 | 0 |  |  | configured | flow |
+| aclr (stretch) | at least 45 dBc | 66.61 | 62.26 | 69.15 | schematic | aclr |
+| aggregation (stretch) | at most 0.3 dB | 0.007162 to 0.1148 | 0.008705 to 0.1179 | 0.006278 to 0.1104 | schematic | aggregation |
+| stability_cm | at most 1 mV | 0 to 0.001 | 0 to 0.001 | 0 to 0.001 | schematic | stability |
+| stability_gate | at most 1 mV | 0 to 0.0141 | 0 to 0.017 | 0 to 0.0113 | schematic | stability |
+| stability_early_dm | at most 1 mV | 7.264e-06 to 0.0668 | 4.854e-06 to 0.04746 | 1.074e-05 to 0.0915 | schematic | stability |
+| stability_early_cm | at most 1 mV | 0 to 0.002 | 0 to 0.002 | 0 to 0.002 | schematic | stability |
+| stress_rated | at most 3.6 V | 3.305 | 3.056 | 3.554 | schematic | stress |
+| function_target | at most 1 us | 0.8832 | 0.9136 | 0.8749 | schematic | whole |
+| ripple_rf_settled | at most 0.5 dB | 0.05035 | 0.01752 | 0.08814 | schematic | ripple |
+| ripple_logic_settled | at most 0.5 dB | 0.08851 | 0.06652 | 0.119 | schematic | ripple |
+| stability_mu | at least 1 | 1.012 | 1.016 | 1.006 | schematic | mu |
+| model_gain | at least 12 dB | 14.79 | 14.94 | 14.45 | schematic | model_ac |
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| p1db_extracted | at least 7 dBm | 14.66 | 12.17 | 16.01 | layout | p1db |
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| gain_step_rc | 5.4 to 6.6 dB | 5.923 to 6.015 | 5.922 to 6.017 | 5.928 to 6.013 | layout | gain |
+| ir_drop_rc (stretch) | at most 10 mV | 6.769 | 6.259 | 7.259 | layout | ir_drop |
 
 The logic and flow rows run at one corner (tt in the table), because the RTL simulates no
 process corner and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-Liberty corners with a 5 percent derate. Setup slack is 9.92 ns slow and 10.56 ns fast, hold
-slack 0.375 ns slow and 0.099 ns fast, at 50 MHz with 1 ns of setup uncertainty.
+Liberty corners with a 5 percent derate. The worst setup slack is 9.92 ns and the worst hold
+slack 0.099 ns, at 50 MHz with 1 ns of setup uncertainty.
 
-Design figures printed beside the rows, from the same run:
+Design figures printed beside the rows, from the run folders of the same run:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| output power at which a cascode's peak drain-gate voltage reaches 3.6 V | 10.6 dBm | 12.4 dBm | 8.4 dBm | p1db |
-| rms drain-gate voltage over all 64 cascodes at the P1dB drive (judged against 3.3 V) | 2.80 V | 2.45 V | 3.11 V | p1db |
+| voltage gain at code 4, 900 MHz and 500 MHz | 15.00, 16.91 dB | 15.16, 17.14 dB | 14.65, 16.50 dB | gain |
+| transducer gain at P1dB | 11.53 dB | 12.04 dB | 10.79 dB | p1db |
+| output power at which a cascode's peak drain-gate voltage reaches 3.6 V, one carrier | 10.49 dBm | 12.25 dBm | 8.32 dBm | p1db |
+| peak envelope power at which a cascode reaches 3.6 V, both paths driven | 10.67 dBm | 12.47 dBm | 8.48 dBm | stress |
+| rms drain-gate voltage over all 64 cascodes at the P1dB drive (judged against 3.3 V) | 2.78 V | 2.43 V | 3.10 V | p1db |
 | lowest lv drain voltage of a conducting cell at the P1dB drive | 0.36 V | 0.26 V | 0.47 V | p1db |
-| quiescent current at the start of every P1dB record | 24.16 mA | 22.32 mA | 25.97 mA | p1db |
-| peak common-source gate voltage during wake-up (final value) | 0.648 V (0.625) | 0.722 V (0.698) | 0.578 V (0.556) | wakeup |
-| iref pin voltage in power-down | | | 15.8 mV | pd |
-| logic supply share of the power-down current (sequencer leakage) | | | 2.76 uA | pd |
+| quiescent current at the start of every P1dB record | 24.16 mA | 22.31 mA | 25.97 mA | p1db |
+| vss current at P1dB, average and rms, one path | 36.97, 37.82 mA | 30.00, 30.39 mA | 41.97, 43.02 mA | p1db |
+| drain current at P1dB, average and rms, one side | 18.35, 22.68 mA | 14.89, 17.78 mA | 20.79, 26.02 mA | p1db |
+| vss current of both paths at code 4 at the rated peak envelope power, rms | 49.75 mA | 46.10 mA | 53.30 mA | stress |
+| peak common-source gate voltage during wake-up (final value) | 0.648 V (0.625) | 0.722 V (0.698) | 0.578 V (0.557) | wakeup |
+| iref pin voltage in power-down | | | 15.9 mV | pd |
+| logic supply share of the power-down current (sequencer leakage) | | | 3.07 uA | pd |
 | power-down entry, pd rising to vc under 0.1 V | 0.17 us | 0.24 us | 0.12 us | whole |
-| vc dip during the walk to code 4 | 143 mV | 130 mV | 149 mV | whole |
-| voltage gain at code 4, 900 MHz | 15.1 dB | 15.3 dB | 14.8 dB | gain |
-| frequency and code of the smallest mu | 10 GHz, code 4 | 10 MHz, code 0 | 10 GHz, code 4 | mu |
-| model wake-up against the transistors' block run | 0.288 / 0.302 us | 0.485 / 0.499 us | 0.217 / 0.214 us | model |
-| steps of the sequencer walking the model in d_cosim | 6.02 dB each of 4 | | | logic |
+| vc dip during the walk to code 4 | 146 mV | 132 mV | 151 mV | whole |
+| frequency and code of the smallest mu | 7.1 GHz, code 4 | 7.1 GHz, code 4 | 7.9 GHz, code 4 | mu |
+| model OIP3 against the transistors', error | 26.73 / 26.32 dBm, 0.41 dB | 24.43 / 23.98 dBm, 0.46 dB | 28.00 / 27.78 dBm, 0.22 dB | model |
+| model wake-up against the transistors' block run | 0.288 / 0.303 us | 0.485 / 0.501 us | 0.217 / 0.215 us | model |
 
 The peak gate voltage during wake-up includes the 900 MHz carrier on the gate. The peak
-drain-gate voltage is taken against the grounded cascode gates of the powered-down path. At
-ff_hot the idle path's cascodes reach 3.6 V peak at 8.4 dBm of output, so above that power the
-peak stress exceeds the sg13_hv rating by more than 10 percent while the rms stays under 3.3 V.
-mu stays near 1.02 at every corner because the path is nearly unilateral and the open drains
-seen through the transformer model are almost lossless, so the margin is set by the
-transformer's losses. The vc dip exceeds the plan's 50 mV budget since the line hold
-capacitors were added; doc/design_notes.rst says why no row is affected. The sequencer's
-280 cells leak about 2.7 uA at ff_hot, which now dominates the power-down current.
+drain-gate voltage is taken against the grounded cascode gates of the powered-down path, and
+the rated peak envelope power of the macro (8.0 dBm at the load) stays under the stress figure
+at every corner (stress_rated). mu stays near 1.01 at every corner because the path is nearly
+unilateral and the open drains seen through the transformer model are almost lossless, so the
+margin is set by the transformer's losses. The vc dip exceeds the plan's 50 mV budget since the
+line hold capacitors were added; doc/design_notes.rst says why no row is affected. The
+sequencer's 334 routed cells draw about 3 uA at ff_hot, which dominates the power-down current.
 
-The mismatch rows run at tt with fixed seeds in the same CI run. gain_step_mismatch, 30
-samples: every step from 5.96 to 6.14 dB. ripple_rf_mismatch, 10 samples: -66.0 dBc at worst.
-ripple_logic_mismatch, 10 samples: -105.3 dBc at worst. A longer run of 250 samples and every
-bench at the crossings of the ranges (slow and hot at the low supply is the weakest for large
-signal: P1dB 9.7 dBm, OIP3 21.3 dBm) are in [doc/crossings.rst](doc/crossings.rst), where every
-row passes; those runs were made on commit 80f9652 with the sequencer still as RTL in the pd
-bench. [signoff/pending](signoff/pending) lists what is not met or not built, and is empty.
+The design aims for the package's cost were code-4 gain at 900 MHz of at least 15.0 dB, P1dB of
+at least 14.5 dBm and OIP3 of at least 26.5 dBm at tt, and function_gain of at least 13 dB at
+ss_lowv_hot. This run reads 15.00 dB (14.998), 14.66 dBm and 26.30 dBm, so the gain aim is
+missed by 0.002 dB and the OIP3 aim by 0.2 dB. doc/design_notes.rst (the package's cost)
+records the attempts, and doc/crossings.rst gives function_gain at ss_lowv_hot.
+
+The mismatch rows run at tt with fixed seeds in the same CI run (30 samples of the gain bench,
+10 of the ripple bench). Every bench at the crossings of the ranges is in
+[doc/crossings.rst](doc/crossings.rst), which names its commit. [signoff/pending](signoff/pending)
+lists what is not met or not built.
 
 ## Blocks
 
@@ -258,27 +291,12 @@ finger of a common-source device, where the current enters the net.
 
 ### Results of the redrawn core
 
-| Figure | tt | ss_cold | ff_hot | Configuration, bench |
-|---|---|---|---|---|
-| gain_step_rc, the 8 steps (limit 5.4 to 6.6 dB) | 5.92 to 6.02 | 5.92 to 6.02 | 5.93 to 6.01 | terda_core_rc, gain |
-| 3 to 4 step at 500 and 900 MHz | 5.92, 6.01 | 5.92, 6.01 | 5.93, 6.01 | terda_core_rc, gain |
-| gain at code 4, 900 MHz | 14.89 dB | 15.11 dB | 14.50 dB | terda_core_rc, gain |
-| ir_drop_mv, vss rise at code 4 | 7.23 mV | 6.69 mV | 7.76 mV | terda_core_rc, ir_drop |
-| p1db_extracted (at least 7 dBm) | 15.14 dBm | 12.82 dBm | 16.20 dBm | terda_core, p1db |
+The rows of signoff/terda_core.toml (p1db_extracted) and signoff/terda_core_rc.toml
+(gain_step_rc, ir_drop_rc) are in the Results tables, from the same CI run. On the view with
+wire resistance the code-4 gain reads 0.30 dB under the capacitance-only view at code 0, most
+of it the device generator's own source contacts (doc/design_notes.rst). The planted fault
+layout_gate_line is caught by lvs in the same run.
 
-The gain_step_rc rows come from `signoff run signoff/terda_core_rc.toml` on commit f48f223
-(SIGNOFF PASS, 17.2 CPU minutes for DRC, LVS, the extraction and the gain bench at three
-corners), with the bench fixture that has the package, and the ir_drop figures from
-`signoff sim` of the same configuration on commit 1db77e0. The strip read 22.2 mV of vss
-rise at tt in the same bench, and steps down to 5.80 dB at tt on its view with wire
-resistance. The p1db_extracted figures are hand runs of the p1db bench with `signoff sim`
-on the layout of commit 3b5035f in the bench fixture without the package. With the package
-the p1db bench found no compression at tt and ss_cold. In a hand run at ff_hot with the
-package and the bench's 10 mV drive, the path drew about 48 mA against 26 mA at its operating
-point, with the strip as well as with the array, so those runs give no figure for the core. The full `signoff run signoff/terda_core.toml` (DRC and LVS
-pass) was stopped there. The planted fault layout_gate_line is caught by lvs
-(`signoff run signoff/terda_core.toml --only faults`: 17 cascode gates on cg4 and 7 on cg3).
-The whole macro (signoff/terda.toml) has not been run on the redrawn core.
 ## Benches
 
 | Bench | What it runs | Figures |

@@ -120,47 +120,49 @@ case.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit 1bd6c97
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 00048ef
 (`signoff run signoff/terda.toml`), unless the Run column names another. Min and max are taken
 over the corners tt (2.5 V, 1.2 V, 27 C), ss_cold (2.25 V, 1.08 V, -40 C, slow passives) and
 ff_hot (2.75 V, 1.32 V, 85 C, fast passives), and Typ is tt. Source names the netlist. In
 "extracted" rows the drawn core terda_core is simulated as extracted (capacitance only) and the
-blocks around it (terda_bias, terda_input, terda_vc) as schematics with estimated junction
-areas and wire loads. "model" rows come from the Verilog-A path model fitted at the same
-corner. One path runs into the 4:1 transformer model with the other path powered down, at
-900 MHz and code 4, unless a condition says otherwise.
+blocks around it (terda_bias, terda_input, terda_vc, terda_damp) as schematics with estimated
+junction areas and wire loads. "model" rows come from the Verilog-A path model fitted at the
+same corner. One path runs into the 4:1 transformer model with the other path powered down, at
+900 MHz and code 4, behind the package above, unless a condition says otherwise.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Voltage gain | code 4, 900 MHz | 14.75 (ff_hot) | 15.13 | 15.32 (ss_cold) | dB | | extracted | gain |
-| Voltage gain | code 4, 500 MHz | 16.56 (ff_hot) | 16.99 | 17.23 (ss_cold) | dB | | extracted | gain |
-| Gain step | each of four, 500 and 900 MHz | 6.02 | 6.02 to 6.11 | 6.11 | dB | 5.4 to 6.6 | extracted | gain |
-| Gain step, mismatch | 30 samples at tt | 5.96 | | 6.14 | dB | 5.4 to 6.6 | extracted | gain |
-| Gain step, mismatch | 250 samples at tt (make mismatch, doc/crossings.rst, commit 80f9652) | 5.93 | | 6.15 | dB | | extracted | gain |
-| Voltage gain spread | code 4, 250 samples at tt, sigma | | 0.18 | | dB | | extracted | gain |
-| Whole-macro gain | both paths, after the sequencer's walk to code 4, smaller carrier | 14.83 (ff_hot) | 15.20 | 15.32 (ss_cold) | dB | at least 12 | extracted | whole |
-| Gain range | code 0 to code 4, 500 and 900 MHz carriers | 24.03 | 24.10 to 24.40 | 24.41 | dB | 21.6 to 26.4 | extracted | whole |
-| Gain shift from the other path | other path off and on, AC | 0.01 | 0.01 to 0.11 | 0.12 | dB | at most 0.3 (stretch) | extracted | aggregation |
-| Output P1dB | 50 Ohm load | 12.58 (ss_cold) | 14.96 | 16.10 (ff_hot) | dBm | at least 7 | extracted | p1db |
-| Transducer gain at P1dB | | 11.00 (ff_hot) | 11.78 | 12.33 (ss_cold) | dB | | extracted | p1db |
-| OIP3 | 696 and 702 MHz, about -6 dBm a tone | 24.5 (ss_cold) | 27.1 | 28.6 (ff_hot) | dBm | at least 16 | extracted | oip3 |
-| RF supply ripple sideband | 20 mV at 10 MHz on vdd, 0 dBm out | -66.2 (ss_cold) | -66.0 | -65.0 (ff_hot) | dBc | at most -50 | extracted | ripple |
-| Logic supply ripple sideband | 20 mV at 10 MHz on vdd_logic, 0 dBm out | -105.8 (tt) | -105.8 | -104.6 (ff_hot) | dBc | at most -50 | extracted | ripple |
-| Ripple sidebands, mismatch | 10 samples at tt, worst | | -66.0 (RF), -105.3 (logic) | | dBc | at most -50 | extracted | ripple |
+| Voltage gain | code 4, 900 MHz | 14.65 (ff_hot) | 15.00 | 15.16 (ss_cold) | dB | | extracted | gain |
+| Voltage gain | code 4, 500 MHz | 16.50 (ff_hot) | 16.91 | 17.14 (ss_cold) | dB | | extracted | gain |
+| Gain step | each of four, 500 and 900 MHz | 6.02 | 6.02 to 6.11 | 6.12 | dB | 5.4 to 6.6 | extracted | gain |
+| Gain step, mismatch | 30 samples at tt | 5.94 | | 6.13 | dB | 5.4 to 6.6 | extracted | gain |
+| Gain step, wire resistance | each of four, 500 and 900 MHz, core extracted with resistance | 5.92 | 5.92 to 6.02 | 6.02 | dB | 5.4 to 6.6 | extracted with R | gain (terda_core_rc) |
+| Whole-macro gain | both paths, after the sequencer's walk to code 4, smaller carrier | 14.72 (ff_hot) | 15.05 | 15.15 (ss_cold) | dB | at least 12 | extracted | whole |
+| Gain range | code 0 to code 4, 500 and 900 MHz carriers | 24.04 | 24.11 to 24.40 | 24.41 | dB | 21.6 to 26.4 | extracted | whole |
+| Gain shift from the other path | other path off and on, AC | 0.006 | 0.007 to 0.115 | 0.118 | dB | at most 0.3 (stretch) | extracted | aggregation |
+| Output P1dB | 50 Ohm load | 12.17 (ss_cold) | 14.66 | 16.01 (ff_hot) | dBm | at least 7 | extracted | p1db |
+| Transducer gain at P1dB | | 10.79 (ff_hot) | 11.53 | 12.04 (ss_cold) | dB | | extracted | p1db |
+| OIP3 | 696 and 702 MHz, about -6 dBm a tone | 23.96 (ss_cold) | 26.30 | 27.74 (ff_hot) | dBm | at least 16 | extracted | oip3 |
+| RF supply ripple sideband | 20 mV at 10 MHz on vdd, 0 dBm out | -66.1 (tt) | -66.1 | -64.2 (ss_cold) | dBc | at most -50 | extracted | ripple |
+| Logic supply ripple sideband | 20 mV at 10 MHz on vdd_logic, 0 dBm out | -105.0 (ss_cold) | -104.6 | -103.8 (ff_hot) | dBc | at most -50 | extracted | ripple |
+| Ripple sidebands, mismatch | 10 samples at tt, worst | | -66.1 (RF), -104.1 (logic) | | dBc | at most -50 | extracted | ripple |
 | Wake-up | pd release to within 0.5 dB of final, code 4 | 0.21 (ff_hot) | 0.30 | 0.51 (ss_cold) | us | at most 1 | extracted | wakeup |
 | Enable to target gain | en rising to within 0.5 dB of code 4, with the sequencer at 20 MHz | 0.87 (ff_hot) | 0.88 | 0.91 (ss_cold) | us | at most 1 | extracted | whole |
 | Power-down entry | pd rising to vc under 0.1 V | 0.12 (ff_hot) | 0.17 | 0.24 (ss_cold) | us | | extracted | whole |
 | Quiescent RF supply current | one path, code 4 | 22.3 (ss_cold) | 24.2 | 26.0 (ff_hot) | mA | at most 45 at tt | extracted | quiescent, p1db |
-| Power-down current | both supplies, both paths down, sequencer as kit cells with the clock running | | | 2.82 | uA | at most 10 at ff_hot | extracted, sequencer as gates | pd |
-| of which logic supply | | | | 2.76 | uA | | extracted, sequencer as gates | pd |
-| Stability factor mu | smallest over 10 MHz to 10 GHz, codes 0 and 4 | 1.020 (ff_hot) | 1.020 | 1.020 | | at least 1 | extracted | mu |
-| Ringing after an input kick | 200 ns after, codes 0 and 4 | | 0.0002 | 0.0005 (ss_cold) | mV | at most 1 | extracted | stability |
+| Power-down current | both supplies, both paths down, sequencer as kit cells with the clock running | | | 3.13 | uA | at most 10 at ff_hot | extracted, sequencer as gates | pd |
+| of which logic supply | | | | 3.07 | uA | | extracted, sequencer as gates | pd |
+| Stability factor mu | smallest over 10 MHz to 10 GHz, codes 0 and 4 | 1.006 (ff_hot) | 1.012 | 1.016 (ss_cold) | | at least 1 | extracted | mu |
+| Ringing after an input kick | 200 ns after, ten packaged kick cases | | 0.0002 | 0.0005 (ss_cold) | mV | at most 1 | extracted | stability |
+| Ringing 20 ns after a kick | differential output, common-mode drain | | 0.067, 0.002 | 0.092 (ff_hot), 0.002 | mV | at most 1 (project rows) | extracted | stability |
 | Wrong states at power-up | both supply orders, 100 ns and 10 us ramps | | 0 | 0 | | 0 | extracted | startup |
-| Peak drain-gate voltage of a cascode | at the P1dB drive | 3.63 (ss_cold) | 4.29 | 4.77 (ff_hot) | V | recorded | extracted | p1db |
-| Model P1dB | | 12.55 (ss_cold) | 14.95 | 16.12 (ff_hot) | dBm | at least 7 | model | model |
-| Model P1dB error against transistors | same corner | 0.009 (tt) | 0.009 | 0.033 (ss_cold) | dB | at most 1 | model and extracted | model |
-| Model voltage gain | code 4 | 14.74 (ff_hot) | 15.11 | 15.30 (ss_cold) | dB | at least 12 (project row) | model | model_ac |
-| ACLR | 6 MHz multitone at 900 MHz, -5 dBm out, 6 MHz offset, worse side | 63.3 (ss_cold) | 68.1 | 71.5 (ff_hot) | dBc | at least 45 (stretch) | model | aclr |
+| Peak drain-gate voltage of a cascode | at the P1dB drive | 3.59 (ss_cold) | 4.26 | 4.80 (ff_hot) | V | recorded | extracted | p1db |
+| Peak drain-gate voltage at the rated peak envelope power | both paths driven, 8.0 dBm | 3.06 (ss_cold) | 3.31 | 3.55 (ff_hot) | V | at most 3.6 (project row) | extracted | stress |
+| Model P1dB | | 12.69 (ss_cold) | 15.33 | 16.78 (ff_hot) | dBm | at least 7 | model | model |
+| Model P1dB error against transistors | same corner | 0.52 (ss_cold) | 0.67 | 0.77 (ff_hot) | dB | at most 1 | model and extracted | model |
+| Model OIP3 error against transistors | same corner | 0.22 (ff_hot) | 0.41 | 0.46 (ss_cold) | dB | | model and extracted | model |
+| Model voltage gain | code 4 | 14.45 (ff_hot) | 14.79 | 14.94 (ss_cold) | dB | at least 12 (project row) | model | model_ac |
+| ACLR | 6 MHz multitone at 900 MHz, -5 dBm out, 6 MHz offset, worse side | 62.3 (ss_cold) | 66.6 | 69.2 (ff_hot) | dBc | at least 45 (stretch) | model | aclr |
 | Sequencer setup slack | 50 MHz clock with 1 ns uncertainty, 5 percent derate, routed | 9.92 (slow) | | 10.56 (fast) | ns | at least 0 | routed netlist with parasitics | flow |
 | Sequencer hold slack | same | 0.099 (fast) | | 0.375 (slow) | ns | at least 0 | routed netlist with parasitics | flow |
 | Sequencer route violations | after detailed routing | | 0 | | | 0 | routed layout | flow |
@@ -198,18 +200,23 @@ corner from block runs of the transistors behind the package.
 | Parameter | Meaning | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
 | rin | differential input resistance | 96.9 | 105.2 | 88.6 | Ohm |
-| gm_cell | transconductance per conducting cell | 4.70 | 4.86 | 4.45 | mS |
-| gm_vdd | relative change of gm with vdd | 0.16 | 0.23 | 0.13 | 1/V |
-| isat | compression current at 16 cells | 54.0 | 50.8 | 57.6 | mA |
-| isat_vdd | relative change of isat with vdd | 0.77 | 1.31 | 0.54 | 1/V |
-| order | Rapp order | 3.16 | 2.15 | 3.48 | |
-| cubic | cubic term of the compression | 0.875 | 0.875 | 0.75 | |
-| cout, cout_off | drain capacitance per side, running and powered down | 641, 693 | 657, 711 | 626, 674 | fF |
+| rin_cm, cin_cm | centre tap of the input termination to vss | 0.1, 6.73 | 0.1, 6.48 | 0.1, 6.87 | Ohm, pF |
+| gm_cell | transconductance per conducting cell | 4.68 | 4.84 | 4.44 | mS |
+| gm_vdd | relative change of gm with vdd, through the vc pole | 0.160 | 0.232 | 0.125 | 1/V |
+| isat | compression current at 16 cells | 89.3 | 66.1 | 89.7 | mA |
+| isat_vdd | relative change of isat with vdd | 1.10 | 1.40 | 0.91 | 1/V |
+| order | Rapp order | 1.96 | 1.78 | 2.87 | |
+| cubic | cubic term of the compression | 1.125 | 1.0 | 1.25 | |
+| even_cell, even_limit | even-order current per cell, and its limit voltage | 8.08, 0.384 | 8.68, 0.302 | 6.93, 0.464 | mA/V2, V |
+| knee_v, knee_r | drain knee voltage and its rise with current | 0.181, 3.48 | 0.135, 3.33 | 0.229, 3.62 | V, Ohm |
+| cout, cout_off | drain capacitance per side added to the path's passives, running and powered down | 535, 587 | 545, 600 | 525, 573 | fF |
+| gout | output conductance | 24.1 | 31.8 | 17.1 | uS |
+| idc_cell | drain current per conducting cell | 0.749 | 0.693 | 0.801 | mA |
 | tau_wake | wake-up time constant | 60 | 85 | 54 | ns |
 | wake_on | wake-up state at which the gain starts | 0.85 | 0.94 | 0.67 | |
 
-The fitted values above were printed by the model bench in the runs that made the model rows
-(fitted parameters are printed by every run and not stored). The model has no noise, no AM-PM
+The fitted values above were printed by the model bench in the CI run of 00048ef (fitted
+parameters are printed by every run and not stored). The model has no noise, no AM-PM
 and no memory beyond its output capacitance and wake-up state.
 
 ## Typical curves
