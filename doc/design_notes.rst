@@ -440,6 +440,11 @@ at least 26.5 dBm at tt, and function_gain of at least 13 dB at ss_lowv_hot. The
      - 15.02
      - 14.67
      - 26.31
+   * - The same in the CI run of 00048ef, with the core's vc shield, line hold-downs and wider
+       output buses
+     - 14.998
+     - 14.66
+     - 26.30
 
 The stated package is now an exposed pad: the die's vss pads are down-bonded to it with six
 0.45 nH wires, counted with a coupling of 0.3 between every pair (adjacent wires couple about
@@ -449,6 +454,7 @@ snubber. With 0.15 pF and 40 to 100 Ohm that case still rang at 2.6 mV 20 ns aft
 common-mode kick at tt, with 0.12 pF it oscillated, and 0.2 pF with 60 Ohm reads at most 0.002
 mV there at tt, ss_cold and ff_hot.
 
+The gain aim is missed by 0.002 dB in the CI run, after the core's own changes took 0.02 dB.
 OIP3 misses its aim by 0.2 dB, and the ground is what is left. The same oip3 deck with the vss
 inductance set to 1 fH read 27.04 dBm (hand run at the snubber of the third attempt). The
 supply decap gives the even-order current a second return through the vdd wire, so its series

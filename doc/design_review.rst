@@ -458,9 +458,10 @@ unless the row says otherwise. No limit was eased.
      - high
      - One ``terda_damp`` for the macro, sized by the worst kick case (the one-wire margin
        case with both paths at code 4): 0.2 pF from each drain with 60 Ohm to vss. 0.15 pF
-       rang at 2.6 mV 20 ns after the kick at tt. Gain 15.02 dB at tt, steps 6.02 to 6.11 dB.
-     - stability bench, every kick case at tt, ss_cold and ff_hot (early_dm_mv at most 0.091,
-       early_cm_mv at most 0.002); gain bench
+       rang at 2.6 mV 20 ns after the kick at tt. Gain 15.00 dB at tt, steps 6.02 to 6.12 dB
+       (CI run of 00048ef).
+     - stability bench, every kick case at tt, ss_cold and ff_hot (early_dm_mv at most 0.092,
+       early_cm_mv at most 0.002 in the CI run of 00048ef); gain bench
    * - R2
      - The cells have no tail, so their even-order current returns through the die's vss:
        9.8 mA at 1.8 GHz in the vss wires at 4 dBm of drive at tt, about 55 mV on the
@@ -471,7 +472,7 @@ unless the row says otherwise. No limit was eased.
        coupling of 0.3 between every pair, and 0.05 nH of vias (0.24 nH in all), in
        benches/bench.inc and the datasheet. The supply decap's series resistor went from 10 to
        3 Ohm, so the vdd wire is a second return. One 1 nH vss wire stays as the stability
-       margin case. P1dB 14.67 dBm and OIP3 26.31 dBm at tt. The OIP3 aim of 26.5 dBm is
+       margin case. P1dB 14.66 dBm and OIP3 26.30 dBm at tt (CI run of 00048ef). The OIP3 aim of 26.5 dBm is
        not met; design notes, the package's cost.
      - p1db and oip3 benches; stability bench (cases 9 and 10 on one wire)
    * - R3

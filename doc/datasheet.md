@@ -81,7 +81,7 @@ REST_CYCLES by its frequency over 20 MHz and round up (30 and 20 at 50 MHz).
 |---|---|---|
 | vdd | 2.75 V | Highest simulated supply. Without signal the powered-down cascodes see vdd itself from drain to gate, so the sg13_hv rating of 3.3 V is a hard upper bound, but nothing between 2.75 and 3.3 V is simulated |
 | vdd_logic | 1.32 V | The sg13_lv devices' 1.2 V plus 10 percent, and the highest simulated logic supply |
-| Peak envelope power at the load | 8.0 dBm | Rated with both paths driven and the other path at code 3, so that its cg4 cascodes keep their gates grounded while the drains swing. At 8.0 dBm the largest drain-gate voltage over all 128 cascodes is 3.55 V at ff_hot, under 3.6 V (the sg13_hv rating plus 10 percent); the peak reaches 3.6 V at 8.46 dBm (stress bench, row stress_rated) |
+| Peak envelope power at the load | 8.0 dBm | Rated with both paths driven and the other path at code 3, so that its cg4 cascodes keep their gates grounded while the drains swing. At 8.0 dBm the largest drain-gate voltage over all 128 cascodes is 3.55 V at ff_hot, under 3.6 V (the sg13_hv rating plus 10 percent); the peak reaches 3.6 V at 8.48 dBm (stress bench, row stress_rated, CI run of 00048ef) |
 | Temperature | -40 to 85 C | Simulated range |
 
 The rating is a peak envelope power because the cascode stress follows the peak drain swing,
