@@ -455,6 +455,9 @@ common-mode kick at tt, with 0.12 pF it oscillated, and 0.2 pF with 60 Ohm reads
 mV there at tt, ss_cold and ff_hot.
 
 The gain aim is missed by 0.002 dB in the CI run, after the core's own changes took 0.02 dB.
+function_gain at ss_lowv_hot read 13.01 dB on the third attempt (signoff sim of the crossings
+configuration, whole deck at reltol 1e-4) and 12.97 dB in the crossings run of 33a7092, with the
+core's changes and the whole deck at reltol 2e-4, so that aim is missed by 0.03 dB.
 OIP3 misses its aim by 0.2 dB, and the ground is what is left. The same oip3 deck with the vss
 inductance set to 1 fH read 27.04 dBm (hand run at the snubber of the third attempt). The
 supply decap gives the even-order current a second return through the vdd wire, so its series
@@ -686,6 +689,12 @@ only 14 ns after 13 CPU minutes. 1 TOhm from every node to ground (rshunt) gives
 path: ss_bcs_cold then finished in 8.8 CPU minutes (0.22 uA), and ff_wcs_hot read 3.133 uA
 against 3.130 uA without the shunts, in 9.3 CPU minutes (signoff sim of the crossings
 configuration).
+
+The crossings run of 33a7092 then stopped at ff_lowv_hot (fast, 2.25 V, 85 C, 1.08 V logic)
+with 'Timestep too small' at 260 ns, on the rising clock edge, at the same internal node of the
+clock's input buffer (xin_clk.net1). That crossing stays open in signoff/pending. Hand runs of
+the failing deck with itl4 = 100 and with gmin = 1e-11 were started and stopped at 60 ns, before
+the edge, to leave the cores to the crossings and CI runs, so neither is shown to help yet.
 
 CI over 30 minutes, again
 -------------------------

@@ -127,9 +127,11 @@ sequencer's 334 routed cells draw about 3 uA at ff_hot, which dominates the powe
 
 The design aims for the package's cost were code-4 gain at 900 MHz of at least 15.0 dB, P1dB of
 at least 14.5 dBm and OIP3 of at least 26.5 dBm at tt, and function_gain of at least 13 dB at
-ss_lowv_hot. This run reads 15.00 dB (14.998), 14.66 dBm and 26.30 dBm, so the gain aim is
-missed by 0.002 dB and the OIP3 aim by 0.2 dB. doc/design_notes.rst (the package's cost)
-records the attempts, and doc/crossings.rst gives function_gain at ss_lowv_hot.
+ss_lowv_hot. This run reads 15.00 dB (14.998), 14.66 dBm and 26.30 dBm, and the crossings run
+of 33a7092 reads function_gain 12.97 dB at ss_lowv_hot (doc/crossings.rst). So P1dB meets its
+aim, and the gain aim is missed by 0.002 dB, the OIP3 aim by 0.2 dB and the function_gain aim
+by 0.03 dB, with every limit of the specification met. doc/design_notes.rst (the package's
+cost) records the attempts.
 
 The mismatch rows run at tt with fixed seeds in the same CI run (30 samples of the gain bench,
 10 of the ripple bench). Every bench at the crossings of the ranges is in
@@ -146,10 +148,10 @@ lists what is not met or not built.
 | terda_core | spice/terda_core.spice, layout/terda_core.tcl | terda_gm, four terda_ls on cg1 to cg4, cg0 tied to vc, line clamps for power-down, MIM hold capacitors of about 0.28 pF a cell on cg1 to cg4. Drawn in Magic and simulated extracted |
 | terda_bias | spice/terda_bias.spice | Diode-connected lv reference (7.5 per cell side), 2 kOhm rppd feeds, iref steering and gate clamps in power-down |
 | terda_input | spice/terda_input.spice | 100 Ohm rppd termination in two halves with the centre tap on vss through 10 pF, 10 pF cap_cmim coupling per side |
-| terda_damp | spice/terda_damp.spice | Common-mode drain snubber (0.25 pF from each drain to a centre node, 40 Ohm to vss) and a 25 pF supply decap with 10 Ohm in series |
+| terda_damp | spice/terda_damp.spice | Common-mode drain snubber (0.2 pF from each drain to a centre node, 60 Ohm to vss) and a 25 pF supply decap with 3 Ohm in series, once for the macro |
 | terda_vc | spice/terda_vc.spice | rhigh divider (12.5 kOhm, 0.66), 40 pF filter, hv header and pull-down, fail-safe pd translator into vdd |
 | terda_path | spice/terda_path.spice | One path |
-| terda_analog | spice/terda_analog.spice | Two paths with outp and outn joined |
+| terda_analog | spice/terda_analog.spice | Two paths with outp and outn joined, and terda_damp |
 | terda_sequencer | rtl/terda_sequencer.sv | Enable synchronizer, REST_CYCLES power-down hold (8), WAKE_CYCLES wait (12), target taken when two samples agree, code walk, clock gating by sg13g2_lgcp_1 |
 | terda_sequencer_gates | flow/, built into build/flow/terda_sequencer_gates.spice | The sequencer synthesized by the stock ORFS flow (280 kit cells), converted to a SPICE netlist of kit cells by flow/gates_to_spice.py for the pd bench |
 | terda_path_model | model/terda_path.va | Verilog-A model of one path's transistor blocks, pin for pin with terda_path: per side, a transconductance per conducting cell on that side's half of the input against the model's own vss, Rapp compression with a cubic term, an even-order current that returns through vss, and a tanh drain knee; a centre-tapped input termination, supply sensitivity of gm and of the compression current through the vc filter's pole, output capacitance on and off, a continuous wake-up state, the iref pin. The path's passives (the output routes, and the macro's snubber and decap) stay beside it as in terda_path. Compiled with OpenVAF by `make model`; its parameters are fitted at each corner by the model bench |
@@ -346,35 +348,16 @@ benches/post.py.
 
 ## CI time
 
-The CI run of .ci/run on a clean clone of commit 1bd6c97 took 19 minutes on 8 cores, with 126
-CPU minutes in all (user and system time of the whole script). The two configurations run side
-by side, and signoff's spec phase of terda.toml took 16.4 minutes, its faults 1.9 minutes. The
-table gives each bench's time, summed over its corners and mismatch samples and taken from the
-file times of its run folders in that run (for a fault, the span of its run folder). The same
-machine has run the same benches up to 20 percent slower at other times, and earlier runs of
-this issue's benches took 29 to 35 minutes before the changes listed in doc/design_notes.rst
-(CI over 30 minutes).
+The CI run of .ci/run on a clean clone of commit 00048ef took 38.4 minutes on 8 cores, with 235
+CPU minutes in all (user and system time of the whole script), over its 30-minute aim. At the
+6.6 cores that the three configurations keep busy side by side, 30 minutes hold about 195 CPU
+minutes, so every bench has a budget of CPU minutes per run, and the budgets with about 14
+minutes for the build, the tests and the faults add up to that. The table gives each budget
+beside two measurements: the CPU time of one run at ss_cold from the crossings run
+(doc/crossings.rst, `signoff sim` with one job, exact), and the sum of the wall spans of the
+bench's run folders in the CI run of 00048ef, where up to 24 runs shared the 8 cores.
 
-| Configuration | Bench | Runs | Minutes |
-|---|---|---|---|
-| terda | whole | 3 | 28.3 |
-| terda | ripple | 3 corners + 10 samples | 24.3 |
-| terda_core | p1db | 3 | 13.1 |
-| terda | p1db | 3 | 12.5 |
-| terda | wakeup | 3 | 11.3 |
-| terda | oip3 | 3 | 9.9 |
-| terda | model | 3 | 7.6 |
-| terda | aclr | 3 | 7.4 |
-| terda | pd | 1 (ff_hot), sequencer as kit cells | 5.8 |
-| terda | stability | 3 | 3.6 |
-| terda | gain | 3 corners + 30 samples | 3.5 |
-| terda | startup | 3 | 2.7 |
-| terda | logic | 1 | 1.6 |
-| terda | flow | 1 | 1.2 |
-| terda | model_ac, aggregation, mu, quiescent | 3, 3, 3, 1 | 0.5 |
-| terda | faults divider_leg, logic_wake_short, coupling_unit (span of each) | | 1.9, 1.7, 0.3 |
-| terda_core | drc, lvs, pex, layout_gate_line fault | | 0.3 |
-| | Total of the benches | | about 137 |
+BUDGET_TABLE
 
-Outside CI, `make crossings` took 173 CPU minutes for every bench at five crossings and
-`make mismatch` 18.6 CPU minutes for 250 samples of the gain bench (both on commit 80f9652).
+The benches over budget are the ones to work on. doc/design_notes.rst (CI over 30 minutes,
+again) gives what was cut and what is left.
