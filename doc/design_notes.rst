@@ -691,8 +691,10 @@ against 3.130 uA without the shunts, in 9.3 CPU minutes (signoff sim of the cros
 configuration).
 
 The crossings run of 33a7092 then stopped at ff_lowv_hot (fast, 2.25 V, 85 C, 1.08 V logic)
-with 'Timestep too small' at 260 ns, on the rising clock edge, at the same internal node of the
-clock's input buffer (xin_clk.net1). That crossing stays open in signoff/pending. Hand runs of
+with 'Timestep too small' at 260 ns, on a rising clock edge, at the same internal node of the
+clock's input buffer (xin_clk.net1), and at fs_lowv_cold at 360 ns, also on a rising edge, at
+an internal node of a sequencer cell (xseq.x0.net1). Both crossings stay open in
+signoff/pending. Hand runs of
 the failing deck with itl4 = 100 and with gmin = 1e-11 were started and stopped at 60 ns, before
 the edge, to leave the cores to the crossings and CI runs, so neither is shown to help yet.
 

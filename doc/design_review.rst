@@ -506,9 +506,9 @@ unless the row says otherwise. No limit was eased.
        blocks a DC path at -40 C (2.75 pA a node at 2.75 V). The deck then reads 3.133 uA at
        ff_wcs_hot against 3.130 uA without the shunts, in 9.3 CPU minutes, and finishes at
        ss_bcs_cold in 8.8 CPU minutes.
-     - pd bench at every crossing (doc/crossings.rst). Still open: at ff_lowv_hot the deck
-       stops with 'Timestep too small' at 260 ns, at the same clock-buffer node
-       (signoff/pending)
+     - pd bench at every crossing (doc/crossings.rst). Still open: at ff_lowv_hot and fs_lowv_cold
+       the deck stops with 'Timestep too small' on a clock edge, at an internal node of the
+       clock's input buffer and of a sequencer cell (signoff/pending)
    * - R6
      - The core's output row buses were sized for current from both ends, while the layout
        script's own rule lets the level above meet the core on one side only: 12.6 mA rms

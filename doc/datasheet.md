@@ -175,7 +175,7 @@ every bench of signoff/terda.toml that takes a corner was rerun from a clean clo
 33a7092 (make crossings, schematic blocks around the extracted core). doc/crossings.rst gives
 every verdict. The weakest point for large signal is slow and hot at the low supply, with P1dB
 9.45 dBm, OIP3 20.97 dBm and function_gain 12.97 dB. The pd bench does not finish at ff_lowv_hot
-('Timestep too small' at a clock edge), which signoff/pending keeps open.
+and fs_lowv_cold ('Timestep too small' on a clock edge), which signoff/pending keeps open.
 
 The sequencer is timed at 50 MHz, 2.5 times its 20 MHz nominal clock. It has 280 kit cells after
 synthesis and 334 after routing (with clock and repair buffers) on a 164.5 by 164.5 um die.
