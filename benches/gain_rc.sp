@@ -21,10 +21,10 @@ set num_threads=1
 foreach code 0 1 2 3 4
   alterparam code=$code
   reset
-  ac lin 2 500meg 900meg
+  ac lin 3 500meg 900meg
   let response = db(v(outp, outn) / v(in1p, in1n))
   let low = response[0]
-  let high = response[1]
+  let high = response[2]
   set low$code = "$&low"
   set high$code = "$&high"
   echo "gain_500_code$code = $&low"
