@@ -452,7 +452,12 @@ that much, distant ones less), and the pad reaches the board through 0.05 nH of 
 all. The single 1 nH vss wire stays as the stability bench's margin case, and it sets the
 snubber. With 0.15 pF and 40 to 100 Ohm that case still rang at 2.6 mV 20 ns after a
 common-mode kick at tt, with 0.12 pF it oscillated, and 0.2 pF with 60 Ohm reads at most 0.002
-mV there at tt, ss_cold and ff_hot.
+mV there at tt, ss_cold and ff_hot. At the crossing sf_highv_cold (sf, 2.75 V, -40 C) the same case reads
+1.063 mV against the 1 mV of stability_early_cm (crossings run of 33a7092), while every case on
+the down bonds reads 0.081 mV or less. The ring has decayed to 0.001 mV at 200 ns. That
+crossing stays open in signoff/pending. A snubber of 0.25 pF and 40 Ohm for the macro read 0.002 mV
+in this case at ss_cold (hand run of the first attempt), so a larger snubber is the known way
+back, at about 0.1 dB of gain.
 
 The gain aim is missed by 0.002 dB in the CI run, after the core's own changes took 0.02 dB.
 function_gain at ss_lowv_hot read 13.01 dB on the third attempt (signoff sim of the crossings

@@ -459,7 +459,8 @@ unless the row says otherwise. No limit was eased.
      - One ``terda_damp`` for the macro, sized by the worst kick case (the one-wire margin
        case with both paths at code 4): 0.2 pF from each drain with 60 Ohm to vss. 0.15 pF
        rang at 2.6 mV 20 ns after the kick at tt. Gain 15.00 dB at tt, steps 6.02 to 6.12 dB
-       (CI run of 00048ef).
+       (CI run of 00048ef). Still open: at the crossing sf_highv_cold the one-wire case reads
+       1.063 mV 20 ns after a common-mode kick against 1 mV (signoff/pending).
      - stability bench, every kick case at tt, ss_cold and ff_hot (early_dm_mv at most 0.092,
        early_cm_mv at most 0.002 in the CI run of 00048ef); gain bench
    * - R2

@@ -174,8 +174,11 @@ the passives of the other extreme, slow and the skewed corners cold at their wor
 every bench of signoff/terda.toml that takes a corner was rerun from a clean clone of commit
 33a7092 (make crossings, schematic blocks around the extracted core). doc/crossings.rst gives
 every verdict. The weakest point for large signal is slow and hot at the low supply, with P1dB
-9.45 dBm, OIP3 20.97 dBm and function_gain 12.97 dB. The pd bench does not finish at ff_lowv_hot
-and fs_lowv_cold ('Timestep too small' on a clock edge), which signoff/pending keeps open.
+9.45 dBm, OIP3 20.97 dBm and function_gain 12.97 dB. Three things stay open in signoff/pending:
+the pd bench does not finish at ff_lowv_hot and fs_lowv_cold ('Timestep too small' on a clock
+edge), the model's even-order fit does not converge at sf_highv_cold, and at sf_highv_cold the
+one-wire margin case rings at 1.063 mV 20 ns after a common-mode kick (stability_early_cm, at
+most 1 mV), decaying to 0.001 mV at 200 ns.
 
 The sequencer is timed at 50 MHz, 2.5 times its 20 MHz nominal clock. It has 280 kit cells after
 synthesis and 334 after routing (with clock and repair buffers) on a 164.5 by 164.5 um die.
