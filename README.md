@@ -135,8 +135,10 @@ cost) records the attempts.
 
 The mismatch rows run at tt with fixed seeds in the same CI run (30 samples of the gain bench,
 10 of the ripple bench). Every bench at the crossings of the ranges is in
-[doc/crossings.rst](doc/crossings.rst), which names its commit. [signoff/pending](signoff/pending)
-lists what is not met or not built.
+[doc/crossings.rst](doc/crossings.rst), which names its commit. At three crossings a run does
+not finish or a project row is missed (the pd bench at ff_lowv_hot and fs_lowv_cold, the model
+fit and stability_early_cm at sf_highv_cold), and [signoff/pending](signoff/pending) lists
+them with what is not built.
 
 ## Blocks
 
