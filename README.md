@@ -369,11 +369,11 @@ deck as terda.toml's). In CI the pd bench runs at ff_hot only.
 | terda | oip3 | 3 | 2.5 | 7.5 | 3.0 | 17.6 |
 | terda | ripple | 13 | 1.8 | 23.4 | 2.9 | 43.5 |
 | terda | wakeup | 3 | 3.5 | 10.5 | 4.7 | 14.0 |
-| terda | quiescent | 1 | 0.1 | 0.1 |  | 0.0 |
+| terda | quiescent | 1 | 0.1 | 0.1 | 0.1 | 0.0 |
 | terda | stability | 3 | 6 | 18 | 9.6 | 21.5 |
-| terda | stress | 3 | 3.5 | 10.5 |  | 18.0 |
-| terda | startup | 3 | 1.5 | 4.5 |  | 4.4 |
-| terda | aggregation | 3 | 0.1 | 0.3 |  | 0.2 |
+| terda | stress | 3 | 3.5 | 10.5 | 4.8 | 18.0 |
+| terda | startup | 3 | 1.5 | 4.5 | 1.6 | 4.4 |
+| terda | aggregation | 3 | 0.1 | 0.3 | 0.1 | 0.2 |
 | terda | whole | 3 | 9 | 27 | 12.4 | 78.1 |
 | terda | pd | 1 | 7 | 7 | 8.3 | 8.8 |
 | terda | mu | 3 | 0.1 | 0.3 | 0.1 | 0.2 |
