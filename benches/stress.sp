@@ -25,7 +25,8 @@ set wr_vecnames
 let level = 0
 
 * Path 2 is driven 6 dB harder than path 1, so that its carrier at code 3 reaches the load at
-* about the level of path 1's. Each level starts from its own operating point.
+* about the level of path 1's. Each level starts from its own operating point, and its 10 ns
+* record from 10 ns read the figures of the record from 20 ns within 0.001 dB and 0.5 mV.
 echo "" > stress_levels.txt
 foreach code 3 4
   alterparam code2 = $code
@@ -35,7 +36,7 @@ foreach code 3 4
     let amp2 = sqrt(0.8 * exp(ln(10) * ($pin + 6 * (4 - $code)) / 10))
     alter vdrive1 sin = [ 0 $&amp1 900meg ]
     alter vdrive2 sin = [ 0 $&amp2 800meg ]
-    tran 10p 30n
+    tran 10p 20n
     set k = "$&level"
     echo "code{$code}_$k $pin" >> stress_levels.txt
     wrdata stress_code{$code}_{$k}.txt v(load) v(outp) v(outn) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1) v(xfix.xdut.xpath1.xcore.cg2) v(xfix.xdut.xpath1.xcore.cg3) v(xfix.xdut.xpath1.xcore.cg4) v(xfix.xdut.xpath2.vc) v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2) v(xfix.xdut.xpath2.xcore.cg3) v(xfix.xdut.xpath2.xcore.cg4) i(l.xfix.xpkg.lvss) i(l.xfix.xpkg.loutp) i(l.xfix.xpkg.loutn)
