@@ -150,7 +150,7 @@ them with what is not built.
 | terda_core | spice/terda_core.spice, layout/terda_core.tcl | terda_gm, four terda_ls on cg1 to cg4, cg0 tied to vc, line clamps for power-down, MIM hold capacitors of about 0.28 pF a cell on cg1 to cg4. Drawn in Magic and simulated extracted |
 | terda_bias | spice/terda_bias.spice | Diode-connected lv reference (7.5 per cell side), 2 kOhm rppd feeds, iref steering and gate clamps in power-down |
 | terda_input | spice/terda_input.spice | 100 Ohm rppd termination in two halves with the centre tap on vss through 10 pF, 10 pF cap_cmim coupling per side |
-| terda_damp | spice/terda_damp.spice | Common-mode drain snubber (0.2 pF from each drain to a centre node, 60 Ohm to vss) and a 25 pF supply decap with 3 Ohm in series, once for the macro |
+| terda_damp | spice/terda_damp.spice | Common-mode drain snubber (0.2 pF from each drain to a centre node, 51 Ohm to vss) and a 25 pF supply decap with 3 Ohm in series, once for the macro |
 | terda_vc | spice/terda_vc.spice | rhigh divider (12.5 kOhm, 0.66), 40 pF filter, hv header and pull-down, fail-safe pd translator into vdd |
 | terda_path | spice/terda_path.spice | One path |
 | terda_analog | spice/terda_analog.spice | Two paths with outp and outn joined, and terda_damp |
@@ -306,8 +306,8 @@ layout_gate_line is caught by lvs in the same run.
 | Bench | What it runs | Figures |
 |---|---|---|
 | gain | AC at 500 and 900 MHz, path 1 at codes 0 to 4 | step_db (8 values) |
-| p1db | 13 drive levels at 900 MHz and code 4 (1 dB steps near compression), a reset and a 10 ns record each, with the currents in the vss and drain bond wires | p1db_dbm, vdg_peak_v, vdg_rms_v, lv_drain_min_v, vdg_rated_pout_dbm, iq_ma, vss_avg_ma, vss_rms_ma, drain_avg_ma, drain_rms_ma (each level and at P1dB) |
-| stress | Both paths driven, 900 and 800 MHz carriers on 100 MHz bins, eight levels with path 2 at code 3 (its cg4 cascodes grounded), then eight with both at code 4 | vdg_peak_rated_v at the rated peak envelope power, pep_at_rating_dbm, vss_avg_rated_ma, vss_rms_rated_ma, per-level figures |
+| p1db | Up to 13 drive levels at 900 MHz and code 4 (1 dB steps near compression, ending at the first level with 1.5 dB of peak-to-peak compression), a reset, 10 ns of settling and a 10 ns record each, with the currents in the vss and drain bond wires | p1db_dbm, vdg_peak_v, vdg_rms_v, lv_drain_min_v, vdg_rated_pout_dbm, iq_ma, vss_avg_ma, vss_rms_ma, drain_avg_ma, drain_rms_ma (each level and at P1dB) |
+| stress | Both paths driven, 900 and 800 MHz carriers on 100 MHz bins, eight levels with path 2 at code 3 (its cg4 cascodes grounded), then eight with both at code 4, a 10 ns record after 10 ns each | vdg_peak_rated_v at the rated peak envelope power, pep_at_rating_dbm, vss_avg_rated_ma, vss_rms_rated_ma, per-level figures |
 | oip3 | Two tones at 696 and 702 MHz, about -6 dBm each, one 167 ns record on 6 MHz bins after 200 ns | oip3_dbm, im3_dbc |
 | ripple | 20 mV at 10 MHz on each supply in turn, 0 dBm at 900 MHz, two 100 ns records | rf_sideband_dbc, logic_sideband_dbc, record deltas |
 | wakeup | pd released at 50 ns, 900 MHz carrier | wake_us, cs_gate_peak_v |
