@@ -452,12 +452,18 @@ that much, distant ones less), and the pad reaches the board through 0.05 nH of 
 all. The single 1 nH vss wire stays as the stability bench's margin case, and it sets the
 snubber. With 0.15 pF and 40 to 100 Ohm that case still rang at 2.6 mV 20 ns after a
 common-mode kick at tt, with 0.12 pF it oscillated, and 0.2 pF with 60 Ohm reads at most 0.002
-mV there at tt, ss_cold and ff_hot. At the crossing sf_highv_cold (sf, 2.75 V, -40 C) the same case reads
+mV there at tt, ss_cold and ff_hot. At the crossing sf_highv_cold (sf, 2.75 V, -40 C) the same case read
 1.063 mV against the 1 mV of stability_early_cm (crossings run of 33a7092), while every case on
-the down bonds reads 0.081 mV or less. The ring has decayed to 0.001 mV at 200 ns. That
-crossing stays open in signoff/pending. A snubber of 0.25 pF and 40 Ohm for the macro read 0.002 mV
-in this case at ss_cold (hand run of the first attempt), so a larger snubber is the known way
-back, at about 0.1 dB of gain.
+the down bonds read 0.081 mV or less. The ring had decayed to 0.001 mV at 200 ns.
+
+The snubber's resistor sets that case more sharply than its capacitor. Hand runs of the one-wire
+common-mode case alone at sf_highv_cold (the stability deck cut to that case, kit resistance at
+the crossing's wcs corner) read 2.9 mV at 34 Ohm, 0.80 mV at 43, 0.61 mV at 47, 0.57 mV at 51,
+1.06 mV at 60, 2.9 mV at 69 and 64 mV at 96 Ohm, and 1.27 V at 140 Ohm, where the loop is
+close to oscillating. The resistor does not load the differential signal, so we cut it to 51
+Ohm (rppd 10 by 1.71 um) at no cost in gain. The same case then read at most 0.005 mV at tt,
+ss_cold, ff_hot and the six other crossings (hand runs), and the whole stability bench is rerun
+at every corner in CI and at every crossing.
 
 The gain aim is missed by 0.002 dB in the CI run, after the core's own changes took 0.02 dB.
 function_gain at ss_lowv_hot read 13.01 dB on the third attempt (signoff sim of the crossings
