@@ -411,3 +411,77 @@ def test_p1db_search_fails_without_compression(monkeypatch):
                         {level: truth[level] for level in wanted})
     with pytest.raises(fit.FitError, match="no 1 dB compression"):
         bench.p1db_search(None, "p1db", 4.0)
+
+
+PACKAGE_LEVELS = [-30, -8, -4, 0, 2, 4, 6, 7]
+TRUE_LAW = {"isat": 0.09, "order": 2.0, "cubic": 1.0, "even_cell": 0.13 / bench.CELLS, "even_limit": 0.39}
+
+
+def packaged(law, even=None, share=0.4):
+    """Records of a law behind a stand-in package, whose ground takes gain in proportion to the
+    second harmonic and whose second harmonic sags as it grows, so that each round moves the
+    package's effect. even(half peaks) replaces the law's even part where given."""
+    voltages = np.array([share * drive_amplitude(level) for level in PACKAGE_LEVELS])
+    currents = GM * voltages * fit.fundamental_ratio(voltages * GM / law["isat"], law["order"], law["cubic"])
+    if even is None:
+        seconds = law["even_cell"] * bench.CELLS * fit.even_second_harmonic(voltages / 2, law["even_limit"])
+    else:
+        seconds = even(voltages / 2)
+    currents = currents * (1 - 2.0 * seconds)
+    seconds = seconds / (1 + seconds / 0.1)
+    return {level: (v, i, s, 0.0) for level, v, i, s in zip(PACKAGE_LEVELS, voltages, currents, seconds)}
+
+
+def test_package_rounds_give_back_a_law_behind_the_package():
+    records = packaged(TRUE_LAW)
+    runs = []
+
+    def run_model(law, index):
+        runs.append(index)
+        return packaged(law)
+
+    law, model, (rms, even_rms) = bench.package_rounds(records, GM, run_model)
+    assert runs == list(range(bench.PACKAGE_ROUNDS))
+    assert law["even_cell"] == pytest.approx(TRUE_LAW["even_cell"], rel=0.01)
+    assert law["even_limit"] == pytest.approx(TRUE_LAW["even_limit"], rel=0.01)
+    amplitudes = [records[level][0] for level in PACKAGE_LEVELS[1:]]
+    found = fit.compression_drop_db(amplitudes, GM, law["isat"], law["order"], records[-30][0], law["cubic"])
+    truth = fit.compression_drop_db(amplitudes, GM, 0.09, 2.0, records[-30][0], 1.0)
+    assert np.allclose(found, truth, atol=0.02)
+    assert bench.held_error_db(records, model) < 0.02
+    assert bench.second_harmonic_error_db(records, model) < 0.05
+    assert rms < 0.02 and even_rms < 0.01
+
+
+def test_package_rounds_do_not_pile_up_a_misfit_of_the_even_law(monkeypatch):
+    # A knee sharper than the law's leaves about 0.2 dB rms, which the rounds must not add to.
+    def sharp(half):
+        return 0.13 * half**2 / (1 + (half / 0.25) ** 4) ** 0.25
+
+    records = packaged(TRUE_LAW, sharp)
+    rounds = []
+    fit_even = fit.fit_even
+
+    def logged(*args):
+        found = fit_even(*args)
+        rounds.append(found[2])
+        return found
+
+    # the compression is not what this case is about, and its grid is slow
+    monkeypatch.setattr(fit, "fit_compression", lambda *args: (0.09, 2.0, 1.0, 0.0))
+    monkeypatch.setattr(fit, "fit_even", logged)
+    bench.package_rounds(records, GM, lambda law, index: packaged(law), rounds=8)
+    assert len(rounds) == 8 and rounds[0] > 0.15
+    assert max(rounds) < rounds[0] + 0.05
+
+
+def test_package_rounds_fail_on_a_short_or_silent_model_run():
+    records = packaged(TRUE_LAW)
+    with pytest.raises(MeasurementError, match="lacks levels"):
+        bench.package_rounds(records, GM, lambda law, index: {level: packaged(law)[level] for level in (-30, 0)})
+
+    def silent(law, index):
+        return {level: record[:2] + (0.0, 0.0) for level, record in packaged(law).items()}
+
+    with pytest.raises(MeasurementError, match="no second harmonic"):
+        bench.package_rounds(records, GM, silent)

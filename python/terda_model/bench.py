@@ -6,6 +6,8 @@ import re
 import resource
 from pathlib import Path
 
+import numpy as np
+
 from terda_meas import (
     MeasurementError,
     compression_point,
@@ -445,6 +447,57 @@ def report_parameters(parameters):
     return [(figure, parameters[name] * scale) for figure, name, scale in scales if name in parameters]
 
 
+def package_rounds(records, gm, run_model, rounds=PACKAGE_ROUNDS):
+    """isat, order, cubic, even_cell and even_limit of the law that, run in the packaged block,
+    best gives the transistors' packaged records.
+
+    run_model(law, index) runs the model with those parameters in the same packaged block and
+    returns its records at every level of the transistors'. The closed-form fits leave the
+    package out, so each round moves their targets by what the package did to the last round's
+    law. Returns the best round's law and model records, and its compression and even-order rms.
+    """
+    levels = [level for level in sorted(records) if level != REFERENCE_LEVEL]
+    amplitudes = np.array([records[level][0] for level in levels])
+    halves = amplitudes / 2
+    reference = records[REFERENCE_LEVEL][0]
+    measured_drops = transconductance_drops(records)
+    measured_seconds = np.array([records[level][2] for level in levels])
+    drops = np.array([measured_drops[level] for level in levels])
+    seconds = measured_seconds
+
+    best = None
+    for index in range(rounds):
+        limit, order, cubic, rms = fit.fit_compression(
+            amplitudes, drops, gm, reference, 1.0 if index == 0 else MOVED_LEAST_DROP_DB
+        )
+        scale, even_limit, even_rms = fit.fit_even(halves, seconds)
+        law = {"isat": limit, "order": order, "cubic": cubic, "even_cell": scale / CELLS, "even_limit": even_limit}
+        model = run_model(law, index)
+        missing = sorted(set(levels) - set(model))
+        if missing:
+            raise MeasurementError(f"the model's packaged run lacks levels {missing}")
+        model_seconds = np.array([model[level][2] for level in levels])
+        if not np.all(model_seconds > 0):
+            raise MeasurementError(f"the model's packaged run {index} has no second harmonic at some level")
+
+        # The drops decide, and a tenth of the second harmonic's error keeps that fit in view.
+        score = held_error_db(records, model) + second_harmonic_error_db(records, model) / 10
+        if best is None or score < best[0]:
+            best = (score, law, model, (rms, even_rms))
+
+        # The next targets are the measurements less what the package did to this round's
+        # closed form. Moving the last targets instead adds each round's misfit of the law to
+        # the next, which grew the even-order rms by 0.26 dB a round at sf_highv_cold.
+        model_drops = np.array([transconductance_drops(model)[level] for level in levels])
+        drops = np.array([measured_drops[level] for level in levels]) + (
+            fit.compression_drop_db(amplitudes, gm, limit, order, reference, cubic) - model_drops
+        )
+        seconds = measured_seconds * scale * fit.even_second_harmonic(halves, even_limit) / model_seconds
+
+    _, law, model, fit_rms = best
+    return law, model, fit_rms
+
+
 def nominal_fit(corner, writer, block):
     """Small signal from the AC block runs, knee and common-mode input, then the compression
     and even order from the packaged held-drain run at the corner's own supply.
@@ -458,34 +511,10 @@ def nominal_fit(corner, writer, block):
     parameters.update(knee)
 
     records = package_sweep(writer, "package")
-    levels = [level for level in sorted(records) if level != REFERENCE_LEVEL]
-    amplitudes = [records[level][0] for level in levels]
-    measured_drops = transconductance_drops(records)
-    drops = {level: measured_drops[level] for level in levels}
-    seconds = {level: records[level][2] for level in levels}
-    gm = parameters["gm_cell"] * CELLS
 
-    best = None
-    for round_index in range(PACKAGE_ROUNDS):
-        limit, order, cubic, rms = fit.fit_compression(
-            amplitudes, [drops[level] for level in levels], gm, records[REFERENCE_LEVEL][0],
-            1.0 if round_index == 0 else MOVED_LEAST_DROP_DB,
-        )
-        scale, even_limit, even_rms = fit.fit_even(
-            [amplitude / 2 for amplitude in amplitudes], [seconds[level] for level in levels]
-        )
-        trial = dict(parameters, isat=limit, order=order, cubic=cubic, even_cell=scale / CELLS, even_limit=even_limit)
-        model = run_package(corner.model(trial), f"model_package{round_index}", sorted(records))
-        model_drops = transconductance_drops(model)
-        # The drops decide, and a tenth of the second harmonic's error keeps that fit in view.
-        score = held_error_db(records, model) + second_harmonic_error_db(records, model) / 10
-        if best is None or score < best[0]:
-            best = (score, trial, model, (rms, even_rms, knee_rms))
+    def run_model(law, index):
+        return run_package(corner.model(dict(parameters, **law)), f"model_package{index}", sorted(records))
 
-        # targets moved by what the package did to the model
-        for level in levels:
-            drops[level] += measured_drops[level] - model_drops[level]
-            seconds[level] *= records[level][2] / model[level][2]
-
-    _, parameters, model, fit_rms = best
-    return parameters, records, model, fit_rms
+    law, model, (rms, even_rms) = package_rounds(records, parameters["gm_cell"] * CELLS, run_model)
+    parameters.update(law)
+    return parameters, records, model, (rms, even_rms, knee_rms)
