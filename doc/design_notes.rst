@@ -568,6 +568,52 @@ new law the aclr bench reads 62.8, 59.2 and 65.5 dBc at tt, ss_cold and ff_hot a
 ground bounce adds third order at back-off. The aclr bench runs the same fit, which takes it to
 5.1 to 6.1 CPU minutes a corner.
 
+Even-order fit at sf_highv_cold
+-------------------------------
+
+At the sf_highv_cold crossing (sf, 2.75 V, -40 C) the model and aclr benches stopped with
+"even-order fit did not converge, 1.040 dB rms left", although every transistor run had
+finished. There the second harmonic of the common drain current turns from square law to
+linear over less drive than the even law's square root allows, so the law leaves 0.26 dB rms
+on the measured harmonics, against 0.15 dB at tt. That alone is well inside the 1 dB limit.
+
+The packaged rounds made it grow. Each round multiplied the last round's targets by the
+transistors' harmonic over the model's. The model never follows the part of the targets that
+the law cannot carry, so that part was added once more in every round, and the rms rose by the
+first round's misfit each time. Replayed in Python on the saved records, the four rounds gave
+0.26, 0.52, 0.78 and 1.04 dB at sf_highv_cold (run sf1) and 0.15, 0.31, 0.47 and 0.63 dB at tt
+(run tt_old), where the bench reported the 0.63 dB of its best round. After the first round
+the fitted scale and limit moved by about 1 percent at most, so only the rms figure ran away.
+
+The targets of each round are now the measurements less what the package did to the last
+round's law, that is, the model's packaged result against the closed form at the same
+parameters. The gain drops are moved the same way. Where the law fits exactly, both updates
+give the same targets. The even-order rms now stays at the first round's value (0.16 dB at tt,
+0.26 dB at sf_highv_cold), and its 1 dB limit is unchanged.
+
+Each run below is ``signoff sim signoff/terda.toml model --corner CORNER --samples 0 -j 1``
+(signoff/crossings/terda.toml for sf_highv_cold) into its own folder under /work/runs/modelfit.
+The errors are model minus transistors.
+
+======== ======= ============= ========== ========== ======= ======================
+Run      Commit  Corner        P1dB error OIP3 error CPU min Result
+======== ======= ============= ========== ========== ======= ======================
+sf1      c1270df sf_highv_cold                       3.0     stopped in the fit
+sf2      c9919fe sf_highv_cold +0.84 dB   -0.04 dB   9.2     model_agreement met
+tt_old   c1270df tt            +0.67 dB   +0.41 dB   7.5     model_agreement met
+tt2      c9919fe tt            +0.67 dB   +0.41 dB   6.6     model_agreement met
+ss2      c9919fe ss_cold       +0.52 dB   +0.46 dB   6.1     model_agreement met
+ff2      c9919fe ff_hot        +0.77 dB   +0.21 dB   9.0     model_agreement met
+======== ======= ============= ========== ========== ======= ======================
+
+At tt the P1dB error moved from 0.671 to 0.669 dB on the same netlists (runs tt_old and tt2),
+and ss_cold and ff_hot read 0.522 and 0.767 dB as in the last CI run. At sf_highv_cold the
+model reads 17.51 dBm against the transistors' 16.68 dBm, close to the 0.84 dB of
+ss_highv_cold. Its held-drain second harmonic is within 0.43 dB of the transistors' there,
+against 0.26 to 0.29 dB at the three CI corners. The aclr bench at sf_highv_cold (``signoff sim signoff/crossings/terda.toml aclr
+--corner sf_highv_cold --samples 0 -j 1``, run aclr_sf2 of c9919fe) reads 67.7 dBc in 4.9 CPU
+minutes.
+
 cg1 lifted by vc at ss_bcs_cold
 -------------------------------
 
