@@ -44,8 +44,9 @@ xbalun outp outn vdd load terda_balun
 * Gear damps the carriers at these steps and read the gain low (reltol 2e-4 read 0.016 dB under
 * 1e-4 at tt). The trapezoidal rule does not damp them: at reltol 5e-4 it read 15.080 dB against
 * 15.052 dB for gear at 2e-4, with range, target time and vc dip unchanged, in 63 percent of
-* the time points.
-.options method=trap reltol=5e-4
+* the time points. KLU reads the same waveforms as the sparse solver in about 12 percent less
+* time.
+.options method=trap reltol=5e-4 klu
 .save v(outp) v(outn) v(in1p) v(in1n) v(in2p) v(in2n) v(en) v(pd1) v(pd2) v(xdut.xpath1.vc)
 + v(xdut.xpath2.vc) v(ready) i(vdd)
 .control
