@@ -7,9 +7,13 @@
 vdd vdd 0 pwl(0 0 1n 0 21n {vdd})
 vlogic vdd_logic 0 pwl(0 0 1n 0 21n {vdd_logic})
 
-* 20 MHz clock through 50 Ohm with 1 ns edges, reset released, both enables low
+* 20 MHz clock from 50 Ohm and 5 pF with 1 ns edges, reset released, both enables low
 vclk clk_src 0 pulse(0 {vdd_logic} 10n 1n 1n 24n 50n)
 rclk clk_src clk 50
+* Keep the 5 pF. It rounds each edge (250 ps), so the solver shortens its steps before the clock
+* buffers switch. On the bare ramp it tried one 382 ps step across their threshold, and the
+* retries from that failed step gave NaN until 'Timestep too small' at two crossings.
+cclk clk 0 5p
 vrst rst_src 0 pwl(0 0 40n 0 41n {vdd_logic})
 rrst rst_src rst_n 50
 vlo lo 0 0

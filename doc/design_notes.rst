@@ -703,6 +703,58 @@ signoff/pending. Hand runs of
 the failing deck with itl4 = 100 and with gmin = 1e-11 were started and stopped at 60 ns, before
 the edge, to leave the cores to the crossings and CI runs, so neither is shown to help yet.
 
+The failing deck, run by hand with ngspice from a copy of run.sp that prints the accepted points,
+steps the same way at every clock edge. After the corner of the pulse it takes 100 ps and then 200
+ps, while the clock is still under the buffers' threshold and nothing bends, and then it tries 382
+ps, which would carry the whole clock tree through its switching in one step. Newton does not
+converge there, and ngspice cuts the step by 8 and starts again from the last iterate of the failed
+attempt, not from the last accepted point. At the earlier edges that 48 ps retry converged. At
+260.3 ns at ff_lowv_hot the failed iterate gave NaN in the next solution, and every retry down to
+5e-20 s solved to NaN again. The last point took 1212 iterations, which is 12 attempts of 101, and
+at 360.3 ns at fs_lowv_cold it took the same. The node in the message is left from the first failed
+attempt and points at no faulty cell. A copy that paused at 259 ns and then switched on ``set
+ngdebug`` got past 260 ns, because the pause changed the steps, and stopped the same way at 310.3
+ns at xin_rst.net1, a node that does not move. It reported "node clk is nan" only after the pause
+(clk is simply the first node that is not held by a source). The initial operating point is the
+all-zero one ahead of the supply ramps and plays no part.
+
+ngspice raises any iteration limit under 100 to 100, so itl4 = 100 is what ran already. The PSP103
+code of the kit's transistors uses its own fixed Gmin of 1e-15 S, so the gmin option does not reach
+the kit cells. A shunt of 1 pS on every node cannot bound a failed iterate either, so the shunts
+stay. A largest step on the tran line would have to stay near the 48 ps that converged for all of
+the 1.3 us, about 27,000 points against about 4,700 now. We did not run those three.
+
+The clock source now has 5 pF at its output. The 1 ns ramp reaches the input buffer rounded by 250
+ps, the charge on the capacitor bends from the corner of the pulse on, and the truncation error
+holds the steps to 7 to 120 ps through each edge, so no step crosses the threshold at once. At
+ff_lowv_hot a hand copy took 19,833 Newton iterations for 4,680 points over 1.3 us, where the old
+deck took 19,602 for 1,882 points up to 260 ns. The clock stays a 50 Ohm source with a real ramp,
+and the input buffer regenerates its edge for the clock gate.
+
+The runs below are ``signoff sim CONFIG pd --corner CORNER --samples 0 -j 1``, with the crossings
+configuration at the two crossings and signoff/terda.toml at the CI corners, each into its own
+folder under /work/runs/pdconv (CORNER_base for the old deck, CORNER_cclk with the 5 pF). CPU
+minutes are the user time of each run.
+
+=============  ===================  =======  =================  =======
+Corner         ipd before, uA       CPU min  ipd with 5 pF, uA  CPU min
+=============  ===================  =======  =================  =======
+ff_lowv_hot    stopped at 260.3 ns  4.2      2.5367             9.8
+fs_lowv_cold   stopped at 360.3 ns  4.9      0.23205            9.3
+tt             0.30191              9.8      0.30515            9.5
+ss_cold        0.22161              9.4      0.22163            9.5
+ff_hot         3.1332               10.0     3.1370             9.8
+=============  ===================  =======  =================  =======
+
+The RF share and iref_pin_mv stay within 0.1 percent at the CI corners, and ipd moves by 0.01
+percent at ss_cold, 0.12 percent at ff_hot and 1.07 percent at tt, all of it in the logic share.
+The 1 percent at tt is the step error of the average on the clock edges, not a change of the clock.
+A deck of the clock path alone at tt (the input buffer and the sequencer's clock gate, by hand
+under /work/runs/pdconv/clkpath) reads 0.24046 uA without and 0.24035 uA with the 5 pF when no step
+exceeds 2 ps, and 0.24239 and 0.24503 uA with the bench's own steps. The stopped gated clock
+(gated_clock_mv, about 1 mV) moves by up to 0.04 mV, and gain_max_mv stays under 5 uV. Both
+crossings stay in signoff/pending until the crossings are run again on this deck.
+
 CI over 30 minutes, again
 -------------------------
 
