@@ -298,13 +298,13 @@ The table gives the figures of the model bench (``signoff sim signoff/terda.toml
 CORNER --samples 0 -j 1``, one folder a corner under /work/runs/fit). The model's figures come
 from the fitted model, the transistors' from the schematic with terda_core extracted.
 
-======== ========== =============== ========== ========== ======= ================
-Corner   Model P1dB Transistors P1dB P1dB error OIP3 error CPU min Folder
-======== ========== =============== ========== ========== ======= ================
-tt       15.38 dBm  13.52 dBm        1.86 dB    +2.06 dB   16.4    model_tt
-ss_cold  12.30 dBm  11.04 dBm        1.26 dB    +1.46 dB   19.3    model_ss_cold
-ff_hot   17.46 dBm  15.15 dBm        2.31 dB    +2.70 dB   16.4    model_ff_hot
-======== ========== =============== ========== ========== ======= ================
+======= ========== ================ ========== ========== ======= =============
+Corner  Model P1dB Transistors P1dB P1dB error OIP3 error CPU min Folder
+======= ========== ================ ========== ========== ======= =============
+tt      15.38 dBm  13.52 dBm        1.86 dB    +2.06 dB   16.4    model_tt
+ss_cold 12.30 dBm  11.04 dBm        1.26 dB    +1.46 dB   19.3    model_ss_cold
+ff_hot  17.46 dBm  15.15 dBm        2.31 dB    +2.70 dB   16.4    model_ff_hot
+======= ========== ================ ========== ========== ======= =============
 
 The fit itself converges at all three corners (0.002 to 0.003 dB rms), and the model's own
 held-drain run follows the transistors' within 0.007 dB. Through the fixture, however, the model
@@ -545,21 +545,22 @@ The model's figures come from the fitted model, the transistors' from the schema
 terda_core extracted. The errors are model minus transistors, and model_agreement judges the
 size of the P1dB error.
 
-======= ======== ======= ========== ========== =========== ============ =======
-Attempt Commit   Corner  Model P1dB Trans. P1dB P1dB error OIP3 error   CPU min
-======= ======== ======= ========== ========== =========== ============ =======
-1       26ae919  tt      13.91 dBm  13.52 dBm  +0.39 dB    +0.13 dB     6.25
-1       26ae919  ff_hot  15.74 dBm  15.15 dBm  +0.59 dB    +0.11 dB     6.63
-2       d6ef6f0  tt      13.96 dBm  13.52 dBm  +0.44 dB    +0.05 dB     6.47
-2       d6ef6f0  ss_cold 11.31 dBm  11.04 dBm  +0.26 dB    +0.23 dB     6.24
-3       c3ecf42  tt      13.95 dBm  13.52 dBm  +0.43 dB    +0.15 dB     6.77
-3       c3ecf42  ff_hot  stopped, 'timestep too small' in the model's sweep
-4       1b5708e  tt      13.95 dBm  13.52 dBm  +0.43 dB    +0.15 dB     6.77
-4       1b5708e  ss_cold 11.36 dBm  11.04 dBm  +0.32 dB    +0.43 dB     6.03
-4       1b5708e  ff_hot  15.76 dBm  15.15 dBm  +0.61 dB    +0.06 dB     6.89
-======= ======== ======= ========== ========== =========== ============ =======
+======= ======= ======= ========== =========== ========== ========== =======
+Attempt Commit  Corner  Model P1dB Trans. P1dB P1dB error OIP3 error CPU min
+======= ======= ======= ========== =========== ========== ========== =======
+1       26ae919 tt      13.91 dBm  13.52 dBm   +0.39 dB   +0.13 dB   6.25
+1       26ae919 ff_hot  15.74 dBm  15.15 dBm   +0.59 dB   +0.11 dB   6.63
+2       d6ef6f0 tt      13.96 dBm  13.52 dBm   +0.44 dB   +0.05 dB   6.47
+2       d6ef6f0 ss_cold 11.31 dBm  11.04 dBm   +0.26 dB   +0.23 dB   6.24
+3       c3ecf42 tt      13.95 dBm  13.52 dBm   +0.43 dB   +0.15 dB   6.77
+3       c3ecf42 ff_hot  stopped
+4       1b5708e tt      13.95 dBm  13.52 dBm   +0.43 dB   +0.15 dB   6.77
+4       1b5708e ss_cold 11.36 dBm  11.04 dBm   +0.32 dB   +0.43 dB   6.03
+4       1b5708e ff_hot  15.76 dBm  15.15 dBm   +0.61 dB   +0.06 dB   6.89
+======= ======= ======= ========== =========== ========== ========== =======
 
-Attempts 1 and 2 fitted with the supply sensitivity applied at RF. An ss_cold run of attempt 1
+Attempt 3 stopped at ff_hot with 'timestep too small' in the model's sweep. Attempts 1 and 2
+fitted with the supply sensitivity applied at RF. An ss_cold run of attempt 1
 used the defaults of attempt 2 for its model runs, so it is left out. The previous bench took
 9.3 CPU minutes at tt on the same machine (run base_tt of eba051b, whose model figures do not
 count because the model was rebuilt while it ran), about 5 of them in the p1db deck and 2.8 in
