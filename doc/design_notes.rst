@@ -295,7 +295,7 @@ same source, package and transformer, and compares its P1dB with the p1db bench 
 transistors in a folder of its own.
 
 The table gives the figures of the model bench (``signoff sim signoff/terda.toml model --corner
-CORNER --samples 0 -j 1``, one folder a corner under /work/runs/fit). The model's figures come
+CORNER --samples 0 -j 1``, one run folder a corner, not kept). The model's figures come
 from the fitted model, the transistors' from the schematic with terda_core extracted.
 
 ======= ========== ================ ========== ========== ======= =============
@@ -540,7 +540,7 @@ oip3 bench's tones and record after 40 ns of settling instead of 200 ns. On the 
 it read 25.098 dBm against 25.069 dBm from the oip3 bench (run base_tt).
 
 The attempts are listed below. Each ran ``signoff sim signoff/terda.toml model --corner CORNER
---samples 0 -j 1`` into its own folder under /work/runs/model_law, named by attempt and corner.
+--samples 0 -j 1`` into its own run folder (not kept), one for each attempt and corner.
 The model's figures come from the fitted model, the transistors' from the schematic with
 terda_core extracted. The errors are model minus transistors, and model_agreement judges the
 size of the P1dB error.
@@ -599,7 +599,7 @@ give the same targets. The even-order rms now stays at the first round's value (
 0.26 dB at sf_highv_cold), and its 1 dB limit is unchanged.
 
 Each run below is ``signoff sim signoff/terda.toml model --corner CORNER --samples 0 -j 1``
-(signoff/crossings/terda.toml for sf_highv_cold) into its own folder under /work/runs/modelfit.
+(signoff/crossings/terda.toml for sf_highv_cold) into its own run folder, which is not kept.
 The errors are model minus transistors.
 
 ======== ======= ============= ========== ========== ======= ======================
@@ -786,7 +786,7 @@ and the input buffer regenerates its edge for the clock gate.
 
 The runs below are ``signoff sim CONFIG pd --corner CORNER --samples 0 -j 1``, with the crossings
 configuration at the two crossings and signoff/terda.toml at the CI corners, each into its own
-folder under /work/runs/pdconv (CORNER_base for the old deck, CORNER_cclk with the 5 pF). CPU
+run folder (not kept), once with the old deck and once with the 5 pF. CPU
 minutes are the user time of each run.
 
 =============  ===================  =======  =================  =======
@@ -803,7 +803,7 @@ The RF share and iref_pin_mv stay within 0.1 percent at the CI corners, and ipd 
 percent at ss_cold, 0.12 percent at ff_hot and 1.07 percent at tt, all of it in the logic share.
 The 1 percent at tt is the step error of the average on the clock edges, not a change of the clock.
 A deck of the clock path alone at tt (the input buffer and the sequencer's clock gate, by hand
-under /work/runs/pdconv/clkpath) reads 0.24046 uA without and 0.24035 uA with the 5 pF when no step
+written by hand and not kept) reads 0.24046 uA without and 0.24035 uA with the 5 pF when no step
 exceeds 2 ps, and 0.24239 and 0.24503 uA with the bench's own steps. The stopped gated clock
 (gated_clock_mv, about 1 mV) moves by up to 0.04 mV, and gain_max_mv stays under 5 uV. Both
 crossings stay in signoff/pending until the crossings are run again on this deck.
