@@ -60,7 +60,10 @@ xbalun outp outn tap load terda_balun
 * At -40 C the nodes of the powered-down blocks float on leakage, and the solver crept through
 * the supply ramp in steps of picoseconds. 1 TOhm from every node to ground gives them a DC path;
 * it adds at most a few nA to the supply currents, against microamperes read.
-.options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
+* 0.1 fF from every node to ground (cshunt) keeps the solver from stepping across a cell's
+* switching in one step. Without it a failed step on a clock edge left NaN behind, and the run
+* stopped with 'Timestep too small' at corners that a change elsewhere in the macro reshuffled.
+.options method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 

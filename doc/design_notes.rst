@@ -802,11 +802,22 @@ ff_hot         3.1332               10.0     3.1370             9.8
 The RF share and iref_pin_mv stay within 0.1 percent at the CI corners, and ipd moves by 0.01
 percent at ss_cold, 0.12 percent at ff_hot and 1.07 percent at tt, all of it in the logic share.
 The 1 percent at tt is the step error of the average on the clock edges, not a change of the clock.
-A deck of the clock path alone at tt (the input buffer and the sequencer's clock gate, by hand
+A deck of the clock path alone at tt (the input buffer and the sequencer's clock gate,
 written by hand and not kept) reads 0.24046 uA without and 0.24035 uA with the 5 pF when no step
 exceeds 2 ps, and 0.24239 and 0.24503 uA with the bench's own steps. The stopped gated clock
-(gated_clock_mv, about 1 mV) moves by up to 0.04 mV, and gain_max_mv stays under 5 uV. Both
-crossings stay in signoff/pending until the crossings are run again on this deck.
+(gated_clock_mv, about 1 mV) moves by up to 0.04 mV, and gain_max_mv stays under 5 uV.
+
+The 5 pF was not enough. In the CI run of 61ef89b, where only the snubber's resistor had changed
+in the circuit, the deck stopped at ff_hot with 'Timestep too small' at 385.6 ns at
+xseq.x0.net1, again on a clock edge. Hand copies of that run.sp read the same stop without
+change, stopped at 85.6 ns on the trapezoidal rule and at 60.7 ns with a largest step of 0.5
+ns, and crept past 18 CPU minutes with trtol = 1 or with maxord = 1 before we stopped them.
+With 0.1 fF from every node to ground (cshunt = 1e-16) the copy finished and read 3.141 uA,
+and with 1 fF 3.197 uA, the extra in the logic share from charging the shunts on the clock
+edges. We kept 0.1 fF, next to the cells' own femtofarads on every node. The deck with the 5 pF
+and cshunt read (signoff sim, one run a corner): tt 0.3095 uA, ss_cold 0.2281 uA, ff_lowv_hot
+2.5414 uA and fs_lowv_cold 0.2366 uA, 0.2 to 2.9 percent above the deck with the 5 pF alone,
+all in the logic share. The crossings run names the result at every crossing.
 
 CI over 30 minutes, again
 -------------------------
@@ -817,7 +828,8 @@ the transistors' P1dB from the model's own compression point (4 levels instead o
 settles its two tones for 40 ns, and takes 5.5 to 7.6 CPU minutes a corner. The stability bench
 went from about 20 to 7.7 CPU minutes at tt, because the better damped loop lets the solver take
 longer steps. The whole bench runs at reltol 2e-4 with its carriers from 450 ns (15.5 against
-20.8 CPU minutes at tt), and the RC view's gain bench solves two frequencies instead of three.
+20.8 CPU minutes at tt). The RC view's gain bench went to two frequencies and back to three,
+because ngspice's ac lin 2 gave one point.
 
 The CI run of 00048ef with these changes still took 38.4 minutes on a clean clone (235 CPU
 minutes, user and system time of the whole script). The exposed-pad ground and the model's
@@ -827,3 +839,56 @@ corner), and the whole bench still takes about 15 CPU minutes a corner. Bringing
 reltol 1e-3 (7.7 against 20.8 CPU minutes at tt), which read the code-4 gain 0.06 dB under the
 reltol 1e-4 run. We did not take it, because function_gain at ss_lowv_hot sits within 0.01 dB
 of its 13 dB design aim. The README gives each bench's budget beside its measured time.
+
+CI over 30 minutes, a third time
+--------------------------------
+
+We cut CPU time in the benches without dropping a row, a corner, a kick case or a mismatch
+sample. Each change was checked against the bench's own figures at the corner named (``signoff
+sim``, schematic blocks with the extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Figures against the old deck
+     - CPU minutes
+   * - whole deck on the trapezoidal rule at reltol 5e-4, KLU
+     - gain 15.080 against 15.052 dB at tt (gear damped the carriers), range, target time and
+       vc dip unchanged; ss_cold 15.177 against 15.148 dB
+     - 6.1 against 12.4 at ss_cold
+   * - p1db sweep ends at the first level with 1.5 dB of peak-to-peak compression, 10 ns of
+       settling before each record instead of 20 ns, KLU
+     - P1dB 14.650 against 14.659 dBm at tt, 12.171 against 12.172 at ss_cold, 15.998 against
+       16.011 at ff_hot
+     - 2.6 at tt and 2.3 at ss_cold, against 5.7 at ss_cold
+   * - stress records after 10 ns of settling instead of 20 ns, KLU
+     - vdg_peak_rated_v 3.5537 against 3.5539 V at ff_hot, 3.0555 against 3.0556 V at
+       ss_cold
+     - 2.6 at ss_cold against 4.8
+   * - KLU in the oip3, ripple, wakeup and stability decks
+     - oip3 23.963 dBm at ss_cold and ripple -66.09 and -104.60 dBc at tt, as before
+     - about 12 percent less
+   * - ``signoff run -j 9`` in .ci/run
+     - signoff shares the jobs among the three faults of terda.toml, which now run their
+       corners at once
+     - faults 139 s against 215 s of wall time
+
+KLU stays out of three kinds of deck. The startup deck's operating point at the supplies'
+start failed with it at ss_bcs_cold, the pd deck crept and had not finished after 27 CPU
+minutes at ff_lowv_hot, and the model's own decks stopped in their first picosecond at tt and
+ss_cold (the path model's runs, so the model and aclr benches write ``.options sparse`` into
+those decks). Two cuts did not hold. The ripple deck with its largest step at 40 ps read the
+logic sideband at -88.8 against -104.6 dBc and missed ripple_logic_settled, and the model
+bench with 10 ns of settling stopped with 'Timestep too small' in the model's own sweep at tt.
+
+The CI run of 61ef89b on a clean clone with an empty HOME took 35.6 minutes (38.4 before): the
+build and tests 2.2 minutes, the benches 30.9 and the faults 2.3. Its only failure was the pd
+bench at ff_hot (pd bench at the crossings). The last run to end was the model bench at
+ff_hot, which started 20.6 minutes in and took 10.3 minutes beside the aclr and stress runs. So the 30-minute aim is still
+missed by about 6 minutes. What is left is the model bench (6 to 9 CPU minutes a corner, the
+transistors' block runs for its fit most of it), the aclr bench, which repeats that fit, and
+the RC view's gain bench (about 4.5 CPU minutes a corner at tt, 9 to 15 minutes of wall time
+beside the other runs).
+

@@ -457,12 +457,13 @@ unless the row says otherwise. No limit was eased.
        without the snubber, and P1dB 13.52 dBm.
      - high
      - One ``terda_damp`` for the macro, sized by the worst kick case (the one-wire margin
-       case with both paths at code 4): 0.2 pF from each drain with 60 Ohm to vss. 0.15 pF
+       case with both paths at code 4): 0.2 pF from each drain with 51 Ohm to vss. 0.15 pF
        rang at 2.6 mV 20 ns after the kick at tt. Gain 15.00 dB at tt, steps 6.02 to 6.12 dB
-       (CI run of 00048ef). Still open: at the crossing sf_highv_cold the one-wire case reads
-       1.063 mV 20 ns after a common-mode kick against 1 mV (signoff/pending).
-     - stability bench, every kick case at tt, ss_cold and ff_hot (early_dm_mv at most 0.092,
-       early_cm_mv at most 0.002 in the CI run of 00048ef); gain bench
+       (CI run of 00048ef). With 60 Ohm the one-wire case read 1.063 mV 20 ns after a
+       common-mode kick at the crossing sf_highv_cold; the resistor sets that case sharply
+       (0.57 mV at 51 Ohm, 64 mV at 96 Ohm), and it does not load the differential signal.
+     - stability bench, every kick case at tt, ss_cold and ff_hot in CI and at every crossing
+       (doc/crossings.rst); gain bench
    * - R2
      - The cells have no tail, so their even-order current returns through the die's vss:
        9.8 mA at 1.8 GHz in the vss wires at 4 dBm of drive at tt, about 55 mV on the
@@ -497,7 +498,11 @@ unless the row says otherwise. No limit was eased.
        through the fixture's package wires, a drain knee fitted from a packaged DC output
        characteristic, and every fit from block runs with the package in place. The model
        bench prints the OIP3 error beside the P1dB error. Design notes, path model per side.
-     - model bench at every corner (model_agreement); model_ac and aclr
+       The packaged rounds of the even-order fit once carried the law's misfit forward, so
+       at sf_highv_cold it grew to 1.04 dB rms and the fit stopped; each round now aims at the
+       measurements less the package's effect on the last law (design notes, even-order fit
+       at sf_highv_cold).
+     - model bench at every corner (model_agreement) and every crossing; model_ac and aclr
    * - R5
      - The pd bench stopped with 'Timestep too small' at 85.3 ns at the crossing ff_wcs_hot,
        inside the row's own corner, and did not finish within 30 minutes at the four cold
@@ -507,9 +512,11 @@ unless the row says otherwise. No limit was eased.
        blocks a DC path at -40 C (2.75 pA a node at 2.75 V). The deck then reads 3.133 uA at
        ff_wcs_hot against 3.130 uA without the shunts, in 9.3 CPU minutes, and finishes at
        ss_bcs_cold in 8.8 CPU minutes.
-     - pd bench at every crossing (doc/crossings.rst). Still open: at ff_lowv_hot and fs_lowv_cold
-       the deck stops with 'Timestep too small' on a clock edge, at an internal node of the
-       clock's input buffer and of a sequencer cell (signoff/pending)
+     - pd bench at every crossing (doc/crossings.rst). At ff_lowv_hot and fs_lowv_cold the
+       deck then stopped with 'Timestep too small' on a clock edge, after a failed step left
+       NaN behind. The clock source now has 5 pF at its output, and 0.1 fF from every node
+       to ground (cshunt) keeps a step from crossing a cell's switching at once (design
+       notes, pd bench at the crossings)
    * - R6
      - The core's output row buses were sized for current from both ends, while the layout
        script's own rule lets the level above meet the core on one side only: 12.6 mA rms
