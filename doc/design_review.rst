@@ -541,7 +541,11 @@ unless the row says otherwise. No limit was eased.
        full p1db and oip3 decks.
      - medium
      - The model bench searches the transistors' P1dB from the model's own compression point
-       (4 levels instead of 13) and settles its two tones for 40 ns. The whole deck runs at
-       reltol 2e-4 with the carriers from 450 ns. Each bench has a CPU budget, printed in the
-       README beside the times of the final CI run.
+       (4 levels instead of 13) and settles its two tones for 40 ns. The whole deck runs on
+       the trapezoidal rule at reltol 5e-4 with the carriers from 450 ns, the p1db sweep ends
+       past compression, the p1db and stress levels settle for 10 ns, the decks that start at
+       full supply use KLU, and the faults run their corners at once. Each bench has a CPU
+       budget, printed in the README beside its measured time. Not met: the CI run of 61ef89b
+       took 35.6 minutes, with the model bench at ff_hot the last run (design notes, CI over
+       30 minutes, a third time; signoff/pending, ci_time).
      - .ci/run on a clean clone (README, CI time)

@@ -21,9 +21,10 @@ sequencer wakes each path, waits, and walks its thermometer code one step per cl
 
 ## Results
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit 00048ef with an
-empty HOME (38.4 minutes, SIGNOFF PASS for signoff/terda.toml, signoff/terda_core.toml and
-signoff/terda_core_rc.toml). The drawn core terda_core of both paths is simulated extracted
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 6dfd5d4 with an
+empty HOME (SIGNOFF PASS for signoff/terda.toml, signoff/terda_core.toml and
+signoff/terda_core_rc.toml; 49 minutes, because the crossings run shared the machine, see CI
+time). The drawn core terda_core of both paths is simulated extracted
 (Magic, capacitance only, fingers merged by `make extract`), and the blocks around it
 (terda_bias, terda_input, terda_vc, terda_damp) as schematics with estimated junction areas and
 wire loads, so signoff prints those rows as met on the schematic. The terda_core rows run the
@@ -43,23 +44,23 @@ values that signoff stored in that run.
 |---|---|---|---|---|---|---|
 | gain_step | 5.4 to 6.6 dB | 6.02 to 6.114 | 6.02 to 6.113 | 6.02 to 6.116 | schematic | gain |
 | gain_step_mismatch | 5.4 to 6.6 dB | 5.938 to 6.131 |  |  | schematic | gain |
-| p1db | at least 7 dBm | 14.66 | 12.17 | 16.01 | schematic | p1db |
+| p1db | at least 7 dBm | 14.65 | 12.17 | 16 | schematic | p1db |
 | oip3 | at least 16 dBm | 26.3 | 23.96 | 27.74 | schematic | oip3 |
-| cascode_stress (stretch) | none | 4.264 | 3.589 | 4.799 | schematic | p1db |
-| ripple_rf | at most -50 dBc | -66.09 | -64.18 | -65.06 | schematic | ripple |
-| ripple_logic | at most -50 dBc | -104.6 | -105 | -103.8 | schematic | ripple |
+| cascode_stress (stretch) | none | 4.263 | 3.588 | 4.797 | schematic | p1db |
+| ripple_rf | at most -50 dBc | -66.09 | -64.22 | -65.06 | schematic | ripple |
+| ripple_logic | at most -50 dBc | -104.6 | -107.4 | -103.8 | schematic | ripple |
 | ripple_rf_mismatch | at most -50 dBc | -66.17 to -66.08 |  |  | schematic | ripple |
-| ripple_logic_mismatch | at most -50 dBc | -105.1 to -104.1 |  |  | schematic | ripple |
+| ripple_logic_mismatch | at most -50 dBc | -105.1 to -104 |  |  | schematic | ripple |
 | wakeup | at most 1 us | 0.303 | 0.5075 | 0.2137 | schematic | wakeup |
-| pd_current | at most 10 uA |  |  | 3.133 | schematic | pd |
+| pd_current | at most 10 uA |  |  | 3.141 | schematic | pd |
 | quiescent | at most 45 mA | 24.16 |  |  | schematic | quiescent |
-| function_typical_gain | at least 12 dB | 15.05 |  |  | schematic | whole |
+| function_typical_gain | at least 12 dB | 15.08 |  |  | schematic | whole |
 | function_typical_range | 21.6 to 26.4 dB | 24.11 to 24.4 |  |  | schematic | whole |
-| function_gain | at least 12 dB | 15.05 | 15.15 | 14.72 | schematic | whole |
+| function_gain | at least 12 dB | 15.08 | 15.18 | 14.74 | schematic | whole |
 | function_range | 21.6 to 26.4 dB | 24.11 to 24.4 | 24.04 to 24.34 | 24.13 to 24.41 | schematic | whole |
-| stability | at most 1 mV | 1.771e-07 to 0.0001687 | 1.771e-07 to 0.0005248 | 1.479e-07 to 3.405e-05 | schematic | stability |
+| stability | at most 1 mV | 1.88e-07 to 0.0001687 | 1.839e-07 to 0.0005245 | 1.958e-07 to 3.406e-05 | schematic | stability |
 | startup | at most 0 | 0 | 0 | 0 | schematic | startup |
-| model_agreement | at most 1 dB | 0.6714 | 0.5216 | 0.7672 | schematic | model |
+| model_agreement | at most 1 dB | 0.6692 | 0.521 | 0.7676 | schematic | model |
 | model_p1db | at least 7 dBm | 15.33 | 12.69 | 16.78 | schematic | model |
 | logic_bench | at most 0 | 0 |  |  | schematic | logic |
 | logic_reset | at most 0 | 0 |  |  | schematic | logic |
@@ -69,19 +70,19 @@ values that signoff stored in that run.
 | aclr (stretch) | at least 45 dBc | 66.61 | 62.26 | 69.15 | schematic | aclr |
 | aggregation (stretch) | at most 0.3 dB | 0.007162 to 0.1148 | 0.008705 to 0.1179 | 0.006278 to 0.1104 | schematic | aggregation |
 | stability_cm | at most 1 mV | 0 to 0.001 | 0 to 0.001 | 0 to 0.001 | schematic | stability |
-| stability_gate | at most 1 mV | 0 to 0.0141 | 0 to 0.017 | 0 to 0.0113 | schematic | stability |
-| stability_early_dm | at most 1 mV | 7.264e-06 to 0.0668 | 4.854e-06 to 0.04746 | 1.074e-05 to 0.0915 | schematic | stability |
+| stability_gate | at most 1 mV | 0 to 0.0141 | 0 to 0.017 | 0 to 0.0114 | schematic | stability |
+| stability_early_dm | at most 1 mV | 7.264e-06 to 0.06679 | 4.854e-06 to 0.04746 | 1.075e-05 to 0.09147 | schematic | stability |
 | stability_early_cm | at most 1 mV | 0 to 0.002 | 0 to 0.002 | 0 to 0.002 | schematic | stability |
-| stress_rated | at most 3.6 V | 3.305 | 3.056 | 3.554 | schematic | stress |
-| function_target | at most 1 us | 0.8832 | 0.9136 | 0.8749 | schematic | whole |
-| ripple_rf_settled | at most 0.5 dB | 0.05035 | 0.01752 | 0.08814 | schematic | ripple |
-| ripple_logic_settled | at most 0.5 dB | 0.08851 | 0.06652 | 0.119 | schematic | ripple |
+| stress_rated | at most 3.6 V | 3.305 | 3.055 | 3.554 | schematic | stress |
+| function_target | at most 1 us | 0.8833 | 0.914 | 0.8749 | schematic | whole |
+| ripple_rf_settled | at most 0.5 dB | 0.0503 | 0.03106 | 0.08812 | schematic | ripple |
+| ripple_logic_settled | at most 0.5 dB | 0.0898 | 0.03011 | 0.119 | schematic | ripple |
 | stability_mu | at least 1 | 1.012 | 1.016 | 1.006 | schematic | mu |
 | model_gain | at least 12 dB | 14.79 | 14.94 | 14.45 | schematic | model_ac |
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| p1db_extracted | at least 7 dBm | 14.66 | 12.17 | 16.01 | layout | p1db |
+| p1db_extracted | at least 7 dBm | 14.65 | 12.17 | 16 | layout | p1db |
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -109,7 +110,7 @@ Design figures printed beside the rows, from the run folders of the same run:
 | vss current of both paths at code 4 at the rated peak envelope power, rms | 49.75 mA | 46.10 mA | 53.30 mA | stress |
 | peak common-source gate voltage during wake-up (final value) | 0.648 V (0.625) | 0.722 V (0.698) | 0.578 V (0.557) | wakeup |
 | iref pin voltage in power-down | | | 15.9 mV | pd |
-| logic supply share of the power-down current (sequencer leakage) | | | 3.07 uA | pd |
+| logic supply share of the power-down current (sequencer leakage) | | | 3.08 uA | pd |
 | power-down entry, pd rising to vc under 0.1 V | 0.17 us | 0.24 us | 0.12 us | whole |
 | vc dip during the walk to code 4 | 146 mV | 132 mV | 151 mV | whole |
 | frequency and code of the smallest mu | 7.1 GHz, code 4 | 7.1 GHz, code 4 | 7.9 GHz, code 4 | mu |
@@ -127,11 +128,12 @@ sequencer's 334 routed cells draw about 3 uA at ff_hot, which dominates the powe
 
 The design aims for the package's cost were code-4 gain at 900 MHz of at least 15.0 dB, P1dB of
 at least 14.5 dBm and OIP3 of at least 26.5 dBm at tt, and function_gain of at least 13 dB at
-ss_lowv_hot. This run reads 15.00 dB (14.998), 14.66 dBm and 26.30 dBm, and the crossings run
-of 33a7092 reads function_gain 12.97 dB at ss_lowv_hot (doc/crossings.rst). So P1dB meets its
-aim, and the gain aim is missed by 0.002 dB, the OIP3 aim by 0.2 dB and the function_gain aim
-by 0.03 dB, with every limit of the specification met. doc/design_notes.rst (the package's
-cost) records the attempts.
+ss_lowv_hot. This run reads 15.00 dB (14.998), 14.65 dBm and 26.30 dBm, and the crossings run
+(doc/crossings.rst) reads function_gain FGAIN dB at ss_lowv_hot. So P1dB meets its aim, and the
+gain aim is missed by 0.002 dB and the OIP3 aim by 0.2 dB, with every limit of the specification
+met. doc/design_notes.rst (the package's cost) records the attempts. The whole deck now runs on
+the trapezoidal rule, which does not damp the carriers as gear did, so function_gain reads
+about 0.03 dB higher than in earlier runs for the same circuit.
 
 The mismatch rows run at tt with fixed seeds in the same CI run (30 samples of the gain bench,
 10 of the ripple bench). Every bench at the crossings of the ranges is in
@@ -350,17 +352,22 @@ benches/post.py.
 
 ## CI time
 
-The CI run of .ci/run on a clean clone of commit 00048ef took 38.4 minutes on 8 cores, with 235
-CPU minutes in all (user and system time of the whole script), over its 30-minute aim. At the
-6.6 cores that the three configurations keep busy side by side, 30 minutes hold about 195 CPU
-minutes, so every bench has a budget of CPU minutes per run, and the budgets with about 14
-minutes for the build, the tests and the faults add up to that. The table gives each budget
-beside two measurements: the CPU time of one run at ss_cold from the crossings run
-(doc/crossings.rst, `signoff sim` with one job, exact), and the sum of the wall spans of the
-bench's run folders in the CI run of 00048ef, where up to 24 runs shared the 8 cores. The
-measured column is empty where the crossings run has no run of that bench: logic and flow take
-no corner, and the core's configurations are not run at the crossings (their p1db is the same
-deck as terda.toml's). In CI the pd bench runs at ff_hot only.
+CI aims at 30 minutes and does not meet it yet. The CI run of .ci/run on a clean clone of
+commit 61ef89b took 35.6 minutes on 8 cores with the machine to itself (38.4 minutes for
+00048ef before): 2.2 minutes for the build and tests, 30.9 for the benches of the three
+configurations side by side and 2.3 for the faults. That run failed the pd bench at ff_hot,
+which 6dfd5d4 repairs without changing its cost; the CI run of 6dfd5d4 (49 minutes) shared the
+machine with the crossings run, so its time says nothing about the aim. At the 6.6 cores that
+the three configurations keep busy side by side, 30 minutes hold about 195 CPU minutes, so
+every bench has a budget of CPU minutes per run, and the budgets with about 14 minutes for the
+build, the tests and the faults add up to that. The table gives each budget beside two
+measurements: the CPU time of one run at ss_cold from the crossings run (doc/crossings.rst,
+`signoff sim` with one job, with the CI run of 6dfd5d4 and other crossings beside it, so a few
+tens of percent above a run alone), and the sum of the wall spans of the bench's run folders in
+the CI run of 61ef89b, where up to 18 runs shared the 8 cores. The measured column is empty
+where the crossings run has no run of that bench: logic and flow take no corner, and the
+core's configurations are not run at the crossings (their p1db is the same deck as
+terda.toml's). In CI the pd bench runs at ff_hot only.
 
 | Configuration | Bench | Runs in CI | Budget, CPU min a run | Budget, CPU min | Measured, CPU min a run at ss_cold | CI wall span, min (sum of runs) |
 |---|---|---|---|---|---|---|
@@ -388,5 +395,8 @@ deck as terda.toml's). In CI the pd bench runs at ff_hot only.
 | all | build, tests and the three faults of terda.toml | | | 14.5 | | |
 | | Total | | | 195 | | 38.4 min wall, 235 CPU min |
 
-The benches over budget are the ones to work on. doc/design_notes.rst (CI over 30 minutes,
-again) gives what was cut and what is left.
+The last run to end in the run of 61ef89b was the model bench at ff_hot, which starts late in
+signoff's order (its rows follow the stability and start-up rows) and ran 10.3 minutes beside the
+aclr and stress runs. The model bench and the aclr bench, which repeats the model's packaged
+fit, are the ones to work on next. doc/design_notes.rst (CI over 30 minutes, a third time)
+gives what was cut and what is left.

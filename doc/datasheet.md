@@ -81,7 +81,7 @@ REST_CYCLES by its frequency over 20 MHz and round up (30 and 20 at 50 MHz).
 |---|---|---|
 | vdd | 2.75 V | Highest simulated supply. Without signal the powered-down cascodes see vdd itself from drain to gate, so the sg13_hv rating of 3.3 V is a hard upper bound, but nothing between 2.75 and 3.3 V is simulated |
 | vdd_logic | 1.32 V | The sg13_lv devices' 1.2 V plus 10 percent, and the highest simulated logic supply |
-| Peak envelope power at the load | 8.0 dBm | Rated with both paths driven and the other path at code 3, so that its cg4 cascodes keep their gates grounded while the drains swing. At 8.0 dBm the largest drain-gate voltage over all 128 cascodes is 3.55 V at ff_hot, under 3.6 V (the sg13_hv rating plus 10 percent); the peak reaches 3.6 V at 8.48 dBm (stress bench, row stress_rated, CI run of 00048ef) |
+| Peak envelope power at the load | 8.0 dBm | Rated with both paths driven and the other path at code 3, so that its cg4 cascodes keep their gates grounded while the drains swing. At 8.0 dBm the largest drain-gate voltage over all 128 cascodes is 3.55 V at ff_hot, under 3.6 V (the sg13_hv rating plus 10 percent); the peak reaches 3.6 V at 8.48 dBm (stress bench, row stress_rated, CI run of 6dfd5d4) |
 | Temperature | -40 to 85 C | Simulated range |
 
 The rating is a peak envelope power because the cascode stress follows the peak drain swing,
@@ -120,7 +120,7 @@ case.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit 00048ef
+Every figure below comes from the CI run of .ci/run on a clean clone of commit 6dfd5d4
 (`signoff run signoff/terda.toml`), unless the Run column names another. Min and max are taken
 over the corners tt (2.5 V, 1.2 V, 27 C), ss_cold (2.25 V, 1.08 V, -40 C, slow passives) and
 ff_hot (2.75 V, 1.32 V, 85 C, fast passives), and Typ is tt. Source names the netlist. In
@@ -137,21 +137,21 @@ same corner. One path runs into the 4:1 transformer model with the other path po
 | Gain step | each of four, 500 and 900 MHz | 6.02 | 6.02 to 6.11 | 6.12 | dB | 5.4 to 6.6 | extracted | gain |
 | Gain step, mismatch | 30 samples at tt | 5.94 | | 6.13 | dB | 5.4 to 6.6 | extracted | gain |
 | Gain step, wire resistance | each of four, 500 and 900 MHz, core extracted with resistance | 5.92 | 5.92 to 6.02 | 6.02 | dB | 5.4 to 6.6 | extracted with R | gain (terda_core_rc) |
-| Whole-macro gain | both paths, after the sequencer's walk to code 4, smaller carrier | 14.72 (ff_hot) | 15.05 | 15.15 (ss_cold) | dB | at least 12 | extracted | whole |
+| Whole-macro gain | both paths, after the sequencer's walk to code 4, smaller carrier | 14.74 (ff_hot) | 15.08 | 15.18 (ss_cold) | dB | at least 12 | extracted | whole |
 | Gain range | code 0 to code 4, 500 and 900 MHz carriers | 24.04 | 24.11 to 24.40 | 24.41 | dB | 21.6 to 26.4 | extracted | whole |
 | Gain shift from the other path | other path off and on, AC | 0.006 | 0.007 to 0.115 | 0.118 | dB | at most 0.3 (stretch) | extracted | aggregation |
-| Output P1dB | 50 Ohm load | 12.17 (ss_cold) | 14.66 | 16.01 (ff_hot) | dBm | at least 7 | extracted | p1db |
+| Output P1dB | 50 Ohm load | 12.17 (ss_cold) | 14.65 | 16.00 (ff_hot) | dBm | at least 7 | extracted | p1db |
 | Transducer gain at P1dB | | 10.79 (ff_hot) | 11.53 | 12.04 (ss_cold) | dB | | extracted | p1db |
 | OIP3 | 696 and 702 MHz, about -6 dBm a tone | 23.96 (ss_cold) | 26.30 | 27.74 (ff_hot) | dBm | at least 16 | extracted | oip3 |
 | RF supply ripple sideband | 20 mV at 10 MHz on vdd, 0 dBm out | -66.1 (tt) | -66.1 | -64.2 (ss_cold) | dBc | at most -50 | extracted | ripple |
-| Logic supply ripple sideband | 20 mV at 10 MHz on vdd_logic, 0 dBm out | -105.0 (ss_cold) | -104.6 | -103.8 (ff_hot) | dBc | at most -50 | extracted | ripple |
-| Ripple sidebands, mismatch | 10 samples at tt, worst | | -66.1 (RF), -104.1 (logic) | | dBc | at most -50 | extracted | ripple |
+| Logic supply ripple sideband | 20 mV at 10 MHz on vdd_logic, 0 dBm out | -107.4 (ss_cold) | -104.6 | -103.8 (ff_hot) | dBc | at most -50 | extracted | ripple |
+| Ripple sidebands, mismatch | 10 samples at tt, worst | | -66.1 (RF), -104.0 (logic) | | dBc | at most -50 | extracted | ripple |
 | Wake-up | pd release to within 0.5 dB of final, code 4 | 0.21 (ff_hot) | 0.30 | 0.51 (ss_cold) | us | at most 1 | extracted | wakeup |
 | Enable to target gain | en rising to within 0.5 dB of code 4, with the sequencer at 20 MHz | 0.87 (ff_hot) | 0.88 | 0.91 (ss_cold) | us | at most 1 | extracted | whole |
 | Power-down entry | pd rising to vc under 0.1 V | 0.12 (ff_hot) | 0.17 | 0.24 (ss_cold) | us | | extracted | whole |
 | Quiescent RF supply current | one path, code 4 | 22.3 (ss_cold) | 24.2 | 26.0 (ff_hot) | mA | at most 45 at tt | extracted | quiescent, p1db |
-| Power-down current | both supplies, both paths down, sequencer as kit cells with the clock running | | | 3.13 | uA | at most 10 at ff_hot | extracted, sequencer as gates | pd |
-| of which logic supply | | | | 3.07 | uA | | extracted, sequencer as gates | pd |
+| Power-down current | both supplies, both paths down, sequencer as kit cells with the clock running | | | 3.14 | uA | at most 10 at ff_hot | extracted, sequencer as gates | pd |
+| of which logic supply | | | | 3.08 | uA | | extracted, sequencer as gates | pd |
 | Stability factor mu | smallest over 10 MHz to 10 GHz, codes 0 and 4 | 1.006 (ff_hot) | 1.012 | 1.016 (ss_cold) | | at least 1 | extracted | mu |
 | Ringing after an input kick | 200 ns after, ten packaged kick cases | | 0.0002 | 0.0005 (ss_cold) | mV | at most 1 | extracted | stability |
 | Ringing 20 ns after a kick | differential output, common-mode drain | | 0.067, 0.002 | 0.092 (ff_hot), 0.002 | mV | at most 1 (project rows) | extracted | stability |
@@ -210,7 +210,7 @@ corner from block runs of the transistors behind the package.
 | isat_vdd | relative change of isat with vdd | 1.10 | 1.40 | 0.91 | 1/V |
 | order | Rapp order | 1.96 | 1.78 | 2.87 | |
 | cubic | cubic term of the compression | 1.125 | 1.0 | 1.25 | |
-| even_cell, even_limit | even-order current per cell, and its limit voltage | 8.08, 0.384 | 8.68, 0.302 | 6.93, 0.464 | mA/V2, V |
+| even_cell, even_limit | even-order current per cell, and its limit voltage | 8.07, 0.386 | 8.68, 0.302 | 6.93, 0.464 | mA/V2, V |
 | knee_v, knee_r | drain knee voltage and its rise with current | 0.181, 3.48 | 0.135, 3.33 | 0.229, 3.62 | V, Ohm |
 | cout, cout_off | drain capacitance per side added to the path's passives, running and powered down | 535, 587 | 545, 600 | 525, 573 | fF |
 | gout | output conductance | 24.1 | 31.8 | 17.1 | uS |
@@ -218,7 +218,7 @@ corner from block runs of the transistors behind the package.
 | tau_wake | wake-up time constant | 60 | 85 | 54 | ns |
 | wake_on | wake-up state at which the gain starts | 0.85 | 0.94 | 0.67 | |
 
-The fitted values above were printed by the model bench in the CI run of 00048ef (fitted
+The fitted values above were printed by the model bench in the CI run of 6dfd5d4 (fitted
 parameters are printed by every run and not stored). The model has no noise, no AM-PM
 and no memory beyond its output capacitance and wake-up state.
 
