@@ -468,7 +468,9 @@ at every corner in CI and at every crossing.
 The gain aim is missed by 0.002 dB in the CI run, after the core's own changes took 0.02 dB.
 function_gain at ss_lowv_hot read 13.01 dB on the third attempt (signoff sim of the crossings
 configuration, whole deck at reltol 1e-4) and 12.97 dB in the crossings run of 33a7092, with the
-core's changes and the whole deck at reltol 2e-4, so that aim is missed by 0.03 dB.
+core's changes and the whole deck at reltol 2e-4. The crossings run of d3065e9, with the whole
+deck on the trapezoidal rule, which does not damp the carriers, reads 12.99 dB, so that aim is
+missed by 0.007 dB.
 OIP3 misses its aim by 0.2 dB, and the ground is what is left. The same oip3 deck with the vss
 inductance set to 1 fH read 27.04 dBm (hand run at the snubber of the third attempt). The
 supply decap gives the even-order current a second return through the vdd wire, so its series

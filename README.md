@@ -129,18 +129,18 @@ sequencer's 334 routed cells draw about 3 uA at ff_hot, which dominates the powe
 The design aims for the package's cost were code-4 gain at 900 MHz of at least 15.0 dB, P1dB of
 at least 14.5 dBm and OIP3 of at least 26.5 dBm at tt, and function_gain of at least 13 dB at
 ss_lowv_hot. This run reads 15.00 dB (14.998), 14.65 dBm and 26.30 dBm, and the crossings run
-(doc/crossings.rst) reads function_gain FGAIN dB at ss_lowv_hot. So P1dB meets its aim, and the
-gain aim is missed by 0.002 dB and the OIP3 aim by 0.2 dB, with every limit of the specification
+(doc/crossings.rst) reads function_gain 12.99 dB at ss_lowv_hot. So P1dB meets its aim, and the
+gain aim is missed by 0.002 dB, the OIP3 aim by 0.2 dB and the function_gain aim by 0.007 dB, with every limit of the specification
 met. doc/design_notes.rst (the package's cost) records the attempts. The whole deck now runs on
 the trapezoidal rule, which does not damp the carriers as gear did, so function_gain reads
 about 0.03 dB higher than in earlier runs for the same circuit.
 
 The mismatch rows run at tt with fixed seeds in the same CI run (30 samples of the gain bench,
 10 of the ripple bench). Every bench at the crossings of the ranges is in
-[doc/crossings.rst](doc/crossings.rst), which names its commit. At three crossings a run does
-not finish or a project row is missed (the pd bench at ff_lowv_hot and fs_lowv_cold, the model
-fit and stability_early_cm at sf_highv_cold), and [signoff/pending](signoff/pending) lists
-them with what is not built.
+[doc/crossings.rst](doc/crossings.rst), which names the commit of each run: 6dfd5d4 for the pd
+bench, and d3065e9 for the others, whose benches, circuits and configurations equal 6dfd5d4's
+(the two differ in benches/pd.sp and documents only). Every run finishes there with every row
+met. [signoff/pending](signoff/pending) lists what is not built and the CI time.
 
 ## Blocks
 
@@ -371,29 +371,29 @@ terda.toml's). In CI the pd bench runs at ff_hot only.
 
 | Configuration | Bench | Runs in CI | Budget, CPU min a run | Budget, CPU min | Measured, CPU min a run at ss_cold | CI wall span, min (sum of runs) |
 |---|---|---|---|---|---|---|
-| terda | gain | 33 | 0.15 | 4.95 | 0.1 | 5.6 |
-| terda | p1db | 3 | 4 | 12 | 5.7 | 26.2 |
-| terda | oip3 | 3 | 2.5 | 7.5 | 3.0 | 17.6 |
-| terda | ripple | 13 | 1.8 | 23.4 | 2.9 | 43.5 |
-| terda | wakeup | 3 | 3.5 | 10.5 | 4.7 | 14.0 |
-| terda | quiescent | 1 | 0.1 | 0.1 | 0.1 | 0.0 |
-| terda | stability | 3 | 6 | 18 | 9.6 | 21.5 |
-| terda | stress | 3 | 3.5 | 10.5 | 4.8 | 18.0 |
-| terda | startup | 3 | 1.5 | 4.5 | 1.6 | 4.4 |
+| terda | gain | 33 | 0.15 | 4.95 | 0.2 | 7.3 |
+| terda | p1db | 3 | 4 | 12 | 2.2 | 17.2 |
+| terda | oip3 | 3 | 2.5 | 7.5 | 2.7 | 19.8 |
+| terda | ripple | 13 | 1.8 | 23.4 | 3.1 | 51.1 |
+| terda | wakeup | 3 | 3.5 | 10.5 | 5.4 | 19.4 |
+| terda | quiescent | 1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| terda | stability | 3 | 6 | 18 | 7.8 | 28.7 |
+| terda | stress | 3 | 3.5 | 10.5 | 2.5 | 9.9 |
+| terda | startup | 3 | 1.5 | 4.5 | 2.0 | 6.3 |
 | terda | aggregation | 3 | 0.1 | 0.3 | 0.1 | 0.2 |
-| terda | whole | 3 | 9 | 27 | 12.4 | 78.1 |
-| terda | pd | 1 | 7 | 7 | 8.3 | 8.8 |
+| terda | whole | 3 | 9 | 27 | 7.5 | 30.8 |
+| terda | pd | 1 | 7 | 7 | 10.0 | 8.1 |
 | terda | mu | 3 | 0.1 | 0.3 | 0.1 | 0.2 |
-| terda | logic | 1 | 2 | 2 |  | 2.2 |
-| terda | flow | 1 | 2 | 2 |  | 1.6 |
-| terda | model | 3 | 5 | 15 | 6.8 | 26.3 |
-| terda | model_ac | 3 | 0.3 | 0.9 | 0.2 | 0.7 |
-| terda | aclr | 3 | 3.5 | 10.5 | 4.3 | 21.5 |
-| terda_core | p1db | 3 | 4 | 12 | 5.7 | 27.8 |
-| terda_core_rc | gain | 3 | 3 | 9 |  | 31.1 |
-| terda_core_rc | ir_drop | 3 | 1 | 3 |  | 8.2 |
+| terda | logic | 1 | 2 | 2 |  | 3.1 |
+| terda | flow | 1 | 2 | 2 |  | 2.0 |
+| terda | model | 3 | 5 | 15 | 8.2 | 26.7 |
+| terda | model_ac | 3 | 0.3 | 0.9 | 0.2 | 0.5 |
+| terda | aclr | 3 | 3.5 | 10.5 | 5.0 | 17.6 |
+| terda_core | p1db | 3 | 4 | 12 | 2.2 | 17.8 |
+| terda_core_rc | gain | 3 | 3 | 9 |  | 37.7 |
+| terda_core_rc | ir_drop | 3 | 1 | 3 |  | 12.6 |
 | all | build, tests and the three faults of terda.toml | | | 14.5 | | |
-| | Total | | | 195 | | 38.4 min wall, 235 CPU min |
+| | Total | | | 195 | | 35.6 min wall |
 
 The last run to end in the run of 61ef89b was the model bench at ff_hot, which starts late in
 signoff's order (its rows follow the stability and start-up rows) and ran 10.3 minutes beside the

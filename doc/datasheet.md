@@ -171,14 +171,13 @@ same corner. One path runs into the 4:1 transformer model with the other path po
 
 At the crossings of the ranges (slow and fast silicon hot at the low supplies, each process with
 the passives of the other extreme, slow and the skewed corners cold at their worst supply),
-every bench of signoff/terda.toml that takes a corner was rerun from a clean clone of commit
-33a7092 (make crossings, schematic blocks around the extracted core). doc/crossings.rst gives
-every verdict. The weakest point for large signal is slow and hot at the low supply, with P1dB
-9.45 dBm, OIP3 20.97 dBm and function_gain 12.97 dB. Three things stay open in signoff/pending:
-the pd bench does not finish at ff_lowv_hot and fs_lowv_cold ('Timestep too small' on a clock
-edge), the model's even-order fit does not converge at sf_highv_cold, and at sf_highv_cold the
-one-wire margin case rings at 1.063 mV 20 ns after a common-mode kick (stability_early_cm, at
-most 1 mV), decaying to 0.001 mV at 200 ns.
+every bench of signoff/terda.toml that takes a corner was rerun from clean clones (make
+crossings, schematic blocks around the extracted core): the pd bench at commit 6dfd5d4 and the
+others at d3065e9, whose benches and circuits equal 6dfd5d4's. doc/crossings.rst gives every
+verdict. Every run finishes and every row is met. The weakest point for large signal is slow and
+hot at the low supply, with P1dB 9.45 dBm, OIP3 20.97 dBm and function_gain 12.99 dB. The
+one-wire margin case with a common-mode kick reads 0.569 mV 20 ns after the kick at
+sf_highv_cold (stability_early_cm, at most 1 mV), and the model's P1dB error there is 0.84 dB.
 
 The sequencer is timed at 50 MHz, 2.5 times its 20 MHz nominal clock. It has 280 kit cells after
 synthesis and 334 after routing (with clock and repair buffers) on a 164.5 by 164.5 um die.
