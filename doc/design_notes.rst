@@ -461,7 +461,8 @@ common-mode case alone at sf_highv_cold (the stability deck cut to that case, ki
 the crossing's wcs corner) read 2.9 mV at 34 Ohm, 0.80 mV at 43, 0.61 mV at 47, 0.57 mV at 51,
 1.06 mV at 60, 2.9 mV at 69 and 64 mV at 96 Ohm, and 1.27 V at 140 Ohm, where the loop is
 close to oscillating. The resistor does not load the differential signal, so we cut it to 51
-Ohm (rppd 10 by 1.71 um) at no cost in gain. The same case then read at most 0.005 mV at tt,
+Ohm (rppd 10 by 1.71 um) at no cost in gain (code-4 gain at 900 MHz 14.998 dB at tt in the
+CI runs of 00048ef and 6dfd5d4). The same case then read at most 0.005 mV at tt,
 ss_cold, ff_hot and the six other crossings (hand runs), and the whole stability bench is rerun
 at every corner in CI and at every crossing.
 
