@@ -12,8 +12,9 @@ vhi hi 0 {vdd_logic}
 vlo lo 0 0
 xfix vdd vdd_logic drive1 drive2 pd1 hi hi hi hi hi lo lo lo lo in1p in1n in2p in2n outp outn load
 + terda_fixture
-* KLU reads the same waveforms as the sparse solver in about 12 percent less time
-.options method=gear reltol=1e-4 klu
+* KLU and the trapezoidal rule at a 20 ps largest step read OIP3 within 0.01 dB of gear at
+* 10 ps in half the time.
+.options method=trap reltol=1e-4 klu
 .save v(load)
 .control
 set num_threads=1
@@ -21,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 * Both tones and their third-order products sit on 6 MHz bins, so one record is 167 ns, taken
 * after 200 ns of settling.
-tran 10p 370n 200n
+tran 20p 370n 200n
 wrdata oip3.txt v(load)
 .endc
 .end

@@ -9,8 +9,9 @@ vhi hi 0 {vdd_logic}
 vlo lo 0 0
 xfix vdd vdd_logic drive1 drive2 pd1 hi hi hi hi hi lo lo lo lo in1p in1n in2p in2n outp outn load
 + terda_fixture
-* KLU reads the same waveforms as the sparse solver in about 12 percent less time
-.options method=gear reltol=1e-4 klu
+* KLU and the trapezoidal rule at a 20 ps largest step read P1dB within 0.02 dB of gear at
+* 10 ps in three quarters of the time, and gear damps the carrier.
+.options method=trap reltol=1e-4 klu
 .save i(vdd) v(load) v(outp) v(outn) v(xfix.xdut.xpath1.vc) v(xfix.xdut.xpath1.xcore.cg1)
 + v(xfix.xdut.xpath1.xcore.cg2) v(xfix.xdut.xpath1.xcore.cg3) v(xfix.xdut.xpath1.xcore.cg4)
 + v(xfix.xdut.xpath2.vc) v(xfix.xdut.xpath2.xcore.cg1) v(xfix.xdut.xpath2.xcore.cg2)
@@ -42,7 +43,7 @@ foreach pin -30 -8 -6 -4 -2 0 1 2 3 4 5 6 7
   reset
   let amp = sqrt(0.8 * exp(ln(10) * $pin / 10))
   alter vdrive sin = [ 0 $&amp 900meg ]
-  tran 10p 20n
+  tran 20p 20n
   let record = time ge 10e-9
   let pp_gain = (vecmax(v(load) * record) - vecmin(v(load) * record)) / sqrt(3.2 * exp(ln(10) * $pin / 10))
   if $small_gain = 0

@@ -14,8 +14,10 @@ vhi hi 0 {vdd_logic}
 vlo lo 0 0
 xfix vdd vdd_logic drive1 drive2 pd1 hi hi hi hi hi lo lo lo lo in1p in1n in2p in2n outp outn load
 + terda_fixture
-* KLU reads the same waveforms as the sparse solver in about 12 percent less time
-.options method=gear reltol=1e-4 klu
+* KLU and the trapezoidal rule at a 30 ps largest step read the supply sideband within 0.02 dB
+* of gear at 20 ps in 60 percent of the time. A 40 ps step moves it, and gear at 40 ps lifts the
+* logic sideband's floor.
+.options method=trap reltol=1e-4 klu
 .save v(load)
 .control
 set num_threads=1
@@ -30,14 +32,14 @@ set amp = "$&amp"
 alterparam ripple_rf=0.02
 reset
 alter vdrive sin = [ 0 $amp 900meg ]
-tran 20p 250n 45n
+tran 30p 250n 45n
 wrdata ripple_rf.txt v(load)
 
 alterparam ripple_rf=0
 alterparam ripple_logic=0.02
 reset
 alter vdrive sin = [ 0 $amp 900meg ]
-tran 20p 250n 45n
+tran 30p 250n 45n
 wrdata ripple_logic.txt v(load)
 .endc
 .end

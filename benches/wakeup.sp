@@ -9,14 +9,15 @@ vhi hi 0 {vdd_logic}
 vlo lo 0 0
 xfix vdd vdd_logic drive1 drive2 pd1 hi hi hi hi hi lo lo lo lo in1p in1n in2p in2n outp outn load
 + terda_fixture
-* KLU reads the same waveforms as the sparse solver in about 12 percent less time
-.options method=gear reltol=1e-4 klu
+* KLU and the trapezoidal rule at a 40 ps largest step read the wake-up time of gear at 20 ps
+* in half the time.
+.options method=trap reltol=5e-4 klu
 .save v(load) v(xfix.pd1_buf) v(xfix.xdut.xpath1.gp) v(xfix.xdut.xpath1.gn) v(xfix.xdut.xpath1.vc)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 1.1u
+tran 40p 1.1u
 wrdata wakeup.txt v(load) v(xfix.pd1_buf)
 meas tran gate_p max v(xfix.xdut.xpath1.gp)
 meas tran gate_n max v(xfix.xdut.xpath1.gn)

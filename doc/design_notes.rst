@@ -881,8 +881,8 @@ sim``, schematic blocks with the extracted core):
 KLU stays out of three kinds of deck. The startup deck's operating point at the supplies'
 start failed with it at ss_bcs_cold, the pd deck crept and had not finished after 27 CPU
 minutes at ff_lowv_hot, and the model's own decks stopped in their first picosecond at tt and
-ss_cold (the path model's runs, so the model and aclr benches write ``.options sparse`` into
-those decks). Two cuts did not hold. The ripple deck with its largest step at 40 ps read the
+ss_cold (the path model's own runs, which keep the sparse solver). Two cuts did not hold. The
+ripple deck on gear with its largest step at 40 ps read the
 logic sideband at -88.8 against -104.6 dBc and missed ripple_logic_settled, and the model
 bench with 10 ns of settling stopped with 'Timestep too small' in the model's own sweep at tt.
 
@@ -895,3 +895,55 @@ transistors' block runs for its fit most of it), the aclr bench, which repeats t
 the RC view's gain bench (about 4.5 CPU minutes a corner at tt, 9 to 15 minutes of wall time
 beside the other runs).
 
+CI over 30 minutes, a fourth time
+---------------------------------
+
+The CI run of 8554499 on the project's CI machine took 1857 seconds (31 minutes), just over
+the aim, and our own clean-clone run of 61ef89b took 35.6 minutes. Each configuration's
+benches packed the cores well by then, so only less CPU could help. Two things had set the
+cost. The RC view's operating points failed their first Newton attempt and went through
+dynamic gmin stepping, which took three quarters of the gain deck's time. And gear at a
+10 to 20 ps largest step held most transients to their step limit, so a tighter or looser
+tolerance changed nothing (the wake-up deck on the trapezoidal rule at 20 ps took as long as
+on gear).
+
+We moved the RC view's decks straight to source stepping, and the transients that carry a
+steady carrier to the trapezoidal rule at a larger step. Each change was read against the
+old deck at tt, one ngspice at a time on the machine with up to five others, and then through
+``signoff sim`` at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Change
+     - Figures against the old deck (tt)
+     - CPU seconds, new against old
+   * - gain_rc and ir_drop: ``noopiter gminsteps=0``
+     - every gain within 0.0001 dB, ir_drop_mv 6.7686 mV as before
+     - 56 against 231 (gain deck)
+   * - ripple: trapezoidal, 30 ps
+     - rf sideband -66.10 against -66.08 dBc, logic sideband -105.8 against -104.6 dBc,
+       record deltas 0.04 and 0.04 dB against 0.05 and 0.09 dB
+     - 77 against 133
+   * - wakeup: trapezoidal at reltol 5e-4, 40 ps
+     - wake_us 0.302975 against 0.302976
+     - 116 against 249
+   * - p1db: trapezoidal, 20 ps
+     - P1dB 14.669 against 14.650 dBm (gear damped the carrier), gain and drain figures
+       within 0.01 dB
+     - 129 against 174
+   * - oip3: trapezoidal, 20 ps
+     - OIP3 26.300 against 26.302 dBm, IM3 -65.496 dBc as before
+     - 92 against 181
+   * - stress: trapezoidal, 20 ps
+     - vdg_peak_rated_v 3.3054 against 3.3049 V, tone levels within 0.006 dB
+     - 104 against 170
+
+Three further cuts did not hold or did not pay. The ripple deck on the trapezoidal rule at
+40 ps read the rf sideband at -65.44 dBc, 0.65 dB off, with record deltas of 0.12 dB, so it
+stays at 30 ps. The stability deck on the trapezoidal rule took 451 against 455 CPU seconds
+with the same figures, so it stays on gear at 20 ps, where its ring is resolved. KLU in the
+transistors' block runs of the model bench took 97 against 95 CPU seconds for the packaged
+sweep, and the aclr bench's multitone on gear at 20 ps instead of 10 ps moved ACLR by 0.7 dB, so both stay as they
+were. Together the kept changes take about 40 CPU minutes out of about 210 in a CI run.
