@@ -14,9 +14,6 @@ vpd2 pd2 0 {vdd_logic}
 vlo lo 0 0
 xfix vdd vdd_logic drive1 drive2 pd1 b1 b2 b3 b4 pd2 lo lo lo lo in1p in1n in2p in2n outp outn load
 + terda_fixture
-* Straight to source stepping, because on the RC view the first Newton attempt fails and gmin
-* stepping takes four times as long to reach the same operating point.
-.options klu noopiter gminsteps=0
 .control
 set num_threads=1
 

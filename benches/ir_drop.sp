@@ -9,9 +9,6 @@ vhi hi 0 {vdd_logic}
 vlo lo 0 0
 xfix vdd vdd_logic drive1 drive2 pd1 hi hi hi hi hi lo lo lo lo in1p in1n in2p in2n outp outn load
 + terda_fixture
-* Straight to source stepping, because on the RC view the first Newton attempt fails and gmin
-* stepping takes three times as long to reach the same operating point.
-.options klu noopiter gminsteps=0
 .control
 set num_threads=1
 set filetype=ascii

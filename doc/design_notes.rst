@@ -907,8 +907,7 @@ dynamic gmin stepping, which took three quarters of the gain deck's time. And ge
 tolerance changed nothing (the wake-up deck on the trapezoidal rule at 20 ps took as long as
 on gear).
 
-We moved the RC view's decks straight to source stepping, and the transients that carry a
-steady carrier to the trapezoidal rule at a larger step. Each change was read against the
+We moved the transients that carry a steady carrier to the trapezoidal rule at a larger step. Each change was read against the
 old deck at tt, one ngspice at a time on the machine with up to five others, and then through
 ``signoff sim`` at tt:
 
@@ -919,9 +918,6 @@ old deck at tt, one ngspice at a time on the machine with up to five others, and
    * - Change
      - Figures against the old deck (tt)
      - CPU seconds, new against old
-   * - gain_rc and ir_drop: ``noopiter gminsteps=0``
-     - every gain within 0.0001 dB, ir_drop_mv 6.7686 mV as before
-     - 56 against 231 (gain deck)
    * - ripple: trapezoidal, 30 ps
      - rf sideband -66.10 against -66.08 dBc, logic sideband -105.8 against -104.6 dBc,
        record deltas 0.04 and 0.04 dB against 0.05 and 0.09 dB
@@ -946,4 +942,14 @@ stays at 30 ps. The stability deck on the trapezoidal rule took 451 against 455 
 with the same figures, so it stays on gear at 20 ps, where its ring is resolved. KLU in the
 transistors' block runs of the model bench took 97 against 95 CPU seconds for the packaged
 sweep, and the aclr bench's multitone on gear at 20 ps instead of 10 ps moved ACLR by 0.7 dB, so both stay as they
-were. Together the kept changes take about 40 CPU minutes out of about 210 in a CI run.
+were. Together the kept changes take about 30 CPU minutes out of about 210 in a CI run.
+
+The RC view's decks went straight to source stepping at first (``noopiter gminsteps=0``),
+which read every gain within 0.0001 dB at tt in 56 against 231 CPU seconds. In the clean-clone
+CI run of 2ea3309 source stepping failed at ss_cold, ngspice fell back to a transient
+operating point and had not finished after 30 minutes, so terda_core_rc failed. Both decks are
+back on ngspice's default order (Newton, then gmin stepping, then source stepping). That run
+otherwise signed off terda.toml and terda_core.toml and took 33.6 minutes, because the model
+bench at ff_hot still ends last (it started 16.8 minutes into the benches and took 11.3).
+The next cut is the model bench's transistor runs on the p1db bench's solver and step, which
+was written but not run, so it is not in.
