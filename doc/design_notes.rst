@@ -907,9 +907,9 @@ dynamic gmin stepping, which took three quarters of the gain deck's time. And ge
 tolerance changed nothing (the wake-up deck on the trapezoidal rule at 20 ps took as long as
 on gear).
 
-We moved the transients that carry a steady carrier to the trapezoidal rule at a larger step. Each change was read against the
-old deck at tt, one ngspice at a time on the machine with up to five others, and then through
-``signoff sim`` at tt:
+We moved the transients that carry a steady carrier to the trapezoidal rule at a larger step.
+Each change was read against the old deck at tt, one ngspice at a time on the machine with up
+to five others, and then through ``signoff sim`` at tt:
 
 .. list-table::
    :header-rows: 1
@@ -941,8 +941,8 @@ Three further cuts did not hold or did not pay. The ripple deck on the trapezoid
 stays at 30 ps. The stability deck on the trapezoidal rule took 451 against 455 CPU seconds
 with the same figures, so it stays on gear at 20 ps, where its ring is resolved. KLU in the
 transistors' block runs of the model bench took 97 against 95 CPU seconds for the packaged
-sweep, and the aclr bench's multitone on gear at 20 ps instead of 10 ps moved ACLR by 0.7 dB, so both stay as they
-were. Together the kept changes take about 30 CPU minutes out of about 210 in a CI run.
+sweep, and the aclr bench's multitone on gear at 20 ps instead of 10 ps moved ACLR by 0.7 dB,
+so both stay as they were. Together the kept changes take about 30 CPU minutes out of about 210 in a CI run.
 
 The RC view's decks went straight to source stepping at first (``noopiter gminsteps=0``),
 which read every gain within 0.0001 dB at tt in 56 against 231 CPU seconds. In the clean-clone
