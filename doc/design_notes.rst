@@ -949,7 +949,9 @@ which read every gain within 0.0001 dB at tt in 56 against 231 CPU seconds. In t
 CI run of 2ea3309 source stepping failed at ss_cold, ngspice fell back to a transient
 operating point and had not finished after 30 minutes, so terda_core_rc failed. Both decks are
 back on ngspice's default order (Newton, then gmin stepping, then source stepping). That run
-otherwise signed off terda.toml and terda_core.toml and took 33.6 minutes, because the model
-bench at ff_hot still ends last (it started 16.8 minutes into the benches and took 11.3).
+otherwise signed off terda.toml and terda_core.toml and took 33.6 minutes. The CI run of
+ad64aeb on a clean clone, with the RC decks back, signed off all three configurations in 32.8
+minutes, because the model bench at ff_hot still ends last (it started 17.6 minutes into the
+benches and took 10.1).
 The next cut is the model bench's transistor runs on the p1db bench's solver and step, which
 was written but not run, so it is not in.

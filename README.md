@@ -21,10 +21,9 @@ sequencer wakes each path, waits, and walks its thermometer code one step per cl
 
 ## Results
 
-Every figure below comes from the CI run of .ci/run on a clean clone of commit 6dfd5d4 with an
+Every figure below comes from the CI run of .ci/run on a clean clone of commit ad64aeb with an
 empty HOME (SIGNOFF PASS for signoff/terda.toml, signoff/terda_core.toml and
-signoff/terda_core_rc.toml; 49 minutes, because the crossings run shared the machine, see CI
-time). The drawn core terda_core of both paths is simulated extracted
+signoff/terda_core_rc.toml; 32.8 minutes, see CI time). The drawn core terda_core of both paths is simulated extracted
 (Magic, capacitance only, fingers merged by `make extract`), and the blocks around it
 (terda_bias, terda_input, terda_vc, terda_damp) as schematics with estimated junction areas and
 wire loads, so signoff prints those rows as met on the schematic. The terda_core rows run the
@@ -44,13 +43,13 @@ values that signoff stored in that run.
 |---|---|---|---|---|---|---|
 | gain_step | 5.4 to 6.6 dB | 6.02 to 6.114 | 6.02 to 6.113 | 6.02 to 6.116 | schematic | gain |
 | gain_step_mismatch | 5.4 to 6.6 dB | 5.938 to 6.131 |  |  | schematic | gain |
-| p1db | at least 7 dBm | 14.65 | 12.17 | 16 | schematic | p1db |
+| p1db | at least 7 dBm | 14.67 | 12.18 | 16.02 | schematic | p1db |
 | oip3 | at least 16 dBm | 26.3 | 23.96 | 27.74 | schematic | oip3 |
-| cascode_stress (stretch) | none | 4.263 | 3.588 | 4.797 | schematic | p1db |
-| ripple_rf | at most -50 dBc | -66.09 | -64.22 | -65.06 | schematic | ripple |
-| ripple_logic | at most -50 dBc | -104.6 | -107.4 | -103.8 | schematic | ripple |
-| ripple_rf_mismatch | at most -50 dBc | -66.17 to -66.08 |  |  | schematic | ripple |
-| ripple_logic_mismatch | at most -50 dBc | -105.1 to -104 |  |  | schematic | ripple |
+| cascode_stress (stretch) | none | 4.265 | 3.59 | 4.8 | schematic | p1db |
+| ripple_rf | at most -50 dBc | -66.1 | -65.54 | -65.06 | schematic | ripple |
+| ripple_logic | at most -50 dBc | -106 | -104 | -105 | schematic | ripple |
+| ripple_rf_mismatch | at most -50 dBc | -66.16 to -66.08 |  |  | schematic | ripple |
+| ripple_logic_mismatch | at most -50 dBc | -106.5 to -104.1 |  |  | schematic | ripple |
 | wakeup | at most 1 us | 0.303 | 0.5075 | 0.2137 | schematic | wakeup |
 | pd_current | at most 10 uA |  |  | 3.141 | schematic | pd |
 | quiescent | at most 45 mA | 24.16 |  |  | schematic | quiescent |
@@ -73,16 +72,16 @@ values that signoff stored in that run.
 | stability_gate | at most 1 mV | 0 to 0.0141 | 0 to 0.017 | 0 to 0.0114 | schematic | stability |
 | stability_early_dm | at most 1 mV | 7.264e-06 to 0.06679 | 4.854e-06 to 0.04746 | 1.075e-05 to 0.09147 | schematic | stability |
 | stability_early_cm | at most 1 mV | 0 to 0.002 | 0 to 0.002 | 0 to 0.002 | schematic | stability |
-| stress_rated | at most 3.6 V | 3.305 | 3.055 | 3.554 | schematic | stress |
+| stress_rated | at most 3.6 V | 3.305 | 3.056 | 3.554 | schematic | stress |
 | function_target | at most 1 us | 0.8833 | 0.914 | 0.8749 | schematic | whole |
-| ripple_rf_settled | at most 0.5 dB | 0.0503 | 0.03106 | 0.08812 | schematic | ripple |
-| ripple_logic_settled | at most 0.5 dB | 0.0898 | 0.03011 | 0.119 | schematic | ripple |
+| ripple_rf_settled | at most 0.5 dB | 0.04394 | 0.02424 | 0.08654 | schematic | ripple |
+| ripple_logic_settled | at most 0.5 dB | 0.03603 | 0.08661 | 0.07046 | schematic | ripple |
 | stability_mu | at least 1 | 1.012 | 1.016 | 1.006 | schematic | mu |
 | model_gain | at least 12 dB | 14.79 | 14.94 | 14.45 | schematic | model_ac |
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| p1db_extracted | at least 7 dBm | 14.65 | 12.17 | 16 | layout | p1db |
+| p1db_extracted | at least 7 dBm | 14.67 | 12.18 | 16.02 | layout | p1db |
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -140,7 +139,10 @@ The mismatch rows run at tt with fixed seeds in the same CI run (30 samples of t
 [doc/crossings.rst](doc/crossings.rst), which names the commit of each run: 6dfd5d4 for the pd
 bench, and d3065e9 for the others, whose benches, circuits and configurations equal 6dfd5d4's
 (the two differ in benches/pd.sp and documents only). Every run finishes there with every row
-met. [signoff/pending](signoff/pending) lists what is not built and the CI time.
+met. The ripple, wakeup, p1db, oip3 and stress decks have since moved from gear to the
+trapezoidal rule at a larger step (2ea3309), and the crossings have not been rerun with them;
+CI runs them at tt, ss_cold and ff_hot. [signoff/pending](signoff/pending) lists what is not
+built, the crossings of those five decks and the CI time.
 
 ## Blocks
 
@@ -353,50 +355,50 @@ benches/post.py.
 ## CI time
 
 CI aims at 30 minutes and does not meet it yet. The CI run of .ci/run on a clean clone of
-commit 61ef89b took 35.6 minutes on 8 cores with the machine to itself (38.4 minutes for
-00048ef before): 2.2 minutes for the build and tests, 30.9 for the benches of the three
-configurations side by side and 2.3 for the faults. That run failed the pd bench at ff_hot,
-which 6dfd5d4 repairs without changing its cost; the CI run of 6dfd5d4 (49 minutes) shared the
-machine with the crossings run, so its time says nothing about the aim. At the 6.6 cores that
-the three configurations keep busy side by side, 30 minutes hold about 195 CPU minutes, so
-every bench has a budget of CPU minutes per run, and the budgets with about 14 minutes for the
-build, the tests and the faults add up to that. The table gives each budget beside two
-measurements: the CPU time of one run at ss_cold from the crossings run (doc/crossings.rst,
-`signoff sim` with one job, with the CI run of 6dfd5d4 and other crossings beside it, so a few
-tens of percent above a run alone), and the sum of the wall spans of the bench's run folders in
-the CI run of 61ef89b, where up to 18 runs shared the 8 cores. The measured column is empty
-where the crossings run has no run of that bench: logic and flow take no corner, and the
-core's configurations are not run at the crossings (their p1db is the same deck as
-terda.toml's). In CI the pd bench runs at ff_hot only.
+commit ad64aeb took 32.8 minutes on 8 cores with the machine to itself (35.6 minutes for
+61ef89b before): 2.5 minutes for the build and tests, 27.7 for the benches of the three
+configurations side by side and 2.5 for the faults. At the 6.6 cores that the three
+configurations keep busy side by side, 30 minutes hold about 195 CPU minutes, so every bench
+has a budget of CPU minutes per run, and the budgets with about 14 minutes for the build, the
+tests and the faults add up to that. The table gives each budget beside two measurements: the
+CPU time of one run at ss_cold from the crossings run (doc/crossings.rst, `signoff sim` with one
+job, with the CI run of 6dfd5d4 and other crossings beside it, so a few tens of percent above a
+run alone), and the sum of the wall spans of the bench's run folders in the CI run of ad64aeb,
+where up to 18 runs shared the 8 cores. The crossings ran the ripple, wakeup, p1db, oip3 and
+stress decks on gear before they moved to the trapezoidal rule, which takes 25 to 55 percent
+less CPU at tt (design notes, CI over 30 minutes, a fourth time), so their measured column is
+high. The measured column is empty where the crossings run has no run of that bench: logic and
+flow take no corner, and the core's configurations are not run at the crossings (their p1db is
+the same deck as terda.toml's). In CI the pd bench runs at ff_hot only.
 
 | Configuration | Bench | Runs in CI | Budget, CPU min a run | Budget, CPU min | Measured, CPU min a run at ss_cold | CI wall span, min (sum of runs) |
 |---|---|---|---|---|---|---|
-| terda | gain | 33 | 0.15 | 4.95 | 0.2 | 7.3 |
-| terda | p1db | 3 | 4 | 12 | 2.2 | 17.2 |
-| terda | oip3 | 3 | 2.5 | 7.5 | 2.7 | 19.8 |
-| terda | ripple | 13 | 1.8 | 23.4 | 3.1 | 51.1 |
-| terda | wakeup | 3 | 3.5 | 10.5 | 5.4 | 19.4 |
+| terda | gain | 33 | 0.15 | 4.95 | 0.2 | 6.2 |
+| terda | p1db | 3 | 4 | 12 | 2.2 | 12.9 |
+| terda | oip3 | 3 | 2.5 | 7.5 | 2.7 | 11.3 |
+| terda | ripple | 13 | 1.8 | 23.4 | 3.1 | 36.6 |
+| terda | wakeup | 3 | 3.5 | 10.5 | 5.4 | 11.3 |
 | terda | quiescent | 1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| terda | stability | 3 | 6 | 18 | 7.8 | 28.7 |
-| terda | stress | 3 | 3.5 | 10.5 | 2.5 | 9.9 |
-| terda | startup | 3 | 1.5 | 4.5 | 2.0 | 6.3 |
+| terda | stability | 3 | 6 | 18 | 7.8 | 31.3 |
+| terda | stress | 3 | 3.5 | 10.5 | 2.5 | 5.8 |
+| terda | startup | 3 | 1.5 | 4.5 | 2.0 | 7.4 |
 | terda | aggregation | 3 | 0.1 | 0.3 | 0.1 | 0.2 |
-| terda | whole | 3 | 9 | 27 | 7.5 | 30.8 |
-| terda | pd | 1 | 7 | 7 | 10.0 | 8.1 |
+| terda | whole | 3 | 9 | 27 | 7.5 | 31.2 |
+| terda | pd | 1 | 7 | 7 | 10.0 | 14.4 |
 | terda | mu | 3 | 0.1 | 0.3 | 0.1 | 0.2 |
 | terda | logic | 1 | 2 | 2 |  | 3.1 |
 | terda | flow | 1 | 2 | 2 |  | 2.0 |
-| terda | model | 3 | 5 | 15 | 8.2 | 26.7 |
-| terda | model_ac | 3 | 0.3 | 0.9 | 0.2 | 0.5 |
-| terda | aclr | 3 | 3.5 | 10.5 | 5.0 | 17.6 |
-| terda_core | p1db | 3 | 4 | 12 | 2.2 | 17.8 |
-| terda_core_rc | gain | 3 | 3 | 9 |  | 37.7 |
-| terda_core_rc | ir_drop | 3 | 1 | 3 |  | 12.6 |
+| terda | model | 3 | 5 | 15 | 8.2 | 27.1 |
+| terda | model_ac | 3 | 0.3 | 0.9 | 0.2 | 0.6 |
+| terda | aclr | 3 | 3.5 | 10.5 | 5.0 | 17.5 |
+| terda_core | p1db | 3 | 4 | 12 | 2.2 | 13.2 |
+| terda_core_rc | gain | 3 | 3 | 9 |  | 39.2 |
+| terda_core_rc | ir_drop | 3 | 1 | 3 |  | 11.2 |
 | all | build, tests and the three faults of terda.toml | | | 14.5 | | |
-| | Total | | | 195 | | 35.6 min wall |
+| | Total | | | 195 | | 32.8 min wall |
 
-The last run to end in the run of 61ef89b was the model bench at ff_hot, which starts late in
-signoff's order (its rows follow the stability and start-up rows) and ran 10.3 minutes beside the
-aclr and stress runs. The model bench and the aclr bench, which repeats the model's packaged
-fit, are the ones to work on next. doc/design_notes.rst (CI over 30 minutes, a third time)
-gives what was cut and what is left.
+The last run to end in the run of ad64aeb was the model bench at ff_hot, which starts late in
+signoff's order (its rows follow the stability and start-up rows), 17.6 minutes into the
+benches, and ran 10.1 minutes beside the aclr runs. The model bench and the aclr bench, which
+repeats the model's packaged fit, are the ones to work on next. doc/design_notes.rst (CI over
+30 minutes, a third time and a fourth time) gives what was cut and what is left.
