@@ -549,3 +549,9 @@ unless the row says otherwise. No limit was eased.
        took 35.6 minutes, with the model bench at ff_hot the last run (design notes, CI over
        30 minutes, a third time; signoff/pending, ci_time).
      - .ci/run on a clean clone (README, CI time)
+   * - R9
+     - The datasheet and the path model said its parameter defaults were the tt fit; they
+       differ from it.
+     - low
+     - Both now say the defaults are not a fit and point to the fitted table or card.
+     - none; documents only

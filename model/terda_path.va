@@ -10,7 +10,7 @@ module terda_path_model(vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1,
     electrical vdd, vdd_logic, vss, inp, inn, outp, outn, iref, pd, g1, g2, g3, g4;
     electrical wake, supply, centre, centre_cap;
 
-    // Every default is the value fitted at tt, so the model also runs without a fit.
+    // Defaults are not a fit; set parameters from a card.
     // input termination, split at a centre tap that reaches vss through rin_cm and cin_cm
     parameter real rin = 96.9 from (0:inf);
     parameter real rin_cm = 0.1 from (0:inf);

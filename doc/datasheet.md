@@ -196,8 +196,8 @@ cells, compressed by a Rapp law with a cubic term, plus an even-order term, and 
 takes it down as the drain nears the common-source devices' saturation. The input termination
 is centre-tapped to vss. gm and the compression current follow vdd through the pole of the vc
 filter, and the gain follows a wake-up state that lags pd by tau_wake and counts only past
-wake_on. Every parameter defaults to its fit at tt, and the model bench fits them again at each
-corner from block runs of the transistors behind the package.
+wake_on. The defaults in the file are not a fit at any corner, so set every parameter from the
+table below, or from the card that the model bench prints at the corner.
 
 | Parameter | Meaning | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
